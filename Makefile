@@ -1,0 +1,29 @@
+IVERILOG ?= iverilog
+IVFLAGS  := -g2012 -Wall
+
+build := build
+rtl   := rtl/gro_counter.sv rtl/phase_decode.sv rtl/therm_logic.sv rtl/therm_digital.sv
+
+.PHONY: all cosim logic clean
+
+all: cosim
+
+cosim: $(build)/rtl/gro_probe.vvp $(build)/rtl/therm_cosim.vvp
+
+$(build)/rtl/gro_probe.vvp: benches/gro_probe.sv rtl/gro_counter.sv rtl/phase_decode.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s gro_probe -o $@ $^
+
+$(build)/rtl/therm_cosim.vvp: benches/therm_cosim.sv $(rtl)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s therm_cosim -o $@ $^
+
+$(build)/logic/therm_tb.vvp: tests/logic/therm_tb.sv $(rtl)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s therm_tb -o $@ $^
+
+logic: $(build)/logic/therm_tb.vvp
+	vvp -n $<
+
+clean:
+	rm -rf $(build)

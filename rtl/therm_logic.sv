@@ -1,0 +1,272 @@
+`timescale 1ns / 1ps
+
+module therm_logic #(
+  parameter int HOLDOFF_CYCLES = 2048,
+  parameter int PRIME_CYCLES   = 8,
+  parameter int ARM_CYCLES     = 2,
+  parameter int SENSE_LIMIT    = 256,
+  parameter int SETTLE_CYCLES  = 3,
+  parameter int WINDOW_CYCLES  = 128,
+  parameter int TEST_LIMIT     = 640
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        test_mode,
+  input  logic        test_gate,
+  input  logic        cmp,
+  input  logic        qa,
+  input  logic        qb,
+  input  logic        qc,
+  input  logic [13:0] cycles,
+  output logic        ramp_run,
+  output logic        window_en,
+  output logic        test_sel,
+  output logic [15:0] count_sense,
+  output logic [15:0] count_window,
+  output logic        done,
+  output logic        busy,
+  output logic        timeout,
+  output logic        phase_error,
+  output logic        overflow
+);
+
+  typedef enum logic [3:0] {
+    IDLE, PRIME, ARM, SENSE, SETTLE_SENSE, WINDOW, SETTLE_WINDOW, FINISH,
+    TEST_ARM, TEST_WAIT, TEST_WINDOW, TEST_SETTLE
+  } state_t;
+
+  typedef struct packed {
+    logic [13:0] cycles;
+    logic [2:0]  phase;
+  } snapshot_t;
+
+  state_t     state;
+  logic [11:0] holdoff;
+  logic [8:0]  timer;
+  logic [9:0]  test_timer;
+  logic        holdoff_active;
+  logic        rst_meta, rst_sync_n;
+  logic        mode_meta, mode_sync;
+  logic        cmp_meta, cmp_sync;
+  logic        gate_meta, gate_sync;
+  logic        gate_enable, gate_latched, gclk;
+  logic [2:0]  phase;
+  logic        phase_valid;
+  snapshot_t   p0, p1, now;
+  logic        sense_timeout, sense_phase_error, test_phase_error;
+  logic [16:0] delta_sense, delta_window, delta_test;
+
+  // reset: asserted at once, released on the free clock
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
+    else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) {mode_sync, mode_meta} <= 2'b00;
+    else             {mode_sync, mode_meta} <= {mode_meta, test_mode};
+
+  // clock gate, enable latched while clk is low
+  assign holdoff_active = holdoff != 12'(HOLDOFF_CYCLES);
+  assign gate_enable = start || holdoff_active || mode_sync || state != IDLE;
+  assign busy = holdoff_active || (state >= PRIME && state <= SETTLE_WINDOW);
+
+  always_latch
+    if (!clk) gate_latched = gate_enable;
+
+  assign gclk = clk & gate_latched;
+
+  // asynchronous inputs of the gated domain
+  always_ff @(posedge gclk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      {cmp_sync, cmp_meta}   <= 2'b00;
+      {gate_sync, gate_meta} <= 2'b00;
+    end else begin
+      {cmp_sync, cmp_meta}   <= {cmp_meta, cmp};
+      {gate_sync, gate_meta} <= {gate_meta, test_gate};
+    end
+
+  // the ring is frozen whenever a snapshot is taken, so qa, qb, qc and cycles are stable here
+  phase_decode decode (.qa, .qb, .qc, .phase, .valid(phase_valid));
+  assign now = {cycles, phase};
+
+  function automatic logic [16:0] span(snapshot_t first, snapshot_t last);
+    logic [13:0]        turns;
+    logic signed [18:0] count;
+    turns = last.cycles - first.cycles;
+    count = 19'sd6 * $signed({5'd0, turns}) + $signed({16'd0, last.phase}) - $signed({16'd0, first.phase});
+    if (count < 0)
+      return 17'd0;
+    else if (count > 19'sd65535)
+      return 17'h1_0000;
+    else
+      return count[16:0];
+  endfunction
+
+  function automatic logic [15:0] saturate(logic [16:0] count);
+    return count[16] ? 16'hffff : count[15:0];
+  endfunction
+
+  assign delta_sense  = span(p0, p1);
+  assign delta_window = span(p1, now);
+  assign delta_test   = span(p0, now);
+
+  always_ff @(posedge gclk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      state             <= IDLE;
+      holdoff           <= '0;
+      timer             <= '0;
+      test_timer        <= '0;
+      ramp_run          <= 1'b0;
+      window_en         <= 1'b0;
+      test_sel          <= 1'b0;
+      p0                <= '0;
+      p1                <= '0;
+      count_sense       <= '0;
+      count_window      <= '0;
+      done              <= 1'b0;
+      timeout           <= 1'b0;
+      phase_error       <= 1'b0;
+      overflow          <= 1'b0;
+      sense_timeout     <= 1'b0;
+      sense_phase_error <= 1'b0;
+      test_phase_error   <= 1'b0;
+    end else begin
+      done     <= 1'b0;
+      test_sel <= mode_sync;
+      if (holdoff_active)
+        holdoff <= holdoff + 12'd1;
+
+      // test mode stops the sequencer wherever it is
+      if (mode_sync && state < TEST_ARM) begin
+        state     <= TEST_ARM;
+        ramp_run  <= 1'b0;
+        window_en <= 1'b0;
+        timer     <= '0;
+      end else if (!mode_sync && state >= TEST_ARM) begin
+        state <= IDLE;
+      end else begin
+        case (state)
+          IDLE:
+            if (start && !holdoff_active) begin
+              state             <= PRIME;
+              window_en         <= 1'b1;
+              timer             <= '0;
+              sense_timeout     <= 1'b0;
+              sense_phase_error <= 1'b0;
+            end
+
+          PRIME: begin
+            timer <= timer + 9'd1;
+            if (timer == 9'(PRIME_CYCLES - 1)) begin
+              state     <= ARM;
+              window_en <= 1'b0;
+              timer     <= '0;
+            end
+          end
+
+          ARM: begin
+            timer <= timer + 9'd1;
+            if (timer == 9'(ARM_CYCLES - 1)) begin
+              state             <= SENSE;
+              p0                <= now;
+              sense_phase_error <= !phase_valid;
+              ramp_run          <= 1'b1;
+              timer             <= '0;
+            end
+          end
+
+          SENSE: begin
+            timer <= timer + 9'd1;
+            if (cmp_sync || timer == 9'(SENSE_LIMIT - 1)) begin
+              state         <= SETTLE_SENSE;
+              ramp_run      <= 1'b0;
+              sense_timeout <= !cmp_sync;
+              timer         <= '0;
+            end
+          end
+
+          SETTLE_SENSE: begin
+            timer <= timer + 9'd1;
+            if (timer == 9'(SETTLE_CYCLES - 1)) begin
+              state             <= WINDOW;
+              p1                <= now;
+              sense_phase_error <= sense_phase_error || !phase_valid;
+              window_en         <= 1'b1;
+              timer             <= '0;
+            end
+          end
+
+          WINDOW: begin
+            timer <= timer + 9'd1;
+            if (timer == 9'(WINDOW_CYCLES - 1)) begin
+              state     <= SETTLE_WINDOW;
+              window_en <= 1'b0;
+              timer     <= '0;
+            end
+          end
+
+          SETTLE_WINDOW: begin
+            timer <= timer + 9'd1;
+            if (timer == 9'(SETTLE_CYCLES - 1)) begin
+              state        <= FINISH;
+              count_sense  <= saturate(delta_sense);
+              count_window <= saturate(delta_window);
+              timeout      <= sense_timeout;
+              phase_error  <= sense_phase_error || !phase_valid;
+              overflow     <= delta_sense[16] || delta_window[16];
+              done         <= 1'b1;
+              timer        <= '0;
+            end
+          end
+
+          FINISH:
+            state <= IDLE;
+
+          // P0 is taken once the tester's gate has been low for two cycles
+          TEST_ARM: begin
+            timer <= gate_sync ? 9'd0 : timer + 9'd1;
+            if (!gate_sync && timer == 9'd1) begin
+              state      <= TEST_WAIT;
+              p0         <= now;
+              test_timer <= '0;
+              test_phase_error <= !phase_valid;
+              timer      <= '0;
+            end
+          end
+
+          TEST_WAIT:
+            if (gate_sync) begin
+              state      <= TEST_WINDOW;
+              test_timer <= 10'd1;
+            end
+
+          TEST_WINDOW:
+            if (gate_sync) begin
+              if (test_timer != 10'h3ff)
+                test_timer <= test_timer + 10'd1;
+            end else begin
+              state <= TEST_SETTLE;
+              timer <= '0;
+            end
+
+          // a second window starts from this one's end, so counts never add up across windows
+          TEST_SETTLE: begin
+            state        <= TEST_WAIT;
+            p0           <= now;
+            count_sense  <= saturate(delta_test);
+            timeout      <= 1'b0;
+            phase_error  <= test_phase_error || !phase_valid;
+            overflow     <= delta_test[16] || test_timer > 10'(TEST_LIMIT);
+            done         <= 1'b1;
+            test_timer   <= '0;
+            test_phase_error <= 1'b0;
+          end
+
+          default:
+            state <= IDLE;
+        endcase
+      end
+    end
+
+endmodule
