@@ -4,7 +4,7 @@ IVFLAGS  := -g2012 -Wall
 build := build
 rtl   := rtl/gro_counter.sv rtl/phase_decode.sv rtl/therm_logic.sv rtl/therm_digital.sv
 
-.PHONY: all cosim logic clean
+.PHONY: all cosim logic pytest test signoff check clean
 
 all: cosim
 
@@ -24,6 +24,16 @@ $(build)/logic/therm_tb.vvp: tests/logic/therm_tb.sv $(rtl)
 
 logic: $(build)/logic/therm_tb.vvp
 	vvp -n $<
+
+pytest:
+	python3 -m pytest -q tests
+
+test: logic pytest
+
+signoff: cosim
+	signoff run signoff/therm.toml
+
+check: test signoff
 
 clean:
 	rm -rf $(build)

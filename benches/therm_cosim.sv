@@ -1,18 +1,26 @@
 `timescale 1ns / 1ps
 
-// the logic for d_cosim, one vector each way; the first node of a port list is the vector's msb
+// the logic for d_cosim: the first node of a port list is the vector's msb, and the
+// icarus shim passes at most 32 bits a port, so the outputs are split in two
 module therm_cosim (
-  input  logic [8:0]  in,
-  output logic [39:0] out
+  input  logic [7:0]  in,
+  output logic [7:0]  flags,
+  output logic [31:0] counts
 );
 
-  logic clk, rst_n, start, test_mode, test_gate, cmp, qa, qb, qc;
+  logic clk = 1'b0;
+  logic rst_n, start, test_mode, test_gate, cmp, qa, qb, qc;
   logic ramp_run, window_en, test_sel, done, busy, timeout, phase_error, overflow;
   logic [15:0] count_sense, count_window;
 
-  assign {clk, rst_n, start, test_mode, test_gate, cmp, qa, qb, qc} = in;
-  assign out = {ramp_run, window_en, test_sel, done, busy, timeout, phase_error, overflow,
-                count_sense, count_window};
+  // 32 MHz reference clock, rising at 15.625 ns + k * 31.25 ns. It is made here rather than
+  // in the deck because every event into d_cosim cuts ngspice's time step, and the clock
+  // reaches nothing but the logic.
+  always #15.625 clk = !clk;
+
+  assign {rst_n, start, test_mode, test_gate, cmp, qa, qb, qc} = in;
+  assign flags  = {ramp_run, window_en, test_sel, done, busy, timeout, phase_error, overflow};
+  assign counts = {count_sense, count_window};
 
   therm_digital digital (.*);
 

@@ -1,0 +1,177 @@
+"""Counts, pulse width and count error of a whole-circuit run, from the deck's whole.dat."""
+
+import os
+import sys
+
+import numpy as np
+
+RING_NODES = ("v(xtherm.xgro.a)", "v(xtherm.xgro.b)", "v(xtherm.xgro.c)")
+ENABLE = "v(xtherm.xgro.en)"
+RAMP_RUN = "v(xtherm.ramp_run)"
+COMPARATOR = "v(xtherm.cmp)"
+DONE = "v(done)"
+TEST_GATE = "v(test_gate_pin)"
+
+# counts are registered on the edge that raises done; read them once the bridges have settled
+COUNT_SETTLE = 2e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: no header line starting with 'time'")
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, header has {len(header)}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed number: {error}") from error
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}")
+    return table[name]
+
+
+def edges(time, signal, low, high):
+    """Times of full transitions, crossing low and high in turn; +1 rising, -1 falling."""
+    state = None
+    found = []
+    for when, value in zip(time, signal):
+        if value >= high and state != 1:
+            if state is not None:
+                found.append((when, 1))
+            state = 1
+        elif value <= low and state != 0:
+            if state is not None:
+                found.append((when, -1))
+            state = 0
+    return found
+
+
+def rising(time, signal, low, high):
+    return [when for when, direction in edges(time, signal, low, high) if direction > 0]
+
+
+def crossing(time, signal, level, after):
+    """First time after 'after' at which the signal rises through level, interpolated."""
+    above = signal >= level
+    for index in np.nonzero(above[1:] & ~above[:-1])[0] + 1:
+        if time[index] > after:
+            previous = index - 1
+            fraction = (level - signal[previous]) / (signal[index] - signal[previous])
+            return time[previous] + fraction * (time[index] - time[previous])
+    raise MeasureError(f"no rising crossing of {level:.3f} V after {after * 1e6:.3f} us")
+
+
+def value_at(time, signal, when):
+    index = np.searchsorted(time, when)
+    if index >= len(time):
+        raise MeasureError(f"no sample at {when * 1e6:.3f} us")
+    return signal[index]
+
+
+def ring_edges(table, vdd):
+    time = column(table, "time")
+    found = []
+    for node in RING_NODES:
+        found.extend(when for when, _ in edges(time, column(table, node), 0.3 * vdd, 0.7 * vdd))
+    return np.sort(np.array(found))
+
+
+def between(times, start, stop):
+    return int(np.count_nonzero((times >= start) & (times < stop)))
+
+
+def supply(table):
+    return float(np.median(column(table, "v(vdd)")))
+
+
+def logic_counts(table, done_time):
+    time = column(table, "time")
+    when = done_time + COUNT_SETTLE
+    return (int(round(value_at(time, column(table, "count_sense"), when))),
+            int(round(value_at(time, column(table, "count_window"), when))))
+
+
+def measure_conversion(table):
+    vdd = supply(table)
+    time = column(table, "time")
+    gates = rising(time, column(table, ENABLE), 0.3 * vdd, 0.7 * vdd)
+    dones = rising(time, column(table, DONE), 0.3 * vdd, 0.7 * vdd)
+    if not dones:
+        raise MeasureError("the conversion never raised done")
+    gates = [when for when in gates if when < dones[0]]
+    if len(gates) != 3:
+        raise MeasureError(f"{len(gates)} ring gates before done, expected prime, sense and window")
+    ring = ring_edges(table, vdd)
+    ring_sense = between(ring, gates[1], gates[2])
+    ring_window = between(ring, gates[2], dones[0])
+    count_sense, count_window = logic_counts(table, dones[0])
+    if count_window == 0:
+        raise MeasureError("count_window is zero")
+
+    start = crossing(time, column(table, RAMP_RUN), 0.5 * vdd, gates[0])
+    stop = crossing(time, column(table, COMPARATOR), 0.5 * vdd, start)
+    return {
+        "ratio": count_sense / count_window,
+        "count_sense": count_sense,
+        "count_window": count_window,
+        "ring_sense": ring_sense,
+        "ring_window": ring_window,
+        "count_error": max(abs(count_sense - ring_sense), abs(count_window - ring_window)),
+        "pulse_us": (stop - start) * 1e6,
+    }
+
+
+def measure_test_window(table):
+    vdd = supply(table)
+    time = column(table, "time")
+    opened = rising(time, column(table, TEST_GATE), 0.3 * vdd, 0.7 * vdd)
+    if len(opened) != 1:
+        raise MeasureError(f"{len(opened)} tester windows, expected one")
+    dones = [when for when in rising(time, column(table, DONE), 0.3 * vdd, 0.7 * vdd) if when > opened[0]]
+    if not dones:
+        raise MeasureError("no done after the tester's window")
+    ring = ring_edges(table, vdd)
+    ring_count = between(ring, opened[0], dones[0])
+    count, _ = logic_counts(table, dones[0])
+    return {"count": count, "ring_count": ring_count, "count_error": abs(count - ring_count)}
+
+
+MODES = {"conv": measure_conversion, "speed": measure_test_window}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        print(f"usage: {argv[0]} {'|'.join(MODES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = MODES[argv[1]](read_table(os.path.join(folder, "whole.dat")))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
