@@ -1,0 +1,66 @@
+# wigwag-therm
+
+wigwag-therm is a microwatt temperature and process monitor, hard IP in SKY130, that sits beside the all-digital PLL of a radio transmitter.
+A PTAT current from a self-biased reference charges a MIM capacitor from ground, and a continuous-time comparator ends the pulse when the ramp reaches the gate-source voltage of a diode-connected NMOS in weak inversion.
+The pulse width is a CTAT voltage over a PTAT current,
+
+    t_pulse = C_ramp * V_gs(T) / I_ptat(T) + t_cmp(T)
+
+about 2.1 us at 27 C.
+A three-stage gated ring oscillator counts stage delays during the pulse and then during a window of exactly 128 cycles of the 32 MHz reference clock.
+The ratio of the two counts cancels the ring's process, supply and temperature dependence and gives temperature.
+The ring is never reset, so the phase left at the end of one gate starts the next and the quantization error is first-order shaped.
+In test mode the ring runs for a window that the tester sets, and its count reads NMOS and PMOS speed together.
+
+## Block diagram
+
+```
+             +----------------------------------- therm (vdd, vss) -----------------------------------+
+             |                                                                                        |
+             |  ptat_ref --i_ramp--> ramp (3.3 pF MIM, reset switch) --v_ramp--> cmp --cmp--+         |
+             |     |  +----i_thr, i_load (threshold and sense load) ---------> cmp          |         |
+             |     +-------i_cmp (bias) -------------------------------------> cmp          v         |
+             |                                                                  gro_core              |
+ clk, rst_n, |  therm_logic (clk domain)                --ramp_run-->  en = test_mode ? test_gate     |
+ start,      |   sequencer, phase_decode, arithmetic    --window_en->       : ramp_run & !cmp         |
+ test_mode,->|        ^                                 --test_sel-->         | window_en            |
+ test_gate   |        |                                                 3 gated stages, MOS loads     |
+             |        +--- qa qb qc, cycles <--- gro_counter <--qc----  3 phase latches, filter on qc |
+ counts,   <-|                                   (ring domain)                                        |
+ flags       +----------------------------------------------------------------------------------------+
+```
+
+Kit standard cells (sky130_fd_sc_hd buffers and an inverter) stand between the logic and every analog block, as cells/therm.spice shows.
+
+## Results
+
+Every figure comes from the run named beside it, on the schematic (transistors with junction areas and estimated wire loads) unless the column says otherwise.
+Rows that are not met or not built are listed in signoff/pending, which CI prints.
+
+RESULTS_TABLE
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, and the top netlist therm.spice |
+| rtl/ | synthesisable SystemVerilog: gro_counter, phase_decode, therm_logic, therm_digital |
+| benches/ | ngspice decks, the d_cosim wrappers and the whole-circuit measurement |
+| tests/ | the logic's self-checking Icarus bench and the measurement's tests |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and failure log |
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design machines, as well as ngspice with d_cosim on Icarus, Icarus Verilog, Python 3 with NumPy and pytest, and the sky130A kit under `$PDK_ROOT`.
+`signoff` judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off.
+A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
+
+One conversion at tt:
+
+    make cosim
+    signoff sim signoff/therm.toml conv --corner tt
+
+The tests, with the whole sign-off run (the command that CI runs through .ci/run):
+
+    make check
