@@ -1,7 +1,8 @@
 * logic in d_cosim on icarus, with its own 32 MHz clock, and bridges to the analog side
 
 .model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/therm_cosim.vvp"]
-.model to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p
+* one threshold, so no edge passes through an unknown state, which the counter would take as two rising edges
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 abridge_in [rst_n_pin start_pin test_mode_pin test_gate_pin cmp_out qa_out qb_out qc_out]

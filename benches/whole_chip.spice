@@ -1,3 +1,6 @@
+* klu, because the whole circuit runs no .noise and klu cuts about a tenth of the time
+.options klu
+
 * supply through the package's resistance
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.5

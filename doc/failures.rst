@@ -27,3 +27,10 @@ Logic bench counted done on a racing edge
 
 The bench counted done strobes at the rising edge of clk, the same instant at which the gated-clock flop raises done, so strobes were missed or not by event order.
 The bench now counts rising edges of done itself.
+
+Counter stepped twice for one qc edge
+-------------------------------------
+
+The first whole-circuit conversion at tt reported count_window 11096 against 6512 ring transitions (count_error 4584).
+The adc_bridge between qc and the counter had separate low and high thresholds, so an edge that spent a time step between them passed through an unknown state, and Verilog takes both 0 to x and x to 1 as rising edges.
+The bridges into the logic now switch at one threshold, vdd/2.

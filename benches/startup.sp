@@ -1,0 +1,128 @@
+reference start-up from a supply ramp and from seeded initial states
+
+.include cells/ptat_ref.spice
+.include cells/ramp.spice
+.include cells/cmp.spice
+
+* trapezoidal integration keeps a false capacitor current after an .ic start, which shows up in i(vmeas)
+.option method=gear
+
+* v0 = 0 gives the supply ramp, v0 = vdd a supply that is already up
+.param v0=0
+.param ic_vgp=0 ic_vcp=0 ic_vcn=0 ic_na=0 ic_n2=0 ic_ns=0 ic_p1=0 ic_p2=0 ic_p3=0 ic_nd0=0 ic_kk=0
+
+* supply
+vsup src 0 pwl(0 {v0} 10u {vdd})
+rsup src vdd 10
+
+* reference, current sensed at its supply pin and at every output
+vcore vdd vdd_ref 0
+xdut vdd_ref 0 ramp_out thr_out load_out cmp_out ptat_ref
+
+* ramp held in reset, reset from a kit inverter
+vmeas ramp_out v_ramp 0
+xramp v_ramp reset 0 ramp
+vrun run 0 0
+xinv run 0 0 vdd vdd reset sky130_fd_sc_hd__inv_1
+
+* comparator, run held low through a kit buffer
+vthr thr_out thr 0
+vload load_out load 0
+vcmp cmp_out cmpb 0
+xbuf run 0 0 vdd vdd run_buf sky130_fd_sc_hd__buf_1
+xcmp vdd 0 v_ramp thr load cmpb run_buf cmp_o cmp
+
+* seeded states
+.ic v(xdut.vgp)={ic_vgp} v(xdut.vcp)={ic_vcp} v(xdut.vcn)={ic_vcn} v(xdut.na)={ic_na}
+.ic v(xdut.n2)={ic_n2} v(xdut.ns)={ic_ns} v(xdut.p1)={ic_p1} v(xdut.p2)={ic_p2}
+.ic v(xdut.p3)={ic_p3} v(xdut.nd0)={ic_nd0} v(xdut.kk)={ic_kk}
+
+.control
+set num_threads=1
+save i(vmeas) i(vcore) i(vthr) i(vload) i(vcmp) v(src)
+
+* bookkeeping lives in the const plot, so that it survives each new transient
+let iref = 0
+let worst1 = 0
+let worst2 = 0
+let vnom = 0
+* seeded node voltages in units of vdd, node order as in the .ic lines
+* case 1 is the zero-current state (pmos gates and cascode sources at vdd, nmos gates at 0 v, kick capacitor
+* discharged). the rows of cases 2 to 6 were drawn once from [0, 1] by Python's random.Random(7) and typed in.
+compose draws values 1 1 0 0 0 0 1 1 1 0 0 0.324 0.151 0.651 0.072 0.536 0.366 0.058 0.507 0.037 0.434 0.070 0.091 0.425 0.827 0.124 0.223 0.627 0.948 0.577 0.397 0.976 0.047 0.858 0.290 0.144 0.118 0.308 0.816 0.181 0.582 0.639 0.372 0.548 0.063 0.060 0.206 0.680 0.428 0.314 0.586 0.453 0.300 0.794 0.699 0.244 0.574 0.525 0.875 0.729 0.288 0.980 0.118 0.418 0.757 0.152
+
+* case 0: supply ramp from 0 v, every node at 0 v
+* the settled current is the mean of the last 2 us of this 60 us run, and it is the reference for every case.
+tran 10n 60u 0 50n
+meas tran ifin avg i(vmeas) from=58u to=60u
+meas tran itot avg i(vcore) from=58u to=60u
+meas tran ithr avg i(vthr) from=58u to=60u
+meas tran iload avg i(vload) from=58u to=60u
+meas tran icmp avg i(vcmp) from=58u to=60u
+meas tran vend find v(src) at=60u
+let const.iref = ifin
+let const.vnom = vend
+let err = abs(i(vmeas) / ifin - 1)
+let const.worst1 = vecmax(time * (err gt 0.01))
+let const.worst2 = vecmax(time * (err gt 0.0005))
+let iref_ua = ifin * 1e6
+let icore_ua = (itot - ifin - ithr - iload - icmp) * 1e6
+print iref_ua icore_ua
+echo "case 0 supply ramp: $&const.worst1 $&const.worst2"
+
+* cases 1 to 6: supply already up, nodes seeded from the list above
+setplot const
+let draws = draws * vnom
+foreach k 1 2 3 4 5 6
+  setplot const
+  alterparam v0 = $&vnom
+  let base = ($k - 1) * 11
+  let x = draws[base]
+  alterparam ic_vgp = $&x
+  let x = draws[base + 1]
+  alterparam ic_vcp = $&x
+  let x = draws[base + 2]
+  alterparam ic_vcn = $&x
+  let x = draws[base + 3]
+  alterparam ic_na = $&x
+  let x = draws[base + 4]
+  alterparam ic_n2 = $&x
+  let x = draws[base + 5]
+  alterparam ic_ns = $&x
+  let x = draws[base + 6]
+  alterparam ic_p1 = $&x
+  let x = draws[base + 7]
+  alterparam ic_p2 = $&x
+  let x = draws[base + 8]
+  alterparam ic_p3 = $&x
+  let x = draws[base + 9]
+  alterparam ic_nd0 = $&x
+  let x = draws[base + 10]
+  alterparam ic_kk = $&x
+  reset
+  tran 10n 60u 0 50n
+  * a transient that did not start leaves the const plot current, so the next line fails and voids the run.
+  let tend = time[length(time) - 1]
+  let err = abs(i(vmeas) / const.iref - 1)
+  let t1 = vecmax(time * (err gt 0.01))
+  let t2 = vecmax(time * (err gt 0.0005))
+  if tend < 59.9u
+    let t1 = 1
+    let t2 = 1
+  end
+  echo "case $k seeded: $&t1 $&t2"
+  if t1 > const.worst1
+    let const.worst1 = t1
+  end
+  if t2 > const.worst2
+    let const.worst2 = t2
+  end
+end
+
+setplot const
+let time_us = worst1 * 1e6
+let settle_us = worst2 * 1e6
+print time_us settle_us
+.endc
+
+.end

@@ -1,0 +1,118 @@
+.subckt cmp vdd vss v_ramp i_thr i_load i_cmp run out
+
+* threshold and sense devices
+* fingers are interleaved for matching, and the drain areas assume that two fingers
+* of the same device share each drain strip
+xthr1 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ w/l 8000 in all, v_gs near 0.3 v at 0.3 ua
+xthr2 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr3 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr4 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr5 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr6 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr7 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr8 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr9 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr10 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr11 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr12 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr13 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr14 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr15 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xthr16 i_thr i_thr vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ threshold finger
+xsense1 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ matched to xthr
+xsense2 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense3 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense4 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense5 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense6 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense7 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense8 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense9 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense10 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense11 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense12 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense13 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense14 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense15 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+xsense16 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
+
+* sense drain regulation
+* the booster runs at the current density of the threshold device, so the sense drain
+* sits near the threshold v_gs and the pair sees nearly the same drain voltage at the crossing
+* the bleed must exceed the current that the ramp injects through the sense gate-drain
+* overlap (0.7 pf at 0.15 v/us), or the cascode cuts off early in the ramp and the booster
+* cannot recover before the crossing
+xcas i_load cas_gate sense_drain vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small drain on the decision node
+xboost1 cas_gate sense_drain vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ two sense fingers at 1/8 of i_thr
+xboost2 cas_gate sense_drain vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ second booster finger
+xbl1 load_mid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice the bias stack current
+xbl2 load_mid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ unit of xpd
+xblc1 cas_gate pcas load_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ long, so the load current ignores the supply
+xblc2 cas_gate pcas load_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ unit of xpdc
+xbleed1 sense_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of xbias, 1/8 of i_cmp
+xbleed2 sense_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of xbias
+xbleed3 sense_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of xbias
+xbleed4 sense_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit, bleed 0.44 of i_cmp
+
+* bias from i_cmp
+xbias1 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ eight units for exact mirror ratios
+xbias2 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit
+xbias3 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit
+xbias4 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit
+xbias5 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit
+xbias6 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit
+xbias7 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit
+xbias8 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit
+xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ low vt stack keeps pcas high at ss cold
+xpdc pcas pcas pbias vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ cascode bias for the booster load and detector
+xpscas pcas i_cmp psink vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds the sink drain against supply
+xpsink psink i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit, 1/16 of i_cmp
+
+* gain stage and clamp
+* the clamp loop holds i_load where xgain carries its bias, so the node only has to
+* fall a few tens of millivolts once the sense current passes i_load
+xgain gain_out i_load vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ i_load near vdd - 0.8 v, inside the mirror compliance
+xgsink1 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four half units, 1/4 of i_cmp
+xgsink2 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
+xgsink3 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
+xgsink4 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
+xclamp vss gain_out i_load vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small gate on the fast node, low vt for ss headroom
+
+* run control
+xrunn run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+xrunp run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+xrunsw run_src run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ source switch, no charge sharing onto decide
+xdethead det_head run_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ header, opens after the sink switch
+
+* detector, run-gated
+* decide rises once xgain would carry about three times its bias
+xdet1 det_mid i_load det_head vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy of xgain
+xdet2 det_mid i_load det_head vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ copy of xgain
+xdetc1 decide pcas det_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ cascode keeps xdet v_ds off the supply
+xdetc2 decide pcas det_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ unit of xpdc
+xdsink decide i_cmp run_src vss sky130_fd_pr__nfet_01v8 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ about 0.4 ua while run is high
+xdrst decide run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds decide low while run is low
+
+* regeneration and output
+xregen i_load decide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ turns on near 0.45 v and latches until run falls
+xdbn decide_b decide vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
+xdbp decide_b decide vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum inverter
+xoutn out decide_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ inv_1 sizes for a buf_2 and gate load
+xoutp out decide_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ inv_1 sizes
+
+* estimated wiring
+cw_sense_drain sense_drain vss 4f
+cw_cas_gate cas_gate vss 2f
+cw_load_mid load_mid vss 1f
+cw_pbias pbias vss 2f
+cw_pcas pcas vss 2f
+cw_psink psink vss 1f
+cw_gain_out gain_out vss 2f
+cw_run_b run_b vss 2f
+cw_run_src run_src vss 2f
+cw_det_head det_head vss 1f
+cw_det_mid det_mid vss 1f
+cw_decide decide vss 2f
+cw_decide_b decide_b vss 1f
+
+.ends cmp

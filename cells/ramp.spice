@@ -1,0 +1,15 @@
+.subckt ramp v_ramp reset vss
+
+* ramp capacitor, about 2.0 pf in four equal units
+* the comparator's sense gate adds about 1.4 pf on v_ramp, so the total is near 3.4 pf
+* top plate (c0) on v_ramp, so the bottom plate's substrate capacitance sits on vss
+xc0 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc1 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc2 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc3 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+* reset switch
+* minimum size keeps the charge injected on opening near 0.5 fc; off leakage is a few pa at ff and 85 c
+xsw v_ramp reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+.ends
