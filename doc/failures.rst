@@ -34,3 +34,110 @@ Counter stepped twice for one qc edge
 The first whole-circuit conversion at tt reported count_window 11096 against 6512 ring transitions (count_error 4584).
 The adc_bridge between qc and the counter had separate low and high thresholds, so an edge that spent a time step between them passed through an unknown state, and Verilog takes both 0 to x and x to 1 as rising edges.
 The bridges into the logic now switch at one threshold, vdd/2.
+
+Comparator delay of 500 ns with a plain cascode on the sense drain
+------------------------------------------------------------------
+
+The sense device (W/L of 8000, so that its V_gs sits near 0.3 V) carries about 1.8 pF of junction and overlap capacitance on its drain, and with only a cascode there the drain's movement absorbed most of the signal current, so the delay was about 495 ns at tt.
+The drain is now held still by a regulated cascode whose booster copies the threshold device, and the decision is made on the small i_load node.
+
+Comparator cascode cut off by the ramp's overlap current
+---------------------------------------------------------
+
+With the booster alone, the current that the ramp injects through the sense device's gate-drain overlap (about 0.7 pF times the ramp slope) pushed the drain up while the sense current was small, cut off the cascode, and the comparator never tripped at tt.
+A bleed sink of 0.44 of i_cmp on the sense drain now exceeds the overlap current.
+
+Comparator tripped at run rise
+------------------------------
+
+With the run switch on the drain side of the output sink, charge sharing at the rising edge of run flipped and latched out at tt.
+The switch now sits on the source side of the sink.
+
+Comparator clamp without headroom at ss
+---------------------------------------
+
+At ss, -20 C and 1.7 V the high-threshold clamp saturated its loop, and the comparator tripped with the ramp at 0.12 V.
+The clamp is a low-threshold device, and the gain device is a pfet_01v8 of l = 0.35 um, which also cured early trips at ff and 85 C where a short low-threshold gain device had pinned i_load at the mirror's compliance.
+
+Comparator delay moved with the supply
+--------------------------------------
+
+An inverter-threshold detector changed the delay by 5 ns over 1.7 V to 1.9 V, and a fixed-bias replica clamp by 19 ns.
+A run-gated current-ratio detector with cascodes and the clamp loop bring the change to 0.03 ns.
+
+Low-threshold device as the threshold reference
+-----------------------------------------------
+
+nfet_01v8_lvt extrapolates to only about 0.6 V at 0 K, which limits the pulse's sensitivity to about 0.6 %/K, so the threshold and sense devices are nfet_01v8.
+
+Reference held off at ss by regular-threshold cascodes
+------------------------------------------------------
+
+The PMOS cascodes of the reference needed vdd of at least 1.6 V at ss, so the loop came alive only at the end of the supply ramp.
+They are low-threshold devices now.
+
+Reference moved with the supply
+-------------------------------
+
+The uncascoded sink of the vcp generator moved i_ramp by 0.08 % over 1.7 V to 1.9 V, M2's drain moved the current by 0.025 % per mV, and a follower with its body on vss moved vcp by 24 mV.
+The sink is cascoded, M2 has a longer low-threshold cascode, and the follower's body is tied to its source in its own p-well.
+
+Model error at ss for long narrow devices
+-----------------------------------------
+
+nfet_01v8 and pfet_01v8 of w = 0.42 um and l = 20 um, and pfet_01v8_hvt of w = 0.42 um and l = 8 um, stop the kit's ss models with "Pclm is not positive".
+These sizes are not used.
+
+Reference start-up stuck from seeded states
+-------------------------------------------
+
+Seeded initial states found several stuck or slow starts: vcp held near vdd blocked the cascodes, the vcp and vcn generators could lock each other out, the kick devices were weak at ss with their body on vdd, and low cascode sources blocked one branch.
+A diode-chain start-up could not both kick at ss and stay shut at ff.
+vcp now comes from a follower on vgp, kick devices switched by vcn and p1 take the loop out of the zero-current state, their bodies are tied to their sources, and a small capacitor kicks the loop during the supply ramp.
+A regular-threshold kick device leaked 0.67 nA at ff, which the mirror's stronger inversion (vgp lower) now avoids.
+
+PTAT slope too flat with short beta-multiplier devices
+------------------------------------------------------
+
+With l = 1 um, M1 and M2 gave a PTAT slope of 0.215 %/K. With l = 2 um it is 0.266 %/K.
+
+Ramp loaded by the comparator's sense gate
+------------------------------------------
+
+With 3.3 pF of MIM, the whole-circuit conversion at tt gave a pulse of 2.90 us and a ratio of 0.726, outside 0.45 to 0.55, because the comparator's sense device adds about 1.4 pF of gate capacitance on v_ramp.
+The MIM capacitor is now about 2.0 pF, and the cmp bench gives a pulse of 2.14 us at tt.
+Note that part of the ramp capacitance is now a MOS gate, whose value moves with temperature and process.
+
+Start-up bench with trapezoidal integration
+-------------------------------------------
+
+After an .ic start, trapezoidal integration kept a false doubled current in the measuring source, so the start-up bench uses gear integration.
+
+Phase latch sampled a stage late
+--------------------------------
+
+The first phase latches closed together with en and lagged the slow edge of the ring by about 0.55 ns, one stage delay at tt, so a freeze left c at 1.52 V with qc low.
+The latches are now clocked by latch_en, which rises 0.18 ns to 0.30 ns after en and falls 1.2 ns to 1.9 ns after it, so they close only once the ring has stopped and judge the frozen node voltage.
+
+Ring current too high
+---------------------
+
+The first gro_core drew 117 uA while running at tt, from a strong keeper with a large gate on the latch node and crowbar current in the Schmitt triggers.
+Keepers made weak by long series devices with their gates on the rails, and weaker Schmitt feedback, bring it to 86 uA.
+
+Pass-gate latch pushed the ring backwards
+-----------------------------------------
+
+A pass-gate latch input shared charge with a frozen ring node when the gate reopened, pulling c from 1.07 V to 0.80 V across vdd/2 at tt (count_error 3), and at ss, -20 C and 1.7 V the pass gate barely conducted at mid-rail.
+The latch input is a clocked inverter.
+
+Negative idle current at ff
+---------------------------
+
+Pulling ring node b from 0 V to mid-rail coupled the floating nodes a and c above vdd at ff and 85 C, and their junctions discharged into vdd, so the idle bench read -0.92 nA.
+The idle bench now starts b at mid-rail.
+
+Minimum-length PMOS leakage
+---------------------------
+
+A minimum-length pfet_01v8 leaks about 45 nA per um of width at ff and 85 C, which alone would break the 10 nA idle limit, so every PMOS in gro_core has l of at least 0.25 um.
