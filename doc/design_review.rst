@@ -68,5 +68,5 @@ The last column names the test or run that guards the fix, or says that its part
    * - Q2
      - A sense gate that ends while c is within millivolts of the latch threshold can leave qc resolved high with c frozen below the threshold. A plain latch then follows c down and up again when the window opens, and the counter counts one ring edge twice.
      - serious
-     - qc holds its value when the latch reopens until c has clearly passed the threshold.
-     - Freeze bench, which resumes the ring after each freeze. The counter in that bench is still the d_cosim model, so partial clocking of kit-cell flops is not yet simulated.
+     - The phase latches close on a delayed copy of en, after the ring has stopped, so they judge the same frozen voltage that they see when the ring restarts. A weak keeper gives the latch input about 0.15 V of hysteresis, so qc holds its state until c has clearly moved on.
+     - Freeze bench, which resumes the ring after each of its 11 freezes (count_error 1 at tt, ss and ff). The counter in that bench is still the d_cosim model, so partial clocking of kit-cell flops is not yet simulated.

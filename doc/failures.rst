@@ -141,3 +141,9 @@ Minimum-length PMOS leakage
 ---------------------------
 
 A minimum-length pfet_01v8 leaks about 45 nA per um of width at ff and 85 C, which alone would break the 10 nA idle limit, so every PMOS in gro_core has l of at least 0.25 um.
+
+Freeze bench reran Icarus after a reset
+---------------------------------------
+
+d_cosim runs its Icarus simulation only once in an ngspice process, and after a reset it stops with "This VVP simulation has already run", so the freeze bench could not loop over transients with the counter in place.
+The bench finds the freeze instants in runs without the counter, then writes a second deck with the counter and decoder and sources it for one long transient.
