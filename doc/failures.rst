@@ -147,3 +147,10 @@ Freeze bench reran Icarus after a reset
 
 d_cosim runs its Icarus simulation only once in an ngspice process, and after a reset it stops with "This VVP simulation has already run", so the freeze bench could not loop over transients with the counter in place.
 The bench finds the freeze instants in runs without the counter, then writes a second deck with the counter and decoder and sources it for one long transient.
+
+Whole-circuit runs over the time limit
+--------------------------------------
+
+With the final gro_core (112 transistors), a whole-circuit run takes about 35 CPU minutes, and in CI, where the seven conv, speed and power runs share the machine, every one was stopped at signoff's 30-minute limit, so conv_ratio_typ and the speed and power rows got no value.
+A lone conv run at tt with an earlier gro_core had taken 25 CPU minutes and gave a ratio of 0.535.
+Nothing is fixed yet. The rows stand in signoff/pending until the deck is made cheaper, and most of the time goes into evaluating about 300 BSIM4 devices at every ring step.

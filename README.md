@@ -39,20 +39,21 @@ Rows that are not met or not built are listed in signoff/pending, which CI print
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| conv_ratio_typ | 0.45 to 0.55 at tt | CONV_RATIO | conv bench at tt | schematic |
-| conv_count_error | at most 1 count | CONV_ERROR | conv bench at tt, ss and ff | schematic |
+| conv_ratio_typ | 0.45 to 0.55 at tt | 0.535, not yet in CI | a lone conv bench run at tt (`signoff sim`), with an earlier gro_core of the same design; in CI the run exceeds signoff's 30-minute limit | schematic |
+| conv_count_error | at most 1 count | 1 at tt, not yet in CI | the same lone run; ss and ff not measured yet | schematic |
 | startup_time | at most 20 us | 10.55 / 17.13 / 10.38 us (tt / ss / ff) | startup bench | schematic |
 | startup_settle (own row) | at most 32 us | 12.02 / 17.51 / 11.88 us (tt / ss / ff) | startup bench | schematic |
-| supply_current | at most 10 uA at tt | POWER | power bench at tt, logic in d_cosim drawing no current | schematic |
+| supply_current | at most 10 uA at tt | not measured yet | power bench at tt, over the 30-minute limit in CI | schematic |
 | ring_period | at least 2.0 ns | 2.580 ns worst (ff, -20 C); 4.359 ns slowest (ss, 85 C) | ring bench at -20 C and 85 C at every corner | schematic |
-| speed_ss, speed_tt, speed_ff | at least 1000 counts | SPEED | speed bench at 27 C and 1.8 V | schematic (the specification asks for the extracted layout, which is not drawn yet) |
+| speed_ss, speed_tt, speed_ff | at least 1000 counts | not measured yet | speed bench at 27 C and 1.8 V, over the 30-minute limit in CI | schematic (the specification asks for the extracted layout, which is not drawn yet) |
 | freeze_count_error (own row) | at most 1 count | 1 / 1 / 1 (tt / ss / ff) | freeze bench | schematic |
 | idle_current (own row) | at most 10 nA | 0.103 / 0.090 / 0.592 nA (tt / ss / ff) | idle bench | schematic |
 | logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic bench (Icarus) | RTL |
 | temperature_error, resolution, model_agreement | | not built | model and agree benches | model |
 | flow slack and violation rows | | not built | flow script | gate level |
 
-The figures come from the signoff run of .ci/run on a clean clone (signoff 1.6c, fixed seed 1).
+Unless the run column says otherwise, the figures come from the signoff run of .ci/run on a clean clone (signoff 1.6c, fixed seed 1).
+A whole-circuit run (conv, speed, power) takes about 35 CPU minutes, so these rows stand in signoff/pending until the conversion deck is made cheaper.
 The ring draws 86 uA while running at tt and 119 uA at ff and -20 C (ring bench).
 The cmp bench at tt gives a pulse of 2.14 us, a threshold of 315 mV and a comparator delay of 31 ns.
 
