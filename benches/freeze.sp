@@ -57,8 +57,9 @@ xbuf_run vss vss vss vdd vdd ramp_run sky130_fd_sc_hd__buf_2
 xbuf_cmp vss vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 xbuf_mode vss vss vss vdd vdd test_mode sky130_fd_sc_hd__buf_2
 xbuf_gate vss vss vss vdd vdd test_gate sky130_fd_sc_hd__buf_2
+xbuf_hold vss vss vss vdd vdd ring_hold sky130_fd_sc_hd__buf_2
 
-xdut vdd vss ramp_run cmp window_en test_mode test_gate qa qb qc gro_core
+xdut vdd vss ramp_run cmp window_en test_mode test_gate ring_hold qa qb qc gro_core
 
 * interface buffers
 xbuf_qa qa vss vss vdd vdd qa_out sky130_fd_sc_hd__buf_2

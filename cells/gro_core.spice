@@ -1,4 +1,4 @@
-.subckt gro_core vdd vss ramp_run cmp window_en test_mode test_gate qa qb qc
+.subckt gro_core vdd vss ramp_run cmp window_en test_mode test_gate hold qa qb qc
 
 * gating, en = test_mode ? test_gate : (ramp_run & !cmp) | window_en
 xcmp_inv_p cmp_n cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ l of 0.25, a minimum pfet leaks tens of na at ff and 85 c
@@ -73,6 +73,13 @@ xc_down c b c_ft vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 as=0.2175 ad=0.2175 ps
 xc_foot c_ft en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as a
 xc_load_n vss c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as a
 xc_load_p vdd c vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as a
+
+* start-up hold
+* node a is held low from reset until the first gate. The ring would otherwise power up balanced,
+* and its escape from that state would be set by noise and offsets, not by en.
+xhold a hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ l of 0.5 for leakage, still clears node a in nanoseconds
+xhold_b b vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy, equal load on b
+xhold_c c vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ dummy, equal load on c
 
 * latch a
 * the keeper stays on while the latch is transparent and gives the input about 0.15 v of
@@ -161,6 +168,7 @@ cw_en_pre en_pre vss 1f
 cw_en_n_pre en_n_pre vss 1f
 cw_en en vss 5f
 cw_en_n en_n vss 5f
+cw_hold hold vss 2f
 cw_late_1 late_1 vss 1f
 cw_en_late en_late vss 1f
 cw_open_m open_m vss 1f

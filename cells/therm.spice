@@ -5,7 +5,7 @@
 .include cmp.spice
 .include gro_core.spice
 
-.subckt therm vdd vss ramp_run_in window_en_in test_sel_in test_gate_in cmp_out qa_out qb_out qc_out
+.subckt therm vdd vss ramp_run_in window_en_in test_sel_in test_gate_in ring_hold_in cmp_out qa_out qb_out qc_out
 
 * reference, ramp and comparator
 xref vdd vss v_ramp i_thr i_load i_cmp ptat_ref
@@ -13,7 +13,7 @@ xramp v_ramp ramp_reset vss ramp
 xcmp vdd vss v_ramp i_thr i_load i_cmp ramp_run cmp cmp
 
 * ring with its phase latches and gating
-xgro vdd vss ramp_run cmp window_en test_sel test_gate qa qb qc gro_core
+xgro vdd vss ramp_run cmp window_en test_sel test_gate ring_hold qa qb qc gro_core
 
 * logic to analog
 xbuf_run ramp_run_in vss vss vdd vdd ramp_run sky130_fd_sc_hd__buf_2
@@ -21,6 +21,7 @@ xinv_reset ramp_run_in vss vss vdd vdd ramp_reset sky130_fd_sc_hd__inv_2
 xbuf_window window_en_in vss vss vdd vdd window_en sky130_fd_sc_hd__buf_2
 xbuf_test test_sel_in vss vss vdd vdd test_sel sky130_fd_sc_hd__buf_2
 xbuf_gate test_gate_in vss vss vdd vdd test_gate sky130_fd_sc_hd__buf_2
+xbuf_hold ring_hold_in vss vss vdd vdd ring_hold sky130_fd_sc_hd__buf_2
 
 * analog to logic
 xbuf_cmp cmp vss vss vdd vdd cmp_out sky130_fd_sc_hd__buf_2
@@ -39,6 +40,7 @@ cw_cmp cmp vss 5f
 cw_window_en window_en vss 3f
 cw_test_sel test_sel vss 3f
 cw_test_gate test_gate vss 3f
+cw_ring_hold ring_hold vss 3f
 cw_qa qa vss 3f
 cw_qb qb vss 3f
 cw_qc qc vss 3f

@@ -22,6 +22,7 @@ module therm_logic #(
   output logic        ramp_run,
   output logic        window_en,
   output logic        test_sel,
+  output logic        ring_hold,
   output logic [15:0] count_sense,
   output logic [15:0] count_window,
   output logic        done,
@@ -120,6 +121,7 @@ module therm_logic #(
       ramp_run          <= 1'b0;
       window_en         <= 1'b0;
       test_sel          <= 1'b0;
+      ring_hold         <= 1'b1;
       p0                <= '0;
       p1                <= '0;
       count_sense       <= '0;
@@ -142,6 +144,7 @@ module therm_logic #(
         state     <= TEST_ARM;
         ramp_run  <= 1'b0;
         window_en <= 1'b0;
+        ring_hold <= 1'b0;
         timer     <= '0;
       end else if (!mode_sync && state >= TEST_ARM) begin
         state <= IDLE;
@@ -151,6 +154,7 @@ module therm_logic #(
             if (start && !holdoff_active) begin
               state             <= PRIME;
               window_en         <= 1'b1;
+              ring_hold         <= 1'b0;
               timer             <= '0;
               sense_timeout     <= 1'b0;
               sense_phase_error <= 1'b0;

@@ -8,7 +8,7 @@ module therm_tb;
 
   logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, test_mode = 1'b0, test_gate = 1'b0;
   logic cmp = 1'b0;
-  logic ramp_run, window_en, test_sel, done, busy, timeout, phase_error, overflow;
+  logic ramp_run, window_en, test_sel, ring_hold, done, busy, timeout, phase_error, overflow;
   logic [15:0] count_sense, count_window;
 
   int failures = 0;
@@ -75,7 +75,7 @@ module therm_tb;
   therm_digital dut (
     .clk, .rst_n, .start, .test_mode, .test_gate, .cmp,
     .qa(nodes[2]), .qb(nodes[1]), .qc(nodes[0]),
-    .ramp_run, .window_en, .test_sel, .count_sense, .count_window,
+    .ramp_run, .window_en, .test_sel, .ring_hold, .count_sense, .count_window,
     .done, .busy, .timeout, .phase_error, .overflow
   );
 
@@ -84,6 +84,7 @@ module therm_tb;
   // transitions at the start of each gate of a conversion
   int gate_marks[$];
   always @(posedge en) gate_marks.push_back(transitions);
+  always @(posedge en) #1 check("ring released while it runs", ring_hold === 1'b0);
 
   task automatic check(string what, bit condition);
     if (!condition) begin
@@ -93,7 +94,7 @@ module therm_tb;
   endtask
 
   task automatic check_known(string what);
-    if ((^{ramp_run, window_en, test_sel, done, busy, timeout, phase_error, overflow,
+    if ((^{ramp_run, window_en, test_sel, ring_hold, done, busy, timeout, phase_error, overflow,
            count_sense, count_window}) === 1'bx) begin
       unknown_outputs++;
       $display("UNKNOWN outputs %s at %0t", what, $time);
@@ -168,8 +169,10 @@ module therm_tb;
     check_known("after hold-off");
     check("start in hold-off ignored", dones == 0 && !ramp_run && !window_en);
     check("idle after hold-off", busy === 1'b0);
+    check("ring held until its first gate", ring_hold === 1'b1);
 
     convert("conversion", sense, window);
+    check("ring released", ring_hold === 1'b0);
     check("conversion ratio", real'(sense) / real'(window) > 0.5 && real'(sense) / real'(window) < 0.55);
     cycles(20);
     convert("second conversion", sense, window);
@@ -210,6 +213,18 @@ module therm_tb;
     check("test mode left", test_sel === 1'b0 && busy === 1'b0);
 
     convert("conversion after test mode", sense, window);
+
+    // a second power-on reset, then test mode straight after the hold-off
+    @(negedge clk) rst_n = 1'b0;
+    cycles(4);
+    check("ring held in reset", ring_hold === 1'b1);
+    @(negedge clk) rst_n = 1'b1;
+    cycles(2060);
+    test_mode = 1'b1;
+    cycles(8);
+    check("test mode after the hold-off", test_sel === 1'b1 && ring_hold === 1'b0);
+    tester_window("window after the hold-off", 4000.0, 0);
+    test_mode = 1'b0;
     check_known("end");
 
     $display("failures = %0d", failures);
