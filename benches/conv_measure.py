@@ -10,10 +10,19 @@ ENABLE = "v(xtherm.xgro.en)"
 RAMP_RUN = "v(xtherm.ramp_run)"
 COMPARATOR = "v(xtherm.cmp)"
 DONE = "v(done)"
+SUPPLY = "i(vsupply)"
 TEST_GATE = "v(test_gate_pin)"
 
 # counts are registered on the edge that raises done; read them once the bridges have settled
 COUNT_SETTLE = 2e-9
+
+# one conversion every millisecond; the span of a conversion runs from 0.5 us before the prime to
+# 1 us after done, and the idle current is averaged from 3 us after done to the end of the run
+SAMPLE_PERIOD = 1e-3
+BEFORE_PRIME = 0.5e-6
+AFTER_DONE = 1e-6
+IDLE_FROM = 3e-6
+IDLE_LEAST = 5e-6
 
 
 class MeasureError(Exception):
@@ -87,6 +96,23 @@ def value_at(time, signal, when):
     return signal[index]
 
 
+def rising_crossings(time, signal, level, start, stop):
+    """Interpolated times at which the signal rises through level within [start, stop)."""
+    above = signal >= level
+    index = np.nonzero(above[1:] & ~above[:-1])[0] + 1
+    fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+    when = time[index - 1] + fraction * (time[index] - time[index - 1])
+    return when[(when >= start) & (when < stop)]
+
+
+def ring_period(table, vdd, start, stop):
+    """Mean period of ring node a from its interpolated rising crossings within [start, stop)."""
+    when = rising_crossings(column(table, "time"), column(table, RING_NODES[0]), 0.5 * vdd, start, stop)
+    if len(when) < 3:
+        raise MeasureError(f"{len(when)} rising edges of node a between {start * 1e6:.3f} us and {stop * 1e6:.3f} us")
+    return (when[-1] - when[0]) / (len(when) - 1)
+
+
 def ring_edges(table, vdd):
     time = column(table, "time")
     found = []
@@ -124,11 +150,15 @@ def measure_conversion(table):
     ring_sense = between(ring, gates[1], gates[2])
     ring_window = between(ring, gates[2], dones[0])
     count_sense, count_window = logic_counts(table, dones[0])
-    if count_window == 0:
-        raise MeasureError("count_window is zero")
+    if count_sense == 0 or count_window == 0:
+        raise MeasureError(f"a zero count: count_sense {count_sense}, count_window {count_window}")
 
     start = crossing(time, column(table, RAMP_RUN), 0.5 * vdd, gates[0])
     stop = crossing(time, column(table, COMPARATOR), 0.5 * vdd, start)
+    period = ring_period(table, vdd, gates[2], dones[0])
+    escape = ring[ring >= gates[0]]
+    if len(escape) == 0:
+        raise MeasureError("the ring never moved after the prime opened")
     return {
         "ratio": count_sense / count_window,
         "count_sense": count_sense,
@@ -137,6 +167,42 @@ def measure_conversion(table):
         "ring_window": ring_window,
         "count_error": max(abs(count_sense - ring_sense), abs(count_window - ring_window)),
         "pulse_us": (stop - start) * 1e6,
+        "period_ns": period * 1e9,
+        "escape_periods": (escape[0] - gates[0]) / period,
+    }
+
+
+def integral(time, signal, start, stop):
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+def measure_power(table):
+    """Average supply current at one conversion a millisecond, from one conversion and the idle after it."""
+    conversion = measure_conversion(table)
+    vdd = supply(table)
+    time = column(table, "time")
+    current = -column(table, SUPPLY)
+    gates = rising(time, column(table, ENABLE), 0.3 * vdd, 0.7 * vdd)
+    done = rising(time, column(table, DONE), 0.3 * vdd, 0.7 * vdd)[0]
+    start, stop = gates[0] - BEFORE_PRIME, done + AFTER_DONE
+    idle_start, idle_stop = done + IDLE_FROM, time[-1]
+    if idle_stop - idle_start < IDLE_LEAST:
+        raise MeasureError(f"only {(idle_stop - idle_start) * 1e6:.2f} us of idle after the conversion")
+    charge = integral(time, current, start, stop)
+    idle = integral(time, current, idle_start, idle_stop) / (idle_stop - idle_start)
+    if charge <= 0 or idle <= 0:
+        raise MeasureError("the supply delivered no charge")
+    average = (charge + idle * (SAMPLE_PERIOD - (stop - start))) / SAMPLE_PERIOD
+    running = float(np.sum(np.diff(time) * (column(table, ENABLE)[:-1] > 0.5 * vdd)))
+    return {
+        "iavg_ua": average * 1e6,
+        "conversion_nc": charge * 1e9,
+        "idle_ua": idle * 1e6,
+        "ring_running_us": running * 1e6,
+        "count_window": conversion["count_window"],
     }
 
 
@@ -152,10 +218,17 @@ def measure_test_window(table):
     ring = ring_edges(table, vdd)
     ring_count = between(ring, opened[0], dones[0])
     count, _ = logic_counts(table, dones[0])
+    if count == 0 or ring_count == 0:
+        raise MeasureError(f"a zero count in the tester's window: logic {count}, ring {ring_count}")
     return {"count": count, "ring_count": ring_count, "count_error": abs(count - ring_count)}
 
 
-MODES = {"conv": measure_conversion, "speed": measure_test_window}
+MODES = {"conv": measure_conversion, "power": measure_power, "speed": measure_test_window}
+
+# the conv and power decks run at ngspice's trtol of 7, where the ring runs about 1 % slow; the
+# ratio, the pulse and the count error hold against finer runs, the raw counts and the period do not
+DIAGNOSTIC = {"conv": ("count_sense", "count_window", "ring_sense", "ring_window", "period_ns"),
+              "power": ("count_window",)}
 
 
 def main(argv):
@@ -169,7 +242,11 @@ def main(argv):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        text = f"{value:.6g}" if isinstance(value, float) else str(value)
+        if name in DIAGNOSTIC.get(argv[1], ()):
+            print(f"{name}: {text}", file=sys.stderr)
+        else:
+            print(f"{name} = {text}")
     return 0
 
 

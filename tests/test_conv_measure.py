@@ -12,6 +12,8 @@ VDD = 1.8
 STEP = 0.05e-9
 STAGE = 0.5e-9
 SEQUENCE = ["101", "001", "011", "010", "110", "100"]
+IDLE_CURRENT = 1e-6
+RING_CURRENT = 100e-6
 
 
 def synthetic(gates, done, counts, ramp_run=(1.0e-6, 3.2e-6), cmp_rise=3.1e-6, test_gate=None):
@@ -41,7 +43,19 @@ def synthetic(gates, done, counts, ramp_run=(1.0e-6, 3.2e-6), cmp_rise=3.1e-6, t
         table[measure.TEST_GATE][(time >= test_gate[0]) & (time < test_gate[1])] = VDD
     table["count_sense"] = np.where(time >= done, counts[0], 0.0)
     table["count_window"] = np.where(time >= done, counts[1], 0.0)
+    table[measure.SUPPLY] = -(IDLE_CURRENT + RING_CURRENT * (en > 0))
     return table
+
+
+def with_idle(table, until, step=10e-9):
+    """The same run continued with the ring frozen and the idle current alone."""
+    extra = np.arange(table["time"][-1] + step, until, step)
+    longer = {name: np.concatenate((values, np.full(len(extra), values[-1]))) for name, values in table.items()}
+    longer["time"][-len(extra):] = extra
+    longer[measure.ENABLE][-len(extra):] = 0.0
+    longer[measure.DONE][-len(extra):] = 0.0
+    longer[measure.SUPPLY][-len(extra):] = -IDLE_CURRENT
+    return longer
 
 
 # prime 10 ns, sense 1.0 us to 3.1 us, window 3.3 us to 7.3 us: 20, 4200 and 8000 stage steps
@@ -56,6 +70,57 @@ def test_conversion_known_answer():
     assert figures["count_error"] == 0
     assert figures["ratio"] == pytest.approx(0.525)
     assert figures["pulse_us"] == pytest.approx(2.1, abs=0.001)
+
+
+def test_period_and_escape():
+    figures = measure.measure_conversion(synthetic(GATES, DONE_AT, (4200, 8000)))
+    assert figures["period_ns"] == pytest.approx(6 * STAGE * 1e9, rel=1e-3)
+    assert 0.1 < figures["escape_periods"] < 0.3
+
+
+def test_late_escape_is_seen():
+    table = synthetic(GATES, DONE_AT, (4200, 8000))
+    time = table["time"]
+    first_move = np.nonzero(time >= GATES[1][0])[0][0]
+    for name in measure.RING_NODES:
+        table[name][:first_move] = table[name][first_move]
+    figures = measure.measure_conversion(table)
+    assert figures["escape_periods"] > 200
+
+
+def test_rising_crossings_interpolate():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 1.0, 0.0, 0.5, 1.5])
+    assert list(measure.rising_crossings(time, signal, 0.25, 0.0, 5.0)) == pytest.approx([0.25, 2.5])
+    assert list(measure.rising_crossings(time, signal, 0.25, 1.0, 5.0)) == pytest.approx([2.5])
+
+
+def test_power_known_answer():
+    table = with_idle(synthetic(GATES, DONE_AT, (4200, 8000)), DONE_AT + 12e-6)
+    figures = measure.measure_power(table)
+    ring_time = sum(stop - start for start, stop in GATES)
+    assert figures["ring_running_us"] == pytest.approx(ring_time * 1e6, rel=1e-3)
+    assert figures["idle_ua"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["iavg_ua"] == pytest.approx(1.0 + 100.0 * ring_time / 1e-3, rel=1e-3)
+
+
+def test_power_supply_sign_fails():
+    table = with_idle(synthetic(GATES, DONE_AT, (4200, 8000)), DONE_AT + 12e-6)
+    table[measure.SUPPLY] = -table[measure.SUPPLY]
+    with pytest.raises(measure.MeasureError):
+        measure.measure_power(table)
+
+
+def test_power_short_idle_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.measure_power(with_idle(synthetic(GATES, DONE_AT, (4200, 8000)), DONE_AT + 6e-6))
+
+
+def test_power_without_conversion_fails():
+    table = with_idle(synthetic(GATES, DONE_AT, (4200, 8000)), DONE_AT + 12e-6)
+    table[measure.DONE][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.measure_power(table)
 
 
 @pytest.mark.parametrize("counts", [(4202, 8000), (4200, 7998), (4198, 8000), (4200, 8002)])
@@ -96,6 +161,13 @@ def test_test_window_known_answer():
     assert figures["ring_count"] == 4000
     assert figures["count"] == 4000
     assert figures["count_error"] == 0
+
+
+def test_frozen_tester_window_fails():
+    gate = (1.0e-6, 3.0e-6)
+    table = synthetic([], 3.1e-6, (0, 0), test_gate=gate)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_test_window(table)
 
 
 def test_crossing_direction():
@@ -149,3 +221,19 @@ def test_command_fails_without_data(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_command_prints_proven_figures_only(tmp_path):
+    table = synthetic(GATES, DONE_AT, (4200, 8000))
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(tmp_path / "whole.dat", rows, header=" ".join(names), comments="")
+    script = Path(measure.__file__)
+    result = subprocess.run([sys.executable, str(script), "conv"], cwd=tmp_path,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["ratio"]) == pytest.approx(0.525)
+    assert "count_sense" not in printed
+    assert "count_sense: 4200" in result.stderr
