@@ -2,6 +2,14 @@ whole conversion on transistors after the reset hold-off
 
 .include cells/therm.spice
 .include benches/logic_cosim.spice
+
+* ngspice drops trtol from 7 to 1 once XSPICE devices are present. At 7 a conversion needs 2.5 times
+* fewer iterations, and the ratio, the pulse and the count error hold against trtol 1, but the ring
+* runs about 1 % slow, so no figure of this deck rests on the raw counts or the period.
+.control
+set xtrtol=7
+.endc
+
 .include benches/whole_chip.spice
 
 * start one cycle after the hold-off ends, changing between clock edges
@@ -9,5 +17,5 @@ vstart start_src 0 pwl(0 0 65.02u 0 65.0202u {vdd} 65.051u {vdd} 65.0512u 0)
 vmode test_mode_src 0 0
 vgate test_gate_src 0 0
 
-.tran 0.1n 73.5u 0 2n
+.tran 0.1n 73.5u 0 20n
 .end
