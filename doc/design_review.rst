@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before design work by reading and arithmetic, with no simulation.
 Each fault below was found with a failing case and fixed in the plan before the circuits were drawn up.
 Cases Q1 and Q2 come from a second reading of the plan and the specification.
+Cases R10 to R17 come from a review of the first whole circuit, which was run as well as read, and R18 to R22 from a reading of the revised plan.
 The last column names the test or run that guards the fix, or says that its part is not built yet.
 
 .. list-table::
@@ -19,7 +20,7 @@ The last column names the test or run that guards the fix, or says that its part
      - After done the clock gate stayed closed and test mode stopped the sequencer, so P0 and the tester's count were never taken and the speed rows read a stale count.
      - fatal
      - The clock gate is open while start, busy, the hold-off or the synchronised test_mode is high, and test_mode has its own two-flop synchroniser.
-     - Logic bench, case "test mode after a conversion". The speed bench converts once before it enters test mode.
+     - Logic bench, cases "test mode after a conversion" and "window after the hold-off". The speed bench enters test mode straight after the hold-off.
    * - R2
      - The frozen ring leaks through off devices during the 1 ms idle (several stages at ff and 85 C), so the latches jump when the sense gate opens and count_sense is off by up to 5 counts.
      - serious
@@ -70,3 +71,68 @@ The last column names the test or run that guards the fix, or says that its part
      - serious
      - The phase latches close on a delayed copy of en, after the ring has stopped, so they judge the same frozen voltage that they see when the ring restarts. A weak keeper gives the latch input about 0.15 V of hysteresis, so qc holds its state until c has clearly moved on.
      - Freeze bench, which resumes the ring after each of its 11 freezes (count_error 1 at tt, ss and ff). The counter in that bench is still the d_cosim model, so partial clocking of kit-cell flops is not yet simulated.
+   * - R10
+     - The whole-circuit rows depended on the machine and on step control. Seven whole-circuit runs of about 35 CPU minutes each were stopped at signoff's 30-minute limit, and the speed deck repeated a whole conversion before its window.
+     - serious
+     - The speed deck enters test mode straight after the hold-off. The hold-off runs at a maximum step of 20 ns once the ring is held (R14). The conv and power decks run at ngspice's trtol of 7, where the ratio, the pulse and the count error hold against trtol 1 at tt and the raw counts do not, so they are printed for diagnosis only. The speed deck keeps trtol 1.
+     - The step-control runs at tt named in the README. The same proof at ss and ff is not run yet, and a conversion still takes more than the 5 CPU minutes aimed at (conv_cpu_time in signoff/pending).
+   * - R11
+     - No feedback loop's stability was shown: the reference's positive loop and the comparator's regulated cascode and clamp loops.
+     - serious
+     - A stability bench with loop breaks in .ac, locked rows ref_loop_gain and cmp_phase_margin.
+     - Not built yet.
+   * - R12
+     - conv_count_error passed on a broken conversion, such as a comparator that never fires or fires at once.
+     - serious
+     - The locked row conv_ratio_corners holds the ratio to 0.2 to 1.5 at every corner, and the conversion measurement fails on a zero count.
+     - Conv bench at tt, ss and ff.
+   * - R13
+     - The comparator's sense gate is about 1.4 pF of the ramp's 3.4 pF, so a model with a constant C_ramp misses the transistor ratio by more than 0.3 %.
+     - serious
+     - The model takes the ramp's charge at the trip from block simulation at each corner and temperature.
+     - Not built yet (model bench).
+   * - R14
+     - The first conversion after power-up started from a balanced ring, whose escape time was set by step control alone (7 ns to over 380 ns), and count_sense came out 61 counts short in one run.
+     - serious
+     - The logic's ring_hold output holds ring node a low through a kit buffer and a small NMOS from reset until the first prime or the entry into test mode.
+     - Conv bench, row conv_escape (at most one ring period from the opening of the first prime to the ring's first full edge). Logic bench, cases on ring_hold.
+   * - R15
+     - Start-up and the latches were judged without mismatch.
+     - serious
+     - startup_time runs eight fixed-seed mismatch samples at every corner. Each device draws its own mismatch because instances are repeated.
+     - Startup bench with its eight samples. The freeze bench's samples and the comparator's offset figure are not built yet.
+   * - R16
+     - The power bench gave no figure. Its .meas lines failed in the first transient, and a second transient ran with the logic dead.
+     - serious
+     - The power deck runs one transient, and its figures come from a measurement of that run which fails without a done, ring activity or a count.
+     - Power bench, row supply_current, which also prints the conversion's charge and the ring's running time.
+   * - R17
+     - Test-mode counts rose by 9.84 % and 9.59 % between process corners, short of the 10 % of both speed goals.
+     - serious
+     - A stage delay that follows the transistors' drive.
+     - Not done yet. The speed rows and goals are judged on the schematic.
+   * - R18
+     - The comparator's margin was defined with the ramp held still, where the comparator has already tripped.
+     - serious
+     - The margin is taken over the ramp with the ramp's overlap current supplied, backed by a current step during a real ramp.
+     - Not built yet (stability bench).
+   * - R19
+     - Convergence judged on counts alone is a lottery, because one count is 0.03 % to 0.05 % of the ratio.
+     - serious
+     - Step control is judged on the ratio, the pulse and the interpolated ring period, with counts within 2 and count_error within 1.
+     - The step-control runs named in the README.
+   * - R20
+     - A drift bench without the prime cannot test R2.
+     - serious
+     - The drift bench drives the real sequence: a gate, 1 ms idle, the prime, P0 and the sense gate.
+     - Not built yet.
+   * - R21
+     - The planted model fault could not fail temperature_error, since the two-point trim removes its gain error.
+     - serious
+     - The model bench prints the supply sensitivity of t_pulse as a row of the project's own, and the fault is aimed at it.
+     - Not built yet.
+   * - R22
+     - The second round of benches pushed the whole-circuit runs from 7 to 10 and CI past 150 CPU minutes.
+     - serious
+     - Block simulations from operating points, the logic fault aimed at the logic bench, and a CPU table of every bench.
+     - The README's CPU table covers the benches built so far.

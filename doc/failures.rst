@@ -151,6 +151,38 @@ The bench finds the freeze instants in runs without the counter, then writes a s
 Whole-circuit runs over the time limit
 --------------------------------------
 
-With the final gro_core (112 transistors), a whole-circuit run takes about 35 CPU minutes, and in CI, where the seven conv, speed and power runs share the machine, every one was stopped at signoff's 30-minute limit, so conv_ratio_typ and the speed and power rows got no value.
-A lone conv run at tt with an earlier gro_core had taken 25 CPU minutes and gave a ratio of 0.535.
-Nothing is fixed yet. The rows stand in signoff/pending until the deck is made cheaper, and most of the time goes into evaluating about 300 BSIM4 devices at every ring step.
+With the final gro_core, every whole-circuit run in CI was stopped at signoff's 30-minute limit, and so was a lone conv run at tt with `signoff sim`.
+Most of the cost is step control.
+ngspice lowers trtol from 7 to 1 once XSPICE devices are present, and at trtol 1 a conversion (about 1,900 ring periods) needed 1.03 million Newton iterations and 1,852 CPU seconds, even with the hold-off cut to 16 us for the test (old gro_core, about 1.8 ms an iteration for about 320 devices).
+The ring alone, with no XSPICE device, needs about 450 iterations a period at trtol 1 and 145 at trtol 7, and a tighter reltol or chgtol costs as much as trtol 1 for the same period.
+
+Three changes were tried against the target of 5 CPU minutes for a conversion at tt.
+
+1. The comparator's 32 threshold and sense fingers as two devices with nf = 16 saved 1.8 % (715 s against 728 s, both at trtol 7), too little to change the schematic, so the fingers stay.
+2. trtol 7 (`set xtrtol=7`) in the conv and power decks cut the iterations of a conversion from 1.01 million to 390,000. At tt the ratio moved by 0.026 % (0.534545 against 0.534685), the pulse by 0.0014 %, and count_error was 1 in both runs, but the ring ran 1.05 % slow and the raw counts fell by 1 %, so those decks print the counts and the period for diagnosis only. The speed deck, whose figure is a raw count, keeps trtol 1.
+3. With the ring held from reset (see the next entry), the hold-off runs at a maximum step of 20 ns instead of 2 ns, which cuts its cost from about 150 s to 16 s and changed no count at trtol 1.
+
+A conversion at tt now takes 811 CPU seconds with the machine loaded by seven other runs, so the target is still missed, and the row stays in signoff/pending as conv_cpu_time.
+The remaining cost is the ring itself, and a cheaper conversion needs a cheaper ring model or fewer devices switching with it.
+
+Ring started from its power-up balance
+--------------------------------------
+
+After the hold-off the ring had never run, and its nodes sat near mid-rail when the first prime opened.
+Its escape from that balance was set by step control alone. In a run at tt with trtol 1 it took 34 ns (10 ring periods), and in earlier runs 7 ns to over 380 ns, in one of which count_sense came out 61 counts short.
+The logic now raises ring_hold from reset until the first prime or the entry into test mode, and an NMOS in gro_core holds node a low meanwhile, with dummies of the same size on b and c.
+The conv bench prints the escape time in ring periods (0.31 at trtol 1 and 0.33 at trtol 7, at tt), held to at most one period by the row conv_escape.
+The hold devices add about 0.4 fF to each node, and the ring period at tt rose by 1.7 %.
+
+Power bench without a figure
+----------------------------
+
+The power deck measured with .meas lines whose vectors the deck's save list left out, so every measure failed, and ngspice then ran the transient a second time, where d_cosim refused to restart and no conversion happened.
+The power figures now come from the measurement script, which reads the one transient's data and fails when the run shows no done, no ring activity or a zero count.
+
+First tester window after reset
+-------------------------------
+
+In the speed bench at tt the count of the first tester window after reset was 7009 against 7006 ring transitions.
+The phase latches are transparent only while the ring runs, so until the first gate they hold their power-up state, and P0 is taken from that state. When the gate opens they jump to the ring's real state.
+Nothing is fixed yet. Three counts are 0.04 % of the speed figure, and a prime on entry to test mode is the candidate fix. The case stands in signoff/pending as test_first_window.
