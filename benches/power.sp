@@ -17,5 +17,5 @@ vstart start_src 0 pwl(0 0 65.02u 0 65.0202u {vdd} 65.051u {vdd} 65.0512u 0)
 vmode test_mode_src 0 0
 vgate test_gate_src 0 0
 
-.tran 0.1n 85u 0 20n
+.tran 0.1n 81u 0 20n
 .end

@@ -10,6 +10,11 @@ vbench vdd_bench 0 {vdd}
 xtherm vdd vss ramp_run_in window_en_in test_sel_in test_gate_pin ring_hold_in cmp_out qa_out qb_out qc_out therm
 
 * power-on reset from 20 ns to 0.5 us; the clock rises at 15.625 ns + k * 31.25 ns
+* From just before the hold-off ends, vmarks puts a time point on every clock edge and 10 ps after it,
+* where the logic's outputs change. Without it d_cosim must cut a step that was already taken, and a
+* cut step that fails again lands behind the co-simulator's time ("XSPICE time is behind vtime").
+vmarks marks 0 pulse(0 1 64.015625u 10p 10p 15.605n 31.25n)
+rmarks marks 0 1meg
 vrst rst_n_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 0.5u 0 0.5002u {vdd})
 
 .control
