@@ -34,7 +34,7 @@ module therm_logic #(
 
   typedef enum logic [3:0] {
     IDLE, PRIME, ARM, SENSE, SETTLE_SENSE, WINDOW, SETTLE_WINDOW, FINISH,
-    TEST_ARM, TEST_WAIT, TEST_WINDOW, TEST_SETTLE
+    TEST_PRIME, TEST_ARM, TEST_WAIT, TEST_WINDOW, TEST_SETTLE
   } state_t;
 
   typedef struct packed {
@@ -70,7 +70,8 @@ module therm_logic #(
   // clock gate, enable latched while clk is low
   assign holdoff_active = holdoff != 12'(HOLDOFF_CYCLES);
   assign gate_enable = start || holdoff_active || mode_sync || state != IDLE;
-  assign busy = holdoff_active || (state >= PRIME && state <= SETTLE_WINDOW);
+  assign busy = holdoff_active || (state >= PRIME && state <= SETTLE_WINDOW) ||
+                state == TEST_PRIME || state == TEST_ARM;
 
   always_latch
     if (!clk) gate_latched = gate_enable;
@@ -135,19 +136,20 @@ module therm_logic #(
       test_phase_error   <= 1'b0;
     end else begin
       done     <= 1'b0;
-      test_sel <= mode_sync;
+      test_sel <= mode_sync && state >= TEST_ARM;
       if (holdoff_active)
         holdoff <= holdoff + 12'd1;
 
-      // test mode stops the sequencer wherever it is
-      if (mode_sync && state < TEST_ARM) begin
-        state     <= TEST_ARM;
+      // test mode stops the sequencer wherever it is, then primes the ring as a conversion does
+      if (mode_sync && state < TEST_PRIME) begin
+        state     <= TEST_PRIME;
         ramp_run  <= 1'b0;
-        window_en <= 1'b0;
+        window_en <= 1'b1;
         ring_hold <= 1'b0;
         timer     <= '0;
-      end else if (!mode_sync && state >= TEST_ARM) begin
-        state <= IDLE;
+      end else if (!mode_sync && state >= TEST_PRIME) begin
+        state     <= IDLE;
+        window_en <= 1'b0;
       end else begin
         case (state)
           IDLE:
@@ -160,10 +162,10 @@ module therm_logic #(
               sense_phase_error <= 1'b0;
             end
 
-          PRIME: begin
+          PRIME, TEST_PRIME: begin
             timer <= timer + 9'd1;
             if (timer == 9'(PRIME_CYCLES - 1)) begin
-              state     <= ARM;
+              state     <= state_t'(state == PRIME ? ARM : TEST_ARM);
               window_en <= 1'b0;
               timer     <= '0;
             end

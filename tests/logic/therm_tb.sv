@@ -134,6 +134,22 @@ module therm_tb;
              name, count_sense, sense, count_window, window, real'(count_sense) / real'(count_window));
   endtask
 
+  // test mode primes the ring, takes P0 and drops busy before the tester opens its gate
+  task automatic enter_test_mode(string name);
+    int first, waited;
+    first = transitions;
+    test_mode = 1'b1;
+    cycles(4);
+    check({name, ": busy while arming"}, busy === 1'b1);
+    waited = 0;
+    while (busy !== 1'b0 && waited < 40) begin
+      @(posedge clk);
+      waited++;
+    end
+    #1 check({name, ": armed"}, busy === 1'b0 && test_sel === 1'b1 && ring_hold === 1'b0);
+    check({name, ": primed"}, transitions > first);
+  endtask
+
   task automatic tester_window(string name, real width, int expect_overflow);
     bit seen;
     int first_transition;
@@ -198,9 +214,7 @@ module therm_tb;
     convert("conversion after timeout", sense, window);
 
     // test mode after a conversion (R1), then two windows without leaving it
-    test_mode = 1'b1;
-    cycles(8);
-    check("test mode selected", test_sel === 1'b1);
+    enter_test_mode("test mode after a conversion");
     tester_window("tester window", 4000.0, 0);
     cycles(5);
     tester_window("second tester window", 4000.0, 0);
@@ -220,9 +234,8 @@ module therm_tb;
     check("ring held in reset", ring_hold === 1'b1);
     @(negedge clk) rst_n = 1'b1;
     cycles(2060);
-    test_mode = 1'b1;
-    cycles(8);
-    check("test mode after the hold-off", test_sel === 1'b1 && ring_hold === 1'b0);
+    check("ring held after the hold-off", ring_hold === 1'b1);
+    enter_test_mode("test mode after the hold-off");
     tester_window("window after the hold-off", 4000.0, 0);
     test_mode = 1'b0;
     check_known("end");
