@@ -24,7 +24,7 @@ The last column names the test or run that guards the fix, or says that its part
    * - R2
      - The frozen ring leaks through off devices during the 1 ms idle (several stages at ff and 85 C), so the latches jump when the sense gate opens and count_sense is off by up to 5 counts.
      - serious
-     - A prime gate of 8 cycles at every start, with P0 taken two cycles later. The model carries the phase only within a conversion.
+     - A prime gate of 8 cycles at every start and on entry to test mode, with P0 taken two cycles later. The model carries the phase only within a conversion.
      - The prime gate is in the logic and is checked by the logic bench and the conv bench (three gates a conversion). The drift bench (two conversions 1 ms apart at ff and 85 C) is not built yet.
    * - R3
      - With 2 pF and a threshold near 0.5 V in moderate inversion the pulse's sensitivity was about 0.48 %/K, so the error budget reached 3 C and the resolution at ss and 85 C was 0.094 C to 0.099 C.

@@ -183,6 +183,13 @@ The power figures now come from the measurement script, which reads the one tran
 First tester window after reset
 -------------------------------
 
-In the speed bench at tt the count of the first tester window after reset was 7009 against 7006 ring transitions.
-The phase latches are transparent only while the ring runs, so until the first gate they hold their power-up state, and P0 is taken from that state. When the gate opens they jump to the ring's real state.
-Nothing is fixed yet. Three counts are 0.04 % of the speed figure, and a prime on entry to test mode is the candidate fix. The case stands in signoff/pending as test_first_window.
+In the first CI run of the speed deck, the first tester window after reset counted 6371, 7009 and 7694 against 6368, 7006 and 7690 ring transitions (ss, tt, ff).
+The phase latches are transparent only while the ring runs, so until the first gate they hold their power-up state, and P0 was taken from that state. When the gate opened they jumped to the ring's real state.
+Entering test mode now primes the ring for 8 cycles as a conversion does, and P0 is taken two cycles after the prime, with busy high until then. The row speed_count_error holds the count to the ring's transitions within 1, and in lone speed runs the counts now equal them at every corner (6369, 7007 and 7692).
+
+Co-simulation behind the analog solver at ss
+--------------------------------------------
+
+The first CI run of the conv deck at trtol 7 converted at ss (ratio 0.915, count_error 0), but ngspice printed "XSPICE time is behind vtime" and the Icarus shim "time reversal" at the two clock edges that raise and drop done, so signoff voided the run.
+After the window the analog side is quiet and takes long steps. When such a step passes a clock edge at which the logic's outputs change, d_cosim cuts it back to just after that edge, and where the shortened step fails again, ngspice retries at a time before the edge, which the co-simulator has already passed.
+whole_chip.spice now holds a source whose corners put a time point on every clock edge and 10 ps after it, from just before the hold-off ends, so no step passes an edge and none is cut.

@@ -10,52 +10,81 @@ about 2.1 us at 27 C.
 A three-stage gated ring oscillator counts stage delays during the pulse and then during a window of exactly 128 cycles of the 32 MHz reference clock.
 The ratio of the two counts cancels the ring's process, supply and temperature dependence and gives temperature.
 The ring is never reset, so the phase left at the end of one gate starts the next and the quantization error is first-order shaped.
+From reset until its first gate the logic holds one ring node low, so the ring never starts from the balanced state that it powers up in.
 In test mode the ring runs for a window that the tester sets, and its count reads NMOS and PMOS speed together.
+Entering test mode primes the ring as a conversion does, and the tester opens its window once busy has fallen.
 
 ## Block diagram
 
 ```
              +----------------------------------- therm (vdd, vss) -----------------------------------+
              |                                                                                        |
-             |  ptat_ref --i_ramp--> ramp (3.3 pF MIM, reset switch) --v_ramp--> cmp --cmp--+         |
+             |  ptat_ref --i_ramp--> ramp (2.0 pF MIM, reset switch) --v_ramp--> cmp --cmp--+         |
              |     |  +----i_thr, i_load (threshold and sense load) ---------> cmp          |         |
              |     +-------i_cmp (bias) -------------------------------------> cmp          v         |
              |                                                                  gro_core              |
  clk, rst_n, |  therm_logic (clk domain)                --ramp_run-->  en = test_mode ? test_gate     |
  start,      |   sequencer, phase_decode, arithmetic    --window_en->       : ramp_run & !cmp         |
  test_mode,->|        ^                                 --test_sel-->         | window_en            |
- test_gate   |        |                                                 3 gated stages, MOS loads     |
-             |        +--- qa qb qc, cycles <--- gro_counter <--qc----  3 phase latches, filter on qc |
- counts,   <-|                                   (ring domain)                                        |
- flags       +----------------------------------------------------------------------------------------+
+ test_gate   |        |                                 --ring_hold->   3 gated stages, MOS loads     |
+             |        |                                                 node a held low by ring_hold  |
+ counts,   <-|        +--- qa qb qc, cycles <--- gro_counter <--qc----  3 phase latches, filter on qc |
+ flags       |                                   (ring domain)                                        |
+             +----------------------------------------------------------------------------------------+
 ```
 
 Kit standard cells (sky130_fd_sc_hd buffers and an inverter) stand between the logic and every analog block, as cells/therm.spice shows.
+The comparator's sense gate adds about 1.4 pF to the 2.0 pF of MIM on v_ramp.
 
 ## Results
 
-Every figure comes from the run named beside it, on the schematic (transistors with junction areas and estimated wire loads) unless the column says otherwise.
+Every figure below is on the schematic (transistors with junction areas and estimated wire loads) and comes from the run named beside it.
 Rows that are not met or not built are listed in signoff/pending, which CI prints.
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| conv_ratio_typ | 0.45 to 0.55 at tt | 0.535, not yet in CI | a lone conv bench run at tt (`signoff sim`), with an earlier gro_core of the same design; in CI the run exceeds signoff's 30-minute limit | schematic |
-| conv_count_error | at most 1 count | 1 at tt, not yet in CI | the same lone run; ss and ff not measured yet | schematic |
-| startup_time | at most 20 us | 10.55 / 17.13 / 10.38 us (tt / ss / ff) | startup bench | schematic |
-| startup_settle (own row) | at most 32 us | 12.02 / 17.51 / 11.88 us (tt / ss / ff) | startup bench | schematic |
-| supply_current | at most 10 uA at tt | not measured yet | power bench at tt, over the 30-minute limit in CI | schematic |
-| ring_period | at least 2.0 ns | 2.580 ns worst (ff, -20 C); 4.359 ns slowest (ss, 85 C) | ring bench at -20 C and 85 C at every corner | schematic |
-| speed_ss, speed_tt, speed_ff | at least 1000 counts | not measured yet | speed bench at 27 C and 1.8 V, over the 30-minute limit in CI | schematic (the specification asks for the extracted layout, which is not drawn yet) |
-| freeze_count_error (own row) | at most 1 count | 1 / 1 / 1 (tt / ss / ff) | freeze bench | schematic |
-| idle_current (own row) | at most 10 nA | 0.103 / 0.090 / 0.592 nA (tt / ss / ff) | idle bench | schematic |
-| logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic bench (Icarus) | RTL |
-| temperature_error, resolution, model_agreement | | not built | model and agree benches | model |
-| flow slack and violation rows | | not built | flow script | gate level |
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| conv_ratio_typ | 0.45 to 0.55 at tt | CONV_TT_RATIO | conv bench |
+| conv_ratio_corners | 0.2 to 1.5 | CONV_RATIOS (tt / ss / ff) | conv bench |
+| conv_count_error | at most 1 count | CONV_ERRORS (tt / ss / ff) | conv bench |
+| conv_escape (own row) | at most 1 ring period | CONV_ESCAPES periods (tt / ss / ff) | conv bench |
+| startup_time | at most 20 us, eight mismatch samples | 10.74 / 19.41 / 10.48 us (tt / ss / ff, worst sample) | startup bench |
+| startup_settle (own row) | at most 32 us | 12.02 / 17.51 / 11.88 us (tt / ss / ff) | startup bench |
+| ref_loop_gain, cmp_phase_margin | at most 0.5, at least 45 degrees | not built | stability bench |
+| supply_current | at most 10 uA at tt | POWER_IAVG uA, analog blocks and interface cells only, the logic not counted | power bench |
+| ring_period | at least 2.0 ns | 2.618 ns fastest (ff, -20 C), 4.439 ns slowest (ss, 85 C) | ring bench at -20 C and 85 C at every corner |
+| speed_ss, speed_tt, speed_ff | at least 1000 counts | SPEED_COUNTS (ss / tt / ff) | speed bench at 27 C and 1.8 V (the specification asks for the extracted layout, which is not drawn yet) |
+| speed rise goals | at least 1.10 | SPEED_RISES (ss to tt, tt to ff) | speed bench |
+| freeze_count_error (own row) | at most 1 count | 1 / 1 / 1 (tt / ss / ff) | freeze bench |
+| idle_current (own row) | at most 10 nA | 0.105 / 0.091 / 0.597 nA (tt / ss / ff) | idle bench |
+| logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic bench (Icarus, on the RTL) |
+| temperature_error, resolution, model_agreement | | not built | model and agree benches |
+| flow slack and violation rows | | not built | flow script |
 
-Unless the run column says otherwise, the figures come from the signoff run of .ci/run on a clean clone (signoff 1.6c, fixed seed 1).
-A whole-circuit run (conv, speed, power) takes about 35 CPU minutes, so these rows stand in signoff/pending until the conversion deck is made cheaper.
-The ring draws 86 uA while running at tt and 119 uA at ff and -20 C (ring bench).
-The cmp bench at tt gives a pulse of 2.14 us, a threshold of 315 mV and a comparator delay of 31 ns.
+Unless the run column says otherwise, the figures come from the signoff run of .ci/run on a clean clone (signoff 1.6c, fixed seed 1), and from the schematic.
+The power bench at tt gives an idle current of POWER_IDLE uA and a conversion charge of POWER_CHARGE nC, with the ring running for POWER_RING us.
+The ring draws 87 uA while running at tt and -20 C, and 118 uA at ff and -20 C (ring bench).
+
+## Run time
+
+The whole-circuit decks run the 64 us hold-off at a maximum step of 20 ns and the ring at about 50 ps.
+ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present.
+The conv and power decks set it back to 7, because their ratio, pulse, count error and average current hold against trtol 1, while the ring runs about 1 % slow there, so those decks print the raw counts and the ring period for diagnosis only.
+The speed deck, whose figure is a raw count, keeps trtol 1.
+These runs at tt prove the settings. They are lone decks with a copy of signoff's netlist, seven or eight of them sharing the 8 cores, made before whole_chip.spice put a time point on every clock edge (doc/failures.rst).
+
+| Deck | Setting | Figures | CPU time |
+|---|---|---|---|
+| conv | trtol 7, hold-off at 20 ns steps | ratio 0.534545, pulse 2.13803 us, count_error 1, escape 0.33 periods | 811 s |
+| conv | trtol 1, hold-off at 20 ns steps | ratio 0.534685, pulse 2.13806 us, count_error 1, escape 0.31 periods, period 3.42552 ns | 1,733 s |
+| conv | trtol 1, hold-off at 2 ns steps | ratio 0.534685, pulse 2.13806 us, count_error 1, period 3.42551 ns | 1,810 s |
+| power | trtol 7 | 2.64351 uA | 762 s |
+| power | trtol 1 | 2.63189 uA | 1,712 s |
+| speed | trtol 1 | count 7009 | 1,127 s |
+| speed | trtol 1, reltol 2e-4 | count 7009 | 2,052 s |
+
+A conversion at tt still takes more than the 5 CPU minutes aimed at, and conv_cpu_time stands in signoff/pending (doc/failures.rst gives the attempts).
+
+CPU_TABLE
 
 ## Files
 
@@ -74,7 +103,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 `signoff` judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off.
 A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
-One conversion at tt:
+One conversion at tt, about 14 CPU minutes:
 
     make cosim
     signoff sim signoff/therm.toml conv --corner tt
