@@ -136,8 +136,8 @@ def logic_counts(table, done_time):
             int(round(value_at(time, column(table, "count_window"), when))))
 
 
-def measure_conversion(table):
-    vdd = supply(table)
+def conversion_gates(table, vdd):
+    """Openings of the prime, the sense gate and the window, and the time of done."""
     time = column(table, "time")
     gates = rising(time, column(table, ENABLE), 0.3 * vdd, 0.7 * vdd)
     dones = rising(time, column(table, DONE), 0.3 * vdd, 0.7 * vdd)
@@ -146,16 +146,23 @@ def measure_conversion(table):
     gates = [when for when in gates if when < dones[0]]
     if len(gates) != 3:
         raise MeasureError(f"{len(gates)} ring gates before done, expected prime, sense and window")
+    return gates, dones[0]
+
+
+def measure_conversion(table):
+    vdd = supply(table)
+    time = column(table, "time")
+    gates, done = conversion_gates(table, vdd)
     ring = ring_edges(table, vdd)
     ring_sense = between(ring, gates[1], gates[2])
-    ring_window = between(ring, gates[2], dones[0])
-    count_sense, count_window = logic_counts(table, dones[0])
+    ring_window = between(ring, gates[2], done)
+    count_sense, count_window = logic_counts(table, done)
     if count_sense == 0 or count_window == 0:
         raise MeasureError(f"a zero count: count_sense {count_sense}, count_window {count_window}")
 
     start = crossing(time, column(table, RAMP_RUN), 0.5 * vdd, gates[0])
     stop = crossing(time, column(table, COMPARATOR), 0.5 * vdd, start)
-    period = ring_period(table, vdd, gates[2], dones[0])
+    period = ring_period(table, vdd, gates[2], done)
     escape = ring[ring >= gates[0]]
     if len(escape) == 0:
         raise MeasureError("the ring never moved after the prime opened")
@@ -185,8 +192,7 @@ def measure_power(table):
     vdd = supply(table)
     time = column(table, "time")
     current = -column(table, SUPPLY)
-    gates = rising(time, column(table, ENABLE), 0.3 * vdd, 0.7 * vdd)
-    done = rising(time, column(table, DONE), 0.3 * vdd, 0.7 * vdd)[0]
+    gates, done = conversion_gates(table, vdd)
     start, stop = gates[0] - BEFORE_PRIME, done + AFTER_DONE
     idle_start, idle_stop = done + IDLE_FROM, time[-1]
     if idle_stop - idle_start < IDLE_LEAST:
