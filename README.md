@@ -43,17 +43,18 @@ Rows that are not met or not built are listed in signoff/pending, which CI print
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| conv_ratio_typ | 0.45 to 0.55 at tt | CONV_TT_RATIO | conv bench |
-| conv_ratio_corners | 0.2 to 1.5 | CONV_RATIOS (tt / ss / ff) | conv bench |
-| conv_count_error | at most 1 count | CONV_ERRORS (tt / ss / ff) | conv bench |
-| conv_escape (own row) | at most 1 ring period | CONV_ESCAPES periods (tt / ss / ff) | conv bench |
+| conv_ratio_typ | 0.45 to 0.55 at tt | 0.534592 (pulse 2.138 us) | conv bench |
+| conv_ratio_corners | 0.2 to 1.5 | 0.5346 / 0.9154 / 0.2649 (tt / ss / ff) | conv bench |
+| conv_count_error | at most 1 count | 0 / 0 / 0 (tt / ss / ff) | conv bench |
+| conv_escape (own row) | at most 1 ring period | 0.30 / 0.29 / 0.57 periods (tt / ss / ff) | conv bench |
 | startup_time | at most 20 us, eight mismatch samples | 10.74 / 19.41 / 10.48 us (tt / ss / ff, worst sample) | startup bench |
 | startup_settle (own row) | at most 32 us | 12.02 / 17.51 / 11.88 us (tt / ss / ff) | startup bench |
 | ref_loop_gain, cmp_phase_margin | at most 0.5, at least 45 degrees | not built | stability bench |
-| supply_current | at most 10 uA at tt | POWER_IAVG uA, analog blocks and interface cells only, the logic not counted | power bench |
+| supply_current | at most 10 uA at tt | 2.64 uA, analog blocks and interface cells only, the logic not counted | power bench |
 | ring_period | at least 2.0 ns | 2.618 ns fastest (ff, -20 C), 4.439 ns slowest (ss, 85 C) | ring bench at -20 C and 85 C at every corner |
-| speed_ss, speed_tt, speed_ff | at least 1000 counts | SPEED_COUNTS (ss / tt / ff) | speed bench at 27 C and 1.8 V (the specification asks for the extracted layout, which is not drawn yet) |
-| speed rise goals | at least 1.10 | SPEED_RISES (ss to tt, tt to ff) | speed bench |
+| speed_ss, speed_tt, speed_ff | at least 1000 counts | 6369 / 7007 / 7692 (ss / tt / ff) | speed bench at 27 C and 1.8 V (the specification asks for the extracted layout, which is not drawn yet) |
+| speed rise goals | at least 1.10 | 1.1002, and 1.0978 short of the limit (ss to tt, tt to ff) | speed bench |
+| speed_count_error (own row) | at most 1 count | 0 / 0 / 0 (ss / tt / ff) | speed bench |
 | freeze_count_error (own row) | at most 1 count | 1 / 1 / 1 (tt / ss / ff) | freeze bench |
 | idle_current (own row) | at most 10 nA | 0.105 / 0.091 / 0.597 nA (tt / ss / ff) | idle bench |
 | logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic bench (Icarus, on the RTL) |
@@ -61,12 +62,12 @@ Rows that are not met or not built are listed in signoff/pending, which CI print
 | flow slack and violation rows | | not built | flow script |
 
 Unless the run column says otherwise, the figures come from the signoff run of .ci/run on a clean clone (signoff 1.6c, fixed seed 1), and from the schematic.
-The power bench at tt gives an idle current of POWER_IDLE uA and a conversion charge of POWER_CHARGE nC, with the ring running for POWER_RING us.
+The power bench at tt gives an idle current of 1.99 uA and a conversion charge of 0.668 nC, with the ring running for 6.39 us.
 The ring draws 87 uA while running at tt and -20 C, and 118 uA at ff and -20 C (ring bench).
 
 ## Run time
 
-The whole-circuit decks run the 64 us hold-off at a maximum step of 20 ns and the ring at about 50 ps.
+The whole-circuit decks run the 64 us hold-off at a maximum step of 20 ns, and from just before its end they put a time point on every clock edge.
 ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present.
 The conv and power decks set it back to 7, because their ratio, pulse, count error and average current hold against trtol 1, while the ring runs about 1 % slow there, so those decks print the raw counts and the ring period for diagnosis only.
 The speed deck, whose figure is a raw count, keeps trtol 1.
@@ -84,7 +85,16 @@ These runs at tt prove the settings. They are lone decks with a copy of signoff'
 
 A conversion at tt still takes more than the 5 CPU minutes aimed at, and conv_cpu_time stands in signoff/pending (doc/failures.rst gives the attempts).
 
-CPU_TABLE
+In the CI run that made the results above (.ci/run on a clean clone with an empty HOME, on this 8-core machine), .ci/run took 25 minutes of wall time and 139 CPU minutes.
+The whole-circuit decks took 117 of those minutes, as ngspice's own analysis times show.
+
+| Deck | tt | ss | ff |
+|---|---|---|---|
+| conv | 893 s | 977 s | 843 s |
+| power | 846 s | | |
+| speed (27 C, 1.8 V) | 1,178 s | 1,036 s | 1,265 s |
+
+No 2-core machine was tried. At 139 CPU minutes the run would need at least 70 minutes there, and the `minutes` of the whole-circuit benches (45 for conv and power, 60 for speed) are more than twice the slowest deck's 21 minutes in this run.
 
 ## Files
 
