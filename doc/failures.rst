@@ -162,7 +162,7 @@ Three changes were tried against the target of 5 CPU minutes for a conversion at
 2. trtol 7 (`set xtrtol=7`) in the conv and power decks cut the iterations of a conversion from 1.01 million to 390,000. At tt the ratio moved by 0.026 % (0.534545 against 0.534685), the pulse by 0.0014 %, and count_error was 1 in both runs, but the ring ran 1.05 % slow and the raw counts fell by 1 %, so those decks print the counts and the period for diagnosis only. The speed deck, whose figure is a raw count, keeps trtol 1.
 3. With the ring held from reset (see the next entry), the hold-off runs at a maximum step of 20 ns instead of 2 ns, which cuts its cost from about 150 s to 16 s and changed no count at trtol 1.
 
-A conversion at tt now takes 811 CPU seconds in a lone run with seven other runs on the machine, and 893 in CI, so the target is still missed, and the row stays in signoff/pending as conv_cpu_time.
+A conversion at tt now takes 811 CPU seconds in a lone run with seven other runs on the machine, and 845 in CI, so the target is still missed, and the row stays in signoff/pending as conv_cpu_time.
 The remaining cost is the ring itself, and a cheaper conversion needs a cheaper ring model or fewer devices switching with it.
 
 Ring started from its power-up balance

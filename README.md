@@ -71,7 +71,7 @@ The whole-circuit decks run the 64 us hold-off at a maximum step of 20 ns, and f
 ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present.
 The conv and power decks set it back to 7, because their ratio, pulse, count error and average current hold against trtol 1, while the ring runs about 1 % slow there, so those decks print the raw counts and the ring period for diagnosis only.
 The speed deck, whose figure is a raw count, keeps trtol 1.
-These runs at tt prove the settings. They are lone decks with a copy of signoff's netlist, seven or eight of them sharing the 8 cores, made before whole_chip.spice put a time point on every clock edge (doc/failures.rst).
+These runs at tt prove the settings. They are lone decks with a copy of signoff's netlist, seven or eight of them sharing the 8 cores, made before whole_chip.spice put a time point on every clock edge and, for the speed deck, before test mode primed the ring (doc/failures.rst).
 
 | Deck | Setting | Figures | CPU time |
 |---|---|---|---|
@@ -85,16 +85,16 @@ These runs at tt prove the settings. They are lone decks with a copy of signoff'
 
 A conversion at tt still takes more than the 5 CPU minutes aimed at, and conv_cpu_time stands in signoff/pending (doc/failures.rst gives the attempts).
 
-In the CI run that made the results above (.ci/run on a clean clone with an empty HOME, on this 8-core machine), .ci/run took 25 minutes of wall time and 139 CPU minutes.
-The whole-circuit decks took 117 of those minutes, as ngspice's own analysis times show.
+In the CI run that made the results above (.ci/run on a clean clone with an empty HOME, on this 8-core machine), .ci/run took 26 minutes of wall time and 141 CPU minutes.
+The whole-circuit decks took 120 of those minutes, as ngspice's own analysis times show.
 
 | Deck | tt | ss | ff |
 |---|---|---|---|
-| conv | 893 s | 977 s | 843 s |
-| power | 846 s | | |
-| speed (27 C, 1.8 V) | 1,178 s | 1,036 s | 1,265 s |
+| conv | 845 s | 944 s | 828 s |
+| power | 876 s | | |
+| speed (27 C, 1.8 V) | 1,229 s | 1,105 s | 1,352 s |
 
-No 2-core machine was tried. At 139 CPU minutes the run would need at least 70 minutes there, and the `minutes` of the whole-circuit benches (45 for conv and power, 60 for speed) are more than twice the slowest deck's 21 minutes in this run.
+No 2-core machine was tried. At 141 CPU minutes the run would need at least 71 minutes there, and the `minutes` of the whole-circuit benches (45 for conv and power, 60 for speed) are more than twice each deck's slowest run here.
 
 ## Files
 
