@@ -5,7 +5,8 @@ whole conversion on transistors after the reset hold-off
 
 * ngspice drops trtol from 7 to 1 once XSPICE devices are present. At 7 a conversion needs 2.5 times
 * fewer iterations, and the ratio, the pulse and the count error hold against trtol 1, but the ring
-* runs about 1 % slow, so no figure of this deck rests on the raw counts or the period.
+* runs about 1 % slow, so the raw counts and the period are printed for diagnosis only. The escape
+* time is given in those periods, and its 1 % error is far inside its one-period limit.
 .control
 set xtrtol=7
 .endc
