@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-RING_NODES = ("v(xtherm.xgro.a)", "v(xtherm.xgro.b)", "v(xtherm.xgro.c)")
-ENABLE = "v(xtherm.xgro.en)"
+RING_NODES = ("v(xtherm.xring.xgro.a)", "v(xtherm.xring.xgro.b)", "v(xtherm.xring.xgro.c)")
+ENABLE = "v(xtherm.xring.xgro.en)"
 RAMP_RUN = "v(xtherm.ramp_run)"
 COMPARATOR = "v(xtherm.cmp)"
 DONE = "v(done)"
