@@ -4,7 +4,7 @@ IVFLAGS  := -g2012 -Wall
 build := build
 rtl   := rtl/gro_counter.sv rtl/phase_decode.sv rtl/therm_logic.sv rtl/therm_digital.sv
 
-.PHONY: all cosim logic pytest test signoff check clean
+.PHONY: all cosim logic pytest test signoff check crossings clean
 
 all: cosim
 
@@ -34,6 +34,16 @@ signoff: cosim
 	signoff run signoff/therm.toml
 
 check: test signoff
+
+crossings := ss_cold_passives_low ss_hot ff_hot_low_supply ff_cold_passives_high sf fs
+
+# outside CI: the shortest bench of each block at the crossings of benches/crossings.toml
+crossings: cosim
+	for bench in startup cmp ring idle; do \
+	  for corner in $(crossings); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf $(build)
