@@ -1,0 +1,503 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# frequency grid of every .ac run, and the index of 1 kHz in it
+POINTS_PER_DECADE = 10
+FREQUENCY_START = 10.0
+FREQUENCY_STOP = 10e9
+PROBE_INDEX = 20
+
+# ramp steps in volts, chosen by the clamp current left as a share of its starting value
+STEP_COARSE = 0.05
+STEP_MID = 0.004
+STEP_FINE = 0.001
+SHARE_MID = 0.8
+SHARE_FINE = 0.3
+SHARE_END = 0.1
+MAX_POINTS = 120
+
+# small-signal transient checks
+REF_STEP = 1e-3
+CMP_SWING = 5e-3
+CHECK_TIME = 60e-6
+CHECK_STEP_AT = 10e-6
+LOAD_STEP = 2e-9
+LOAD_STEP_SHARE = 0.05
+
+LOOPS = ("ref", "cascode", "clamp")
+RUNS = ("voltage", "current")
+
+
+class StabilityError(Exception):
+    pass
+
+
+def subckt(text, name):
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        if inside:
+            if words[0].startswith("+"):
+                raise StabilityError(f"subckt {name}: continuation lines are not handled")
+            lines.append(words)
+            if words[0].lower() == ".ends":
+                return lines
+    raise StabilityError(f"no complete subckt {name} in the netlist")
+
+
+def is_mosfet(words):
+    return words[0][0].lower() in "xm" and len(words) > 5 and "fet" in words[5]
+
+
+def rewire(lines, terminal, node, new_node, keep=(), only=None):
+    """Moves one terminal (0 drain, 1 gate, 2 source) of the MOSFETs on node to new_node."""
+    names = {words[0] for words in lines}
+    for name in keep:
+        if name not in names:
+            raise StabilityError(f"device {name} to keep on {node} is not in the netlist")
+    moved = 0
+    result = []
+    for words in lines:
+        words = list(words)
+        if is_mosfet(words) and words[0] not in keep and words[1 + terminal] == node:
+            if only is None or only(words):
+                words[1 + terminal] = new_node
+                moved += 1
+        result.append(words)
+    if moved == 0:
+        raise StabilityError(f"no device terminal on {node} to move to {new_node}")
+    return result
+
+
+def loop_copy(lines, name, ports):
+    header = lines[0]
+    body = lines[1:-1]
+    return "\n".join([" ".join([".subckt", name] + header[2:] + list(ports))]
+                     + [" ".join(words) for words in body] + [f".ends {name}"])
+
+
+def ptat_ref_loop(text):
+    lines = subckt(text, "ptat_ref")
+    lines = rewire(lines, 1, "vgp", "vgp_mirror", keep=("xmp2",))
+    return loop_copy(lines, "ptat_ref_loop", ["vgp", "vgp_mirror"])
+
+
+def cmp_loop(text):
+    lines = subckt(text, "cmp")
+    lines = rewire(lines, 1, "sense_drain", "boost_gate")
+    lines = rewire(lines, 1, "gain_out", "clamp_gate")
+    lines = rewire(lines, 0, "sense_drain", "sense_channel", only=lambda words: words[2] == "v_ramp")
+    lines = rewire(lines, 0, "vss", "clamp_drain", only=lambda words: words[2] == "clamp_gate")
+    return loop_copy(lines, "cmp_loop", ["sense_drain", "boost_gate", "gain_out", "clamp_gate",
+                                         "sense_channel", "clamp_drain"])
+
+
+def tian(voltage_run, current_run):
+    """Loop gain of a negative-feedback loop from Tian's two injections.
+
+    Each run holds columns v(x), v(y) and i(vbreak), where the break source runs from the
+    loop's input y to its output x and the current source injects into x.
+    """
+    vx, vy, _ = voltage_run
+    _, _, ibreak = current_run
+    voltage_ratio = -vx / vy
+    current_ratio = (1 + ibreak) / -ibreak
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequency, gain):
+    """Least margin in degrees over the unity-gain crossings; 180 where there is none."""
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    margins = []
+    for index in range(len(frequency) - 1):
+        above = magnitude[index] >= 1.0
+        if above != (magnitude[index + 1] >= 1.0):
+            low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+            share = (0.0 - low) / (high - low)
+            crossing = phase[index] + share * (phase[index + 1] - phase[index])
+            margins.append(180.0 + crossing)
+    if magnitude[0] >= 1.0 and not margins:
+        raise StabilityError("loop gain never falls below 1 in the frequency range")
+    return min(margins) if margins else 180.0
+
+
+def read_blocks(path, columns, count):
+    """wrdata output of repeated .ac runs: frequency, then real and imaginary parts."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise StabilityError(f"cannot read {path}: {error}") from error
+    width = 1 + 2 * columns
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise StabilityError(f"{path}: unparsed row: {error}") from error
+    if data.ndim != 2 or data.shape[1] != width:
+        raise StabilityError(f"{path}: expected {width} columns")
+    if data.shape[0] != count * frequency_count():
+        raise StabilityError(f"{path}: {data.shape[0]} rows, expected {count} runs of {frequency_count()}")
+    if not np.all(np.isfinite(data)):
+        raise StabilityError(f"{path}: value that is not finite")
+    blocks = data.reshape(count, frequency_count(), width)
+    frequency = blocks[0, :, 0]
+    if not np.allclose(blocks[:, :, 0], frequency):
+        raise StabilityError(f"{path}: runs on different frequency grids")
+    values = blocks[:, :, 1::2] + 1j * blocks[:, :, 2::2]
+    return frequency, values
+
+
+def frequency_count():
+    decades = math.log10(FREQUENCY_STOP / FREQUENCY_START)
+    return int(round(decades * POINTS_PER_DECADE)) + 1
+
+
+POINT_FIELDS = ("index", "v_ramp", "i_overlap", "i_overlap_next", "i_clamp", "i_ramp", "v_decide",
+                "v_load", "c_node", "c_dg", "v_sense_drain", "v_gain_out", "v_vgp")
+
+
+def read_points(log):
+    points = []
+    for line in log.splitlines():
+        words = line.split()
+        if words and words[0] == "point":
+            if len(words) != 1 + len(POINT_FIELDS):
+                raise StabilityError(f"garbled point line: {line}")
+            try:
+                points.append(dict(zip(POINT_FIELDS, map(float, words[1:]))))
+            except ValueError as error:
+                raise StabilityError(f"garbled point line: {line}") from error
+    if not points:
+        raise StabilityError("the sweep printed no operating point")
+    for number, point in enumerate(points):
+        if point["index"] != number:
+            raise StabilityError(f"operating point {number} is missing")
+    return points
+
+
+def ramp_range(points):
+    """Points from reset to the last one where the clamp still carries SHARE_END of its start."""
+    start = points[0]["i_clamp"]
+    if not start > 0:
+        raise StabilityError(f"the clamp carries no current at reset ({start:g} A)")
+    inside = []
+    for point in points:
+        if point["i_clamp"] < SHARE_END * start:
+            return inside
+        if point["v_decide"] > point["v_load"]:
+            raise StabilityError(f"the comparator latched at v_ramp = {point['v_ramp']:g} V")
+        inside.append(point)
+    raise StabilityError("the sweep ended before the clamp current fell to its end share")
+
+
+def loop_gains(directory, count):
+    gains = {}
+    for loop in LOOPS:
+        runs = []
+        for run in RUNS:
+            frequency, values = read_blocks(Path(directory) / f"{loop}_{run}.txt", 3, count)
+            runs.append(values)
+        gains[loop] = np.array([tian(runs[0][k].T, runs[1][k].T) for k in range(count)])
+    return frequency, gains
+
+
+def sweep_deck(header, netlist, loops, nodeset):
+    control = f"""
+.control
+set num_threads=1
+set appendwrite
+set wr_singlescale
+let v = 0
+let iov = 0
+let start = 0
+let dv = {STEP_COARSE}
+let k = 0
+let done = 0
+let pass = 0
+let iramp = 0
+let cnode = 0
+let cdg = 0
+let iclamp = 0
+let vdecide = 0
+let vload = 0
+let vsd = 0
+let vgo = 0
+let vgp = 0
+let iovnext = 0
+
+while const.pass < 2
+  alter @vset[dc] = 0
+  alter @iov[dc] = $&const.iov
+  op
+  let const.iramp = i(vramp_meas)
+  alter @iprobe[acmag] = 1
+  ac dec {POINTS_PER_DECADE} {FREQUENCY_START} {FREQUENCY_STOP}
+  let w = 2 * pi * real(frequency[{PROBE_INDEX}])
+  let const.cnode = imag(1 / v(v_ramp)[{PROBE_INDEX}]) / w
+  let const.cdg = -imag(i(vsense)[{PROBE_INDEX}] / v(v_ramp)[{PROBE_INDEX}]) / w
+  alter @iprobe[acmag] = 0
+  let const.iov = const.cdg * const.iramp / const.cnode
+  destroy all
+  let const.pass = const.pass + 1
+end
+
+while const.done < 1
+  alter @vset[dc] = $&const.v
+  alter @iov[dc] = $&const.iov
+  op
+  let const.iclamp = i(vclamp)
+  let const.iramp = i(vramp_meas)
+  let const.vdecide = v(xdut.decide)
+  let const.vload = v(i_load)
+  let const.vsd = v(sense_drain)
+  let const.vgo = v(gain_out)
+  let const.vgp = v(vgp)
+  alter @iprobe[acmag] = 1
+  ac dec {POINTS_PER_DECADE} {FREQUENCY_START} {FREQUENCY_STOP}
+  let w = 2 * pi * real(frequency[{PROBE_INDEX}])
+  let const.cnode = imag(1 / v(v_ramp)[{PROBE_INDEX}]) / w
+  let const.cdg = -imag(i(vsense)[{PROBE_INDEX}] / v(v_ramp)[{PROBE_INDEX}]) / w
+  alter @iprobe[acmag] = 0
+  let const.iovnext = const.cdg * const.iramp / const.cnode
+  echo point $&const.k $&const.v $&const.iov $&const.iovnext $&const.iclamp $&const.iramp $&const.vdecide $&const.vload $&const.cnode $&const.cdg $&const.vsd $&const.vgo $&const.vgp
+"""
+    for loop, (source, current) in loops.items():
+        for run, (first, second) in zip(RUNS, ((source, current), (current, source))):
+            x, y = LOOP_NODES[loop]
+            control += f"""  alter @{first}[acmag] = 1
+  ac dec {POINTS_PER_DECADE} {FREQUENCY_START} {FREQUENCY_STOP}
+  wrdata {loop}_{run}.txt v({x}) v({y}) i({source})
+  alter @{first}[acmag] = 0
+"""
+    control += f"""  if const.k = 0
+    let const.start = const.iclamp
+  end
+  let share = const.iclamp / const.start
+  if share < {SHARE_END}
+    let const.done = 1
+  end
+  let const.dv = {STEP_COARSE}
+  if share < {SHARE_MID}
+    let const.dv = {STEP_MID}
+  end
+  if share < {SHARE_FINE}
+    let const.dv = {STEP_FINE}
+  end
+  let const.iov = const.iovnext
+  let const.v = const.v + const.dv
+  let const.k = const.k + 1
+  if const.k > {MAX_POINTS - 1}
+    let const.done = 1
+  end
+  destroy all
+end
+.endc
+.end
+"""
+    return f"""stability loops at operating points along the ramp
+{circuit(header, netlist, f"vrun run_src 0 {{vdd}}")}
+{nodeset}
+{control}"""
+
+
+def subckt_nodes(lines):
+    """Internal nodes of a subckt, from its device lines."""
+    ports = set(lines[0][2:])
+    nodes = set()
+    for words in lines[1:-1]:
+        kind = words[0][0].lower()
+        if kind == "x":
+            terminals = [word for word in words[1:] if "=" not in word][:-1]
+        elif kind in "crlvi":
+            terminals = words[1:3]
+        else:
+            raise StabilityError(f"device {words[0]} of an unknown kind")
+        nodes.update(terminals)
+    return sorted(nodes - ports - {"0"})
+
+
+def circuit(header, netlist, run_source):
+    text = Path(netlist).read_text()
+    return f"""
+.include {header}
+.include {netlist}
+{ptat_ref_loop(text)}
+{cmp_loop(text)}
+
+vsupply supply 0 {{vdd}}
+rsupply supply vdd 1
+vground vss 0 0
+
+xref vdd vss i_ramp i_thr i_load i_cmp vgp vgp_mirror ptat_ref_loop
+vref_break vgp_mirror vgp dc 0 ac 0
+iref_break 0 vgp dc 0 ac 0
+
+* the inductor sets the ramp's level and leaves the node floating at every analysed frequency
+vramp_meas i_ramp v_ramp 0
+xramp v_ramp reset vss ramp
+vset ramp_set 0 dc 0
+lset ramp_set v_ramp 1e9
+iprobe 0 v_ramp dc 0 ac 0
+
+{run_source}
+xrun run_src vss vss vdd vdd run sky130_fd_sc_hd__buf_2
+xreset run_src vss vss vdd vdd reset sky130_fd_sc_hd__inv_1
+
+xdut vdd vss v_ramp i_thr i_load i_cmp run out sense_drain boost_gate gain_out clamp_gate sense_channel clamp_drain cmp_loop
+vsense sense_drain sense_channel 0
+vclamp clamp_drain vss 0
+iov 0 sense_drain dc 0
+vcascode_break boost_gate sense_drain dc 0 ac 0
+icascode_break 0 sense_drain dc 0 ac 0
+vclamp_break clamp_gate gain_out dc 0 ac 0
+iclamp_break 0 gain_out dc 0 ac 0
+
+xout out vss vss vdd vdd out_buf sky130_fd_sc_hd__buf_2
+cload out vss 5f
+
+cw_v_ramp v_ramp vss 4f
+cw_i_thr i_thr vss 3f
+cw_i_load i_load vss 3f
+cw_i_cmp i_cmp vss 3f
+cw_reset reset vss 3f
+cw_run run vss 6f
+"""
+
+
+TOP_NODES = ("i_ramp", "i_thr", "i_load", "i_cmp", "vgp", "vgp_mirror", "v_ramp", "reset", "run",
+             "sense_drain", "boost_gate", "gain_out", "clamp_gate", "sense_channel", "out", "out_buf")
+
+
+def settle_deck(header, netlist):
+    """Run raised with the ramp held at reset level, to find the state before the trip."""
+    text = Path(netlist).read_text()
+    names = list(TOP_NODES)
+    names += [f"xref.{node}" for node in subckt_nodes(subckt(text, "ptat_ref"))]
+    names += [f"xdut.{node}" for node in subckt_nodes(subckt(text, "cmp"))]
+    names = [name for name in names if name not in ("xdut.sense_drain", "xdut.gain_out", "xref.vgp")]
+    prints = "\n".join(f"print v({name})[last]" for name in names)
+    return names, f"""state before the trip
+{circuit(header, netlist, "vrun run_src 0 pwl(0 0 0.2u 0 0.21u {vdd})")}
+.control
+set num_threads=1
+tran 1n 2u
+let last = length(time) - 1
+{prints}
+.endc
+.end
+"""
+
+
+def read_nodes(log, names):
+    values = {}
+    for line in log.splitlines():
+        found = re.fullmatch(r"v\((\S+)\)\[last\] = (\S+)", line.strip())
+        if found:
+            try:
+                values[found.group(1)] = float(found.group(2))
+            except ValueError as error:
+                raise StabilityError(f"garbled node line: {line}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise StabilityError(f"the settling run gave no value for {', '.join(missing)}")
+    return values
+
+
+def nodeset_lines(values):
+    items = [f"v({name})={value:.5g}" for name, value in sorted(values.items())
+             if name not in ("v_ramp", "run", "reset")]
+    return "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+
+
+LOOP_NODES = {"ref": ("vgp", "vgp_mirror"), "cascode": ("sense_drain", "boost_gate"),
+              "clamp": ("gain_out", "clamp_gate")}
+LOOP_SOURCES = {"ref": ("vref_break", "iref_break"), "cascode": ("vcascode_break", "icascode_break"),
+                "clamp": ("vclamp_break", "iclamp_break")}
+
+
+def summarize(frequency, gains, points, inside):
+    """Figures over the ramp: the reference's peak positive loop gain and the comparator's least margin."""
+    count = len(inside)
+    ref = -gains["ref"][:count]
+    margins = {loop: [phase_margin(frequency, gains[loop][k]) for k in range(count)]
+               for loop in ("cascode", "clamp")}
+    least = {loop: int(np.argmin(values)) for loop, values in margins.items()}
+    overlap = [abs(point["i_overlap_next"] / point["i_overlap"] - 1) for point in inside[1:]]
+    return {
+        "ref_loop_gain": float(np.max(np.abs(ref))),
+        "ref_loop_gain_dc": float(np.max(ref[:, 0].real)),
+        "cmp_margin_deg": float(min(min(values) for values in margins.values())),
+        "cascode_margin_deg": float(margins["cascode"][least["cascode"]]),
+        "cascode_worst_v": inside[least["cascode"]]["v_ramp"],
+        "cascode_gain_dc": float(gains["cascode"][least["cascode"]][0].real),
+        "clamp_margin_deg": float(margins["clamp"][least["clamp"]]),
+        "clamp_worst_v": inside[least["clamp"]]["v_ramp"],
+        "clamp_gain_dc": float(gains["clamp"][least["clamp"]][0].real),
+        "ramp_end_v": inside[-1]["v_ramp"],
+        "clamp_start_na": points[0]["i_clamp"] * 1e9,
+        "overlap_na": inside[-1]["i_overlap"] * 1e9,
+        "overlap_step_change": float(max(overlap)) if overlap else 0.0,
+        "points": count,
+    }
+
+
+def run_ngspice(deck, directory, name):
+    path = Path(directory) / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (Path(directory) / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise StabilityError(f"ngspice {name} exited with {result.returncode}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "no such vector" in lowered \
+                or "singular matrix" in lowered or "timestep too small" in lowered:
+            raise StabilityError(f"ngspice {name}: {line.strip()}")
+    return log
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        directory = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise StabilityError(f"signoff environment incomplete: {error}") from error
+    Path(directory, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    for loop in LOOPS:
+        for run in RUNS:
+            Path(directory, f"{loop}_{run}.txt").unlink(missing_ok=True)
+
+    names, deck = settle_deck(header, netlist)
+    nodeset = nodeset_lines(read_nodes(run_ngspice(deck, directory, "settle"), names))
+    log = run_ngspice(sweep_deck(header, netlist, LOOP_SOURCES, nodeset), directory, "sweep")
+    points = read_points(log)
+    frequency, gains = loop_gains(directory, len(points))
+    inside = ramp_range(points)
+
+    figures = summarize(frequency, gains, points, inside)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except StabilityError as error:
+        print(f"stability: {error}", file=sys.stderr)
+        sys.exit(1)
