@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-# frequency grid of every .ac run, and the index of 1 kHz in it
+# frequency grid of every .ac run, and the index of 100 Hz in it
 POINTS_PER_DECADE = 10
 FREQUENCY_START = 10.0
 FREQUENCY_STOP = 10e9
-PROBE_INDEX = 20
+PROBE_INDEX = 10
 
 # ramp steps in volts, chosen by the clamp current left as a share of its starting value
 STEP_COARSE = 0.05

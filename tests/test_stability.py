@@ -1,0 +1,147 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import stability  # noqa: E402
+
+
+def two_port(g, y_in, y_out):
+    """Tian's two runs on a unilateral loop: y drives a transconductance g into x."""
+    voltage_y = 1 / (1 + (g + y_in) / y_out)
+    voltage_run = (voltage_y - 1, voltage_y, -y_in * voltage_y)
+    node = 1 / (y_in + y_out + g)
+    current_run = (node, node, -y_in * node)
+    return [np.array([value], dtype=complex) for value in voltage_run], \
+        [np.array([value], dtype=complex) for value in current_run]
+
+
+def test_tian_known_loop():
+    voltage_run, current_run = two_port(1e-3, 0.5e-6, 1e-6)
+    gain = stability.tian(voltage_run, current_run)
+    assert gain[0].real == pytest.approx(1e-3 / 1.5e-6, rel=1e-9)
+
+
+def test_tian_positive_feedback_is_negative():
+    voltage_run, current_run = two_port(-0.4e-6, 0.2e-6, 1e-6)
+    gain = stability.tian(voltage_run, current_run)
+    assert gain[0].real == pytest.approx(-0.4 / 1.2, rel=1e-9)
+
+
+def two_pole(frequency, dc, first, second):
+    s = 1j * frequency
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def grid():
+    return np.logspace(1, 10, 91)
+
+
+def expected_margin(dc, first, second):
+    fine = np.logspace(1, 10, 200001)
+    gain = two_pole(fine, dc, first, second)
+    crossing = np.argmin(np.abs(np.abs(gain) - 1))
+    return 180 + np.degrees(np.angle(gain[crossing]))
+
+
+def test_phase_margin_two_poles():
+    margin = stability.phase_margin(grid(), two_pole(grid(), 100, 1e4, 1e6))
+    assert margin == pytest.approx(expected_margin(100, 1e4, 1e6), abs=0.5)
+    assert 50 < margin < 60
+
+
+def test_phase_margin_without_crossing():
+    assert stability.phase_margin(grid(), two_pole(grid(), 0.5, 1e4, 1e6)) == 180.0
+
+
+def test_phase_margin_gain_never_falls():
+    with pytest.raises(stability.StabilityError):
+        stability.phase_margin(grid(), np.full(91, 5.0 + 0j))
+
+
+def points(count):
+    return [{"index": k, "v_ramp": 0.1 * k, "i_overlap": 50e-9, "i_overlap_next": 50e-9,
+             "i_clamp": 200e-9 - 11e-9 * k, "v_decide": 0.01, "v_load": 1.0} for k in range(count)]
+
+
+def test_summary_picks_worst_in_both_orders():
+    frequency = grid()
+    good = two_pole(frequency, 100, 1e4, 1e7)
+    poor = two_pole(frequency, 100, 1e4, 1e6)
+    reference = -two_pole(frequency, 0.3, 1e5, 1e7)
+    for order in ((good, poor), (poor, good)):
+        gains = {"ref": np.array([reference, reference * 1.2]),
+                 "cascode": np.array(order), "clamp": np.array([good, good])}
+        figures = stability.summarize(frequency, gains, points(2), points(2))
+        assert figures["cmp_margin_deg"] == pytest.approx(expected_margin(100, 1e4, 1e6), abs=0.5)
+        assert figures["cascode_worst_v"] == pytest.approx(0.0 if order[0] is poor else 0.1)
+        assert figures["ref_loop_gain"] == pytest.approx(0.36, rel=1e-6)
+
+
+def test_ramp_range_stops_at_end_share():
+    sweep = points(20)
+    inside = stability.ramp_range(sweep)
+    assert inside[-1]["i_clamp"] >= 0.1 * sweep[0]["i_clamp"]
+    assert len(inside) == 17
+
+
+def test_ramp_range_latched_fails():
+    sweep = points(20)
+    sweep[3]["v_decide"] = 1.8
+    with pytest.raises(stability.StabilityError):
+        stability.ramp_range(sweep)
+
+
+def test_ramp_range_short_sweep_fails():
+    with pytest.raises(stability.StabilityError):
+        stability.ramp_range(points(5))
+
+
+def test_read_points_garbled():
+    with pytest.raises(stability.StabilityError):
+        stability.read_points("point 0 0.1 x")
+    with pytest.raises(stability.StabilityError):
+        stability.read_points("no points here")
+
+
+def test_read_blocks_rejects_bad_files(tmp_path):
+    with pytest.raises(stability.StabilityError):
+        stability.read_blocks(tmp_path / "missing.txt", 3, 1)
+    rows = [" ".join(["1.0"] * 7) for _ in range(stability.frequency_count())]
+    good = tmp_path / "good.txt"
+    good.write_text("\n".join(rows))
+    frequency, values = stability.read_blocks(good, 3, 1)
+    assert values.shape == (1, stability.frequency_count(), 3)
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(rows[:-1]))
+    with pytest.raises(stability.StabilityError):
+        stability.read_blocks(short, 3, 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(rows[:-1] + ["1.0 nan? 1 1 1 1 1"]))
+    with pytest.raises(stability.StabilityError):
+        stability.read_blocks(garbled, 3, 1)
+
+
+NETLIST = """.subckt ptat_ref vdd vss i_ramp i_thr i_load i_cmp
+xmp1 p1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6
+xmp2 p2 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6
+xmp2c vgp vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
+.ends ptat_ref
+"""
+
+
+def test_reference_break_keeps_the_diode():
+    copy = stability.ptat_ref_loop(NETLIST)
+    assert "xmp1 p1 vgp_mirror vdd vdd" in copy
+    assert "xmp2 p2 vgp vdd vdd" in copy
+    assert "xmp2c vgp vcp p2 vdd" in copy
+    assert copy.splitlines()[0].endswith("i_cmp vgp vgp_mirror")
+
+
+def test_reference_break_without_diode_fails():
+    with pytest.raises(stability.StabilityError):
+        stability.ptat_ref_loop(NETLIST.replace("xmp2 ", "xmq2 "))
+    with pytest.raises(stability.StabilityError):
+        stability.ptat_ref_loop("* empty\n")
