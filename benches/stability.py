@@ -22,14 +22,6 @@ SHARE_FINE = 0.3
 SHARE_END = 0.1
 MAX_POINTS = 120
 
-# small-signal transient checks
-REF_STEP = 1e-3
-CMP_SWING = 5e-3
-CHECK_TIME = 60e-6
-CHECK_STEP_AT = 10e-6
-LOAD_STEP = 2e-9
-LOAD_STEP_SHARE = 0.05
-
 LOOPS = ("ref", "cascode", "clamp")
 RUNS = ("voltage", "current")
 
