@@ -25,6 +25,26 @@ MAX_POINTS = 120
 LOOPS = ("ref", "cascode", "clamp")
 RUNS = ("voltage", "current")
 
+# small-signal steps of the opened loops, in volts at the loop's input
+REF_STEP = 1e-3
+CMP_SWING = 5e-3
+STEP_AT = 5e-6
+STEP_RISE = 10e-9
+STEP_STOP = 100e-6
+STEP_TIME = 50e-9
+SETTLED_SHARE = 0.8
+SETTLE_TOLERANCE = 0.01
+
+# current step into i_load during a real ramp
+RUN_AT = 0.2e-6
+RAMP_STOP = 8e-6
+LOAD_TMAX = 2e-9
+LOAD_RISE = 2e-9
+LOAD_STEP = 20e-9
+LOAD_WINDOW = 1.5e-6
+LOAD_BEFORE_TRIP = 0.1e-6
+LOAD_EARLIEST = 0.2e-6
+
 
 class StabilityError(Exception):
     pass
@@ -320,7 +340,20 @@ def subckt_nodes(lines):
     return sorted(nodes - ports - {"0"})
 
 
-def circuit(header, netlist, run_source):
+TIAN_BREAKS = """vref_break vgp_mirror vgp dc 0 ac 0
+iref_break 0 vgp dc 0 ac 0
+vcascode_break boost_gate sense_drain dc 0 ac 0
+icascode_break 0 sense_drain dc 0 ac 0
+vclamp_break clamp_gate gain_out dc 0 ac 0
+iclamp_break 0 gain_out dc 0 ac 0"""
+
+# the inductor sets the ramp's level and leaves the node floating at every analysed frequency
+RAMP_FLOATING = "lset ramp_set v_ramp 1e9"
+RAMP_HELD = "rset ramp_set v_ramp 1"
+
+
+def circuit(header, netlist, run_source, breaks=TIAN_BREAKS, ramp_hold=RAMP_FLOATING, v_ramp=0.0,
+            overlap=0.0):
     text = Path(netlist).read_text()
     return f"""
 .include {header}
@@ -333,14 +366,11 @@ rsupply supply vdd 1
 vground vss 0 0
 
 xref vdd vss i_ramp i_thr i_load i_cmp vgp vgp_mirror ptat_ref_loop
-vref_break vgp_mirror vgp dc 0 ac 0
-iref_break 0 vgp dc 0 ac 0
 
-* the inductor sets the ramp's level and leaves the node floating at every analysed frequency
 vramp_meas i_ramp v_ramp 0
 xramp v_ramp reset vss ramp
-vset ramp_set 0 dc 0
-lset ramp_set v_ramp 1e9
+vset ramp_set 0 dc {v_ramp:.6g}
+{ramp_hold}
 iprobe 0 v_ramp dc 0 ac 0
 
 {run_source}
@@ -350,11 +380,9 @@ xreset run_src vss vss vdd vdd reset sky130_fd_sc_hd__inv_1
 xdut vdd vss v_ramp i_thr i_load i_cmp run out sense_drain boost_gate gain_out clamp_gate sense_channel clamp_drain cmp_loop
 vsense sense_drain sense_channel 0
 vclamp clamp_drain vss 0
-iov 0 sense_drain dc 0
-vcascode_break boost_gate sense_drain dc 0 ac 0
-icascode_break 0 sense_drain dc 0 ac 0
-vclamp_break clamp_gate gain_out dc 0 ac 0
-iclamp_break 0 gain_out dc 0 ac 0
+iov 0 sense_drain dc {overlap:.6g}
+
+{breaks}
 
 xout out vss vss vdd vdd out_buf sky130_fd_sc_hd__buf_2
 cload out vss 5f
@@ -366,6 +394,108 @@ cw_i_cmp i_cmp vss 3f
 cw_reset reset vss 3f
 cw_run run vss 6f
 """
+
+
+def step_breaks(checked, size):
+    """The checked loop opened by an inductor, its input stepped through a capacitor; the others closed."""
+    lines = []
+    for loop, (x, y) in LOOP_NODES.items():
+        if loop == checked:
+            lines += [f"lbreak {y} {x} 1e9",
+                      f"cstep {y} step_drive 1",
+                      f"vstep step_drive 0 pwl(0 0 {STEP_AT:g} 0 {STEP_AT + STEP_RISE:g} {size:.6g})"]
+        else:
+            lines.append(f"v{loop}_break {y} {x} dc 0")
+    return "\n".join(lines)
+
+
+def step_deck(header, netlist, nodeset, loop, size, v_ramp, overlap, step):
+    x, _ = LOOP_NODES[loop]
+    return f"""small-signal step of the {loop} loop, opened at its input
+{circuit(header, netlist, "vrun run_src 0 {vdd}", step_breaks(loop, size), RAMP_HELD, v_ramp, overlap)}
+{nodeset}
+.control
+set num_threads=1
+set wr_singlescale
+option reltol=1e-6 vntol=1e-9
+save v({x})
+tran {step:g} {STEP_STOP:g}
+wrdata step_{loop}.txt v({x})
+.endc
+.end
+"""
+
+
+def load_step_deck(header, netlist, nodeset, size, step_time, name):
+    closed = "\n".join(f"v{loop}_break {y} {x} dc 0" for loop, (x, y) in LOOP_NODES.items())
+    return f"""current step at i_load during a real ramp
+{circuit(header, netlist, f"vrun run_src 0 pwl(0 0 {RUN_AT:g} 0 {RUN_AT + 0.2e-9:g} {{vdd}})", closed, "")}
+iload_step 0 i_load pwl(0 0 {step_time:.6g} 0 {step_time + LOAD_RISE:.6g} {size:.6g})
+{nodeset}
+.control
+set num_threads=1
+set wr_singlescale
+option reltol=1e-5
+save v(i_load) v(sense_drain) v(out) v(v_ramp)
+tran 1n {RAMP_STOP:g} 0 {LOAD_TMAX:g}
+wrdata {name}.txt v(i_load) v(sense_drain) v(out) v(v_ramp)
+.endc
+.end
+"""
+
+
+def read_table(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise StabilityError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != columns + 1 or data.shape[0] < 10:
+        raise StabilityError(f"{path}: expected {columns + 1} columns and a waveform")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise StabilityError(f"{path}: time does not increase")
+    return data
+
+
+def ring_ratio(time, change):
+    """Largest swing against the first peak after it, as a share of that peak, about a straight baseline."""
+    baseline = np.polyval(np.polyfit(time[len(time) // 2:], change[len(time) // 2:], 1), time)
+    swing = change - baseline
+    first = int(np.argmax(np.abs(swing)))
+    if swing[first] == 0:
+        raise StabilityError("the step left no response")
+    after = swing[first:] * np.sign(swing[first])
+    return float(max(0.0, -np.min(after)) / abs(swing[first]))
+
+
+def load_step(without, with_step, step_time):
+    """Ring ratios of i_load and sense_drain after the step, and the margin left before the trip."""
+    time = without[:, 0]
+    trip = time[np.argmax(without[:, 3] > 0.5 * np.max(without[:, 3]))]
+    if not np.max(without[:, 3]) > 1.0:
+        raise StabilityError("the comparator did not trip in the ramp with the load step")
+    end = min(step_time + LOAD_WINDOW, trip - LOAD_BEFORE_TRIP)
+    if end < step_time + 0.3e-6:
+        raise StabilityError("the load step is too close to the trip")
+    window = (time > step_time) & (time < end)
+    ratios = {}
+    for column, name in ((1, "i_load"), (2, "sense_drain")):
+        change = np.interp(time[window], with_step[:, 0], with_step[:, column]) - without[window, column]
+        ratios[name] = ring_ratio(time[window], change)
+    ramp = float(np.interp(step_time, time, without[:, 4]))
+    return ratios, ramp, float(trip)
+
+
+def step_gain(table, size, loop):
+    """DC loop gain from the opened loop's settled output; the reference's is taken positive."""
+    time, output = table[:, 0], table[:, 1]
+    if time[-1] < STEP_STOP * (1 - 1e-9):
+        raise StabilityError(f"the {loop} step run ended at {time[-1]:g} s")
+    before, late, final = np.interp([STEP_AT - 0.1e-6, STEP_STOP * SETTLED_SHARE, STEP_STOP], time, output)
+    change = final - before
+    if abs(final - late) > SETTLE_TOLERANCE * abs(change):
+        raise StabilityError(f"the {loop} loop did not settle after its step")
+    gain = change / size
+    return gain if loop == "ref" else -gain
 
 
 TOP_NODES = ("i_ramp", "i_thr", "i_load", "i_cmp", "vgp", "vgp_mirror", "v_ramp", "reset", "run",
@@ -429,13 +559,14 @@ def summarize(frequency, gains, points, inside):
     overlap = [abs(point["i_overlap_next"] / point["i_overlap"] - 1) for point in inside[1:]]
     return {
         "ref_loop_gain": float(np.max(np.abs(ref))),
-        "ref_loop_gain_dc": float(np.max(ref[:, 0].real)),
         "cmp_margin_deg": float(min(min(values) for values in margins.values())),
         "cascode_margin_deg": float(margins["cascode"][least["cascode"]]),
         "cascode_worst_v": inside[least["cascode"]]["v_ramp"],
+        "cascode_worst_index": least["cascode"],
         "cascode_gain_dc": float(gains["cascode"][least["cascode"]][0].real),
         "clamp_margin_deg": float(margins["clamp"][least["clamp"]]),
         "clamp_worst_v": inside[least["clamp"]]["v_ramp"],
+        "clamp_worst_index": least["clamp"],
         "clamp_gain_dc": float(gains["clamp"][least["clamp"]][0].real),
         "ramp_end_v": inside[-1]["v_ramp"],
         "clamp_start_na": points[0]["i_clamp"] * 1e9,
@@ -469,7 +600,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise StabilityError(f"signoff environment incomplete: {error}") from error
-    Path(directory, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    Path(directory, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
     for loop in LOOPS:
         for run in RUNS:
             Path(directory, f"{loop}_{run}.txt").unlink(missing_ok=True)
@@ -482,6 +613,29 @@ def main():
     inside = ramp_range(points)
 
     figures = summarize(frequency, gains, points, inside)
+    checks = {"ref": (0, REF_STEP)}
+    for loop in ("cascode", "clamp"):
+        index = figures[f"{loop}_worst_index"]
+        checks[loop] = (index, CMP_SWING / abs(gains[loop][index][0].real))
+    for loop, (index, size) in checks.items():
+        point = inside[index]
+        deck = step_deck(header, netlist, nodeset, loop, size, point["v_ramp"], point["i_overlap"], STEP_TIME)
+        run_ngspice(deck, directory, f"step_{loop}")
+        figures[f"{loop}_gain_step"] = step_gain(read_table(Path(directory) / f"step_{loop}.txt", 1), size, loop)
+    figures["ref_loop_gain_dc"] = float(-gains["ref"][0][0].real)
+
+    least = "cascode" if figures["cascode_margin_deg"] <= figures["clamp_margin_deg"] else "clamp"
+    worst = inside[figures[f"{least}_worst_index"]]
+    slope = worst["i_ramp"] / worst["c_node"]
+    step_time = RUN_AT + max(worst["v_ramp"], LOAD_EARLIEST * slope) / slope
+    tables = []
+    for name, size in (("load_without", 0.0), ("load_with", LOAD_STEP)):
+        run_ngspice(load_step_deck(header, netlist, nodeset, size, step_time, name), directory, name)
+        tables.append(read_table(Path(directory) / f"{name}.txt", 4))
+    ratios, ramp, trip = load_step(tables[0], tables[1], step_time)
+    figures["load_step_ramp_v"] = ramp
+    figures["load_step_ring_i_load"] = ratios["i_load"]
+    figures["load_step_ring_sense_drain"] = ratios["sense_drain"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -145,3 +145,68 @@ def test_reference_break_without_diode_fails():
         stability.ptat_ref_loop(NETLIST.replace("xmp2 ", "xmq2 "))
     with pytest.raises(stability.StabilityError):
         stability.ptat_ref_loop("* empty\n")
+
+
+def damped_extreme(frequency, decay):
+    omega = 2 * np.pi * frequency
+    when = (np.pi - np.arctan(1 / (omega * decay))) / omega
+    return np.exp(-when / decay) * abs(np.cos(omega * when))
+
+
+def test_ring_ratio_underdamped_and_damped():
+    time = np.linspace(0, 5e-6, 5001)
+    decay = np.exp(-time / 0.5e-6)
+    ringing = 1e-3 * decay * np.cos(2 * np.pi * 1e6 * time)
+    expected = damped_extreme(1e6, 0.5e-6)
+    assert stability.ring_ratio(time, ringing) == pytest.approx(expected, rel=0.02)
+    assert stability.ring_ratio(time, -ringing) == pytest.approx(expected, rel=0.02)
+    assert stability.ring_ratio(time, 1e-3 * decay) < 0.01
+
+
+def test_ring_ratio_without_response_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(stability.StabilityError):
+        stability.ring_ratio(time, np.zeros_like(time))
+
+
+def step_table(final, late):
+    time = np.array([0.0, stability.STEP_AT - 0.1e-6, stability.STEP_AT,
+                     stability.STEP_STOP * stability.SETTLED_SHARE, stability.STEP_STOP])
+    return np.column_stack([time, [1.0, 1.0, 1.0, late, final]])
+
+
+def test_step_gain_signs_and_settling():
+    assert stability.step_gain(step_table(0.99, 0.99), 2e-4, "cascode") == pytest.approx(50.0)
+    assert stability.step_gain(step_table(1.0003, 1.0003), 1e-3, "ref") == pytest.approx(0.3)
+    with pytest.raises(stability.StabilityError):
+        stability.step_gain(step_table(0.99, 0.995), 2e-4, "cascode")
+    with pytest.raises(stability.StabilityError):
+        stability.step_gain(step_table(0.99, 0.99)[:-1], 2e-4, "cascode")
+
+
+def ramp_tables(trip, step_time, ring):
+    time = np.linspace(0, 4e-6, 4001)
+    out = np.where(time > trip, 1.8, 0.0)
+    ramp = 0.15e6 * time
+    without = np.column_stack([time, np.full_like(time, 1.0), np.full_like(time, 0.3), out, ramp])
+    response = np.where(time > step_time, 1e-3 * np.exp(-(time - step_time) / 0.25e-6)
+                        * np.cos(2 * np.pi * 2e6 * (time - step_time)) * ring, 0.0)
+    with_step = without.copy()
+    with_step[:, 2] += response
+    with_step[:, 1] += np.where(time > step_time, 1e-3, 0.0)
+    return without, with_step
+
+
+def test_load_step_finds_ringing():
+    without, with_step = ramp_tables(3e-6, 0.5e-6, 1.0)
+    ratios, ramp, trip = stability.load_step(without, with_step, 0.5e-6)
+    assert ratios["sense_drain"] == pytest.approx(damped_extreme(2e6, 0.25e-6), rel=0.1)
+    assert ratios["i_load"] < 0.01
+    assert trip == pytest.approx(3e-6, abs=2e-9)
+    assert ramp == pytest.approx(0.075, rel=1e-3)
+
+
+def test_load_step_without_trip_fails():
+    without, with_step = ramp_tables(5e-6, 0.5e-6, 1.0)
+    with pytest.raises(stability.StabilityError):
+        stability.load_step(without, with_step, 0.5e-6)
