@@ -44,6 +44,7 @@ LOAD_STEP = 20e-9
 LOAD_WINDOW = 1.5e-6
 LOAD_BEFORE_TRIP = 0.1e-6
 LOAD_EARLIEST = 0.2e-6
+LOAD_LEAST_WINDOW = 0.3e-6
 
 
 class StabilityError(Exception):
@@ -467,14 +468,26 @@ def ring_ratio(time, change):
     return float(max(0.0, -np.min(after)) / abs(swing[first]))
 
 
+def trip_time(table):
+    if not np.max(table[:, 3]) > 1.0:
+        raise StabilityError("the comparator did not trip in the ramp with the load step")
+    return float(table[np.argmax(table[:, 3] > 0.5 * np.max(table[:, 3])), 0])
+
+
+def load_step_time(without, v_worst):
+    """The ramp reaches the least margin's level, but early enough for a whole window before the trip."""
+    time, ramp = without[:, 0], without[:, 4]
+    latest = trip_time(without) - LOAD_BEFORE_TRIP - LOAD_LEAST_WINDOW
+    reached = time[np.argmax(ramp >= v_worst)] if np.any(ramp >= v_worst) else latest
+    return float(min(max(reached, RUN_AT + LOAD_EARLIEST), latest))
+
+
 def load_step(without, with_step, step_time):
     """Ring ratios of i_load and sense_drain after the step, and the margin left before the trip."""
     time = without[:, 0]
-    trip = time[np.argmax(without[:, 3] > 0.5 * np.max(without[:, 3]))]
-    if not np.max(without[:, 3]) > 1.0:
-        raise StabilityError("the comparator did not trip in the ramp with the load step")
+    trip = trip_time(without)
     end = min(step_time + LOAD_WINDOW, trip - LOAD_BEFORE_TRIP)
-    if end < step_time + 0.3e-6:
+    if end < step_time + LOAD_LEAST_WINDOW * (1 - 1e-6):
         raise StabilityError("the load step is too close to the trip")
     window = (time > step_time) & (time < end)
     ratios = {}
@@ -626,12 +639,11 @@ def main():
 
     least = "cascode" if figures["cascode_margin_deg"] <= figures["clamp_margin_deg"] else "clamp"
     worst = inside[figures[f"{least}_worst_index"]]
-    slope = worst["i_ramp"] / worst["c_node"]
-    step_time = RUN_AT + max(worst["v_ramp"], LOAD_EARLIEST * slope) / slope
-    tables = []
-    for name, size in (("load_without", 0.0), ("load_with", LOAD_STEP)):
-        run_ngspice(load_step_deck(header, netlist, nodeset, size, step_time, name), directory, name)
-        tables.append(read_table(Path(directory) / f"{name}.txt", 4))
+    run_ngspice(load_step_deck(header, netlist, nodeset, 0.0, RAMP_STOP, "load_without"), directory, "load_without")
+    without = read_table(Path(directory) / "load_without.txt", 4)
+    step_time = load_step_time(without, worst["v_ramp"])
+    run_ngspice(load_step_deck(header, netlist, nodeset, LOAD_STEP, step_time, "load_with"), directory, "load_with")
+    tables = [without, read_table(Path(directory) / "load_with.txt", 4)]
     ratios, ramp, trip = load_step(tables[0], tables[1], step_time)
     figures["load_step_ramp_v"] = ramp
     figures["load_step_ring_i_load"] = ratios["i_load"]

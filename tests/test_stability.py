@@ -193,7 +193,7 @@ def ramp_tables(trip, step_time, ring):
                         * np.cos(2 * np.pi * 2e6 * (time - step_time)) * ring, 0.0)
     with_step = without.copy()
     with_step[:, 2] += response
-    with_step[:, 1] += np.where(time > step_time, 1e-3, 0.0)
+    with_step[:, 1] += np.where(time > step_time, 1e-4 + 1e-3 * np.exp(-(time - step_time) / 20e-9), 0.0)
     return without, with_step
 
 
@@ -210,3 +210,11 @@ def test_load_step_without_trip_fails():
     without, with_step = ramp_tables(5e-6, 0.5e-6, 1.0)
     with pytest.raises(stability.StabilityError):
         stability.load_step(without, with_step, 0.5e-6)
+
+
+def test_load_step_time_stays_before_the_trip():
+    without, _ = ramp_tables(3e-6, 0.5e-6, 1.0)
+    assert stability.load_step_time(without, 0.15) == pytest.approx(1e-6, abs=2e-9)
+    latest = 3e-6 - stability.LOAD_BEFORE_TRIP - stability.LOAD_LEAST_WINDOW
+    assert stability.load_step_time(without, 0.44) == pytest.approx(latest, abs=2e-9)
+    assert stability.load_step_time(without, 0.0) == pytest.approx(stability.RUN_AT + stability.LOAD_EARLIEST)
