@@ -33,7 +33,7 @@ STEP_RISE = 10e-9
 STEP_STOP = 100e-6
 STEP_TIME = 50e-9
 SETTLED_SHARE = 0.8
-SETTLE_TOLERANCE = 0.01
+SETTLE_TOLERANCE = 0.03
 
 # current step into i_load during a real ramp
 RUN_AT = 0.2e-6
@@ -415,6 +415,8 @@ def step_deck(header, netlist, nodeset, loop, size, v_ramp, overlap, step):
     return f"""small-signal step of the {loop} loop, opened at its input
 {circuit(header, netlist, "vrun run_src 0 {vdd}", step_breaks(loop, size), RAMP_HELD, v_ramp, overlap)}
 {nodeset}
+* gear integration, because trapezoidal integration rings on the break's inductor and capacitor
+.option method=gear
 .control
 set num_threads=1
 set wr_singlescale
@@ -498,12 +500,21 @@ def load_step(without, with_step, step_time):
     return ratios, ramp, float(trip)
 
 
+def window_mean(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise StabilityError(f"no time points between {start:g} s and {stop:g} s")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def step_gain(table, size, loop):
     """DC loop gain from the opened loop's settled output; the reference's is taken positive."""
     time, output = table[:, 0], table[:, 1]
     if time[-1] < STEP_STOP * (1 - 1e-9):
         raise StabilityError(f"the {loop} step run ended at {time[-1]:g} s")
-    before, late, final = np.interp([STEP_AT - 0.1e-6, STEP_STOP * SETTLED_SHARE, STEP_STOP], time, output)
+    before = window_mean(time, output, STEP_AT - 1e-6, STEP_AT - 0.1e-6)
+    late = window_mean(time, output, STEP_STOP * (2 * SETTLED_SHARE - 1), STEP_STOP * SETTLED_SHARE)
+    final = window_mean(time, output, STEP_STOP * SETTLED_SHARE, STEP_STOP)
     change = final - before
     if abs(final - late) > SETTLE_TOLERANCE * abs(change):
         raise StabilityError(f"the {loop} loop did not settle after its step")

@@ -170,9 +170,10 @@ def test_ring_ratio_without_response_fails():
 
 
 def step_table(final, late):
-    time = np.array([0.0, stability.STEP_AT - 0.1e-6, stability.STEP_AT,
-                     stability.STEP_STOP * stability.SETTLED_SHARE, stability.STEP_STOP])
-    return np.column_stack([time, [1.0, 1.0, 1.0, late, final]])
+    time = np.linspace(0, stability.STEP_STOP, 2001)
+    output = np.where(time > stability.STEP_AT, final, 1.0)
+    output[(time > 0.5 * stability.STEP_STOP) & (time < stability.STEP_STOP * stability.SETTLED_SHARE)] = late
+    return np.column_stack([time, output])
 
 
 def test_step_gain_signs_and_settling():
@@ -181,7 +182,7 @@ def test_step_gain_signs_and_settling():
     with pytest.raises(stability.StabilityError):
         stability.step_gain(step_table(0.99, 0.995), 2e-4, "cascode")
     with pytest.raises(stability.StabilityError):
-        stability.step_gain(step_table(0.99, 0.99)[:-1], 2e-4, "cascode")
+        stability.step_gain(step_table(0.99, 0.99)[:-100], 2e-4, "cascode")
 
 
 def ramp_tables(trip, step_time, ring):
