@@ -80,7 +80,7 @@ The last column names the test or run that guards the fix, or says that its part
      - No feedback loop's stability was shown: the reference's positive loop and the comparator's regulated cascode and clamp loops.
      - serious
      - A stability bench with loop breaks in .ac, locked rows ref_loop_gain and cmp_phase_margin.
-     - Not built yet.
+     - Stability bench at tt, ss and ff. ref_loop_gain is met (0.340, 0.426, 0.336). cmp_phase_margin is missed by the regulated cascode (26.5, -17.2 and 28.8 degrees) after three recorded attempts, and stays in signoff/pending.
    * - R12
      - conv_count_error passed on a broken conversion, such as a comparator that never fires or fires at once.
      - serious
@@ -100,7 +100,7 @@ The last column names the test or run that guards the fix, or says that its part
      - Start-up and the latches were judged without mismatch.
      - serious
      - startup_time runs eight fixed-seed mismatch samples at every corner. Each device draws its own mismatch because instances are repeated.
-     - Startup bench with its eight samples. The freeze bench's samples and the comparator's offset figure are not built yet.
+     - Startup bench with its eight samples. Offset bench, row cmp_offset, with eight samples at every corner. Freeze bench, row freeze_count_error, with eight samples at every corner.
    * - R16
      - The power bench gave no figure. Its .meas lines failed in the first transient, and a second transient ran with the logic dead.
      - serious
@@ -115,7 +115,7 @@ The last column names the test or run that guards the fix, or says that its part
      - The comparator's margin was defined with the ramp held still, where the comparator has already tripped.
      - serious
      - The margin is taken over the ramp with the ramp's overlap current supplied, backed by a current step during a real ramp.
-     - Not built yet (stability bench).
+     - Stability bench. Its operating points are stepped along v_ramp with the gate-drain capacitance times the ramp slope injected at the sense drain, from reset to a tenth of the clamp's starting current, and a 20 nA step into i_load during a real ramp prints the ringing.
    * - R19
      - Convergence judged on counts alone is a lottery, because one count is 0.03 % to 0.05 % of the ratio.
      - serious

@@ -193,3 +193,30 @@ Co-simulation behind the analog solver at ss
 The first CI run of the conv deck at trtol 7 converted at ss (ratio 0.915, count_error 0), but ngspice printed "XSPICE time is behind vtime" and the Icarus shim "time reversal" at the two clock edges that raise and drop done, so signoff voided the run.
 After the window the analog side is quiet and takes long steps. When such a step passes a clock edge at which the logic's outputs change, d_cosim cuts it back to just after that edge, and where the shortened step fails again, ngspice retries at a time before the edge, which the co-simulator has already passed.
 whole_chip.spice now holds a source whose corners put a time point on every clock edge and 10 ps after it, from just before the hold-off ends, so no step passes an edge and none is cut.
+
+Regulated cascode short of phase margin
+---------------------------------------
+
+The stability bench found the comparator's regulated cascode (booster and cascode) with 26.5 degrees of margin at tt, -17.2 degrees near the end of the ramp at ss and 28.8 degrees at ff, against the 45 degrees of cmp_phase_margin.
+Its loop gain is about 24, with the dominant pole near 20 kHz and a second pole set by the booster's 38 nA load on cas_gate.
+Three attempts were made at tt with the stability and cmp benches, and none is kept.
+
+1. A capacitor at the booster's output (0.51 pF of MIM on cas_gate, with 20 fF on gain_out) gave 57 to 61 degrees at every corner, but the comparator's delay rose from 31 ns to 98 ns and the pulse from 2.1379 us to 2.2177 us, because the booster's small current must slew cas_gate as the sense current rises. With 0.1 pF and 0.2 pF the margin was 37.5 and 45.3 degrees at 53 ns and 69 ns of delay.
+2. A booster of half the width at the same current density, with the gain_out capacitor, gave 24.3 degrees (19 ns). Widening the cascode as well gave 25.5 degrees (29 ns).
+3. A Miller capacitor of 20 fF or 50 fF from cas_gate to sense_drain gave 27.4 and 29.0 degrees at 42 ns and 64 ns.
+
+The 20 fF on gain_out alone lifts the clamp loop from 44.7 to 60 degrees, but it leaves the cascode loop as it was.
+The row stays in signoff/pending with its best figure from the cells as drawn.
+
+Clamp loop open at ss
+---------------------
+
+At ss, 1.7 V and -20 C the gain stage cannot carry its bias at a source-gate voltage of about 0.82 V, so gain_out sits near 5 mV through the whole ramp and the clamp loop's gain is 0.09 (46.8 at tt).
+A low-threshold gain stage and detector restored the loop (gain 19, 37 degrees) but raised the delay at ss from 24.7 ns to 137 ns, so it was not kept, and the case is listed in signoff/pending.
+
+Stability bench latched at its operating point
+----------------------------------------------
+
+With ramp_run high, the operating point found the tripped comparator even with a nodeset on the decision node.
+The bench now takes a nodeset of every node from a 2 us transient with ramp_run raised, and steps v_ramp from there.
+Its gate-drain capacitance is read at 100 Hz, because at 1 MHz and above the loops no longer hold the sense drain and the figure swung between -0.1 pF and 0.95 pF.
