@@ -52,27 +52,27 @@ xopen_drv_n latch_en latch_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as
 
 * stage a, input c
 xa_head a_hd en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wider than the pull-up, so it adds little delay
-xa_up a c a_hd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ long channel sets the delay, twice the nmos width
-xa_down a c a_ft vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 $ long channel sets the delay
+xa_up a c a_hd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum l and narrow w, so the delay follows the pfet drive over process
+xa_down a c a_ft vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum size, so the delay follows the nfet drive over process
 xa_foot a_ft en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ wider than the pull-down
-xa_load_n vss a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ gate load, with load_p keeps the node capacitance even over the swing
-xa_load_p vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ gate load
+xa_load_n vss a vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ gate load sets the period, even over the swing with load_p
+xa_load_p vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ gate load
 
 * stage b, input a
 xb_head b_hd en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as a
-xb_up b a b_hd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as a
-xb_down b a b_ft vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 $ as a
+xb_up b a b_hd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as a
+xb_down b a b_ft vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
 xb_foot b_ft en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as a
-xb_load_n vss b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as a
-xb_load_p vdd b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as a
+xb_load_n vss b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ as a
+xb_load_p vdd b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ as a
 
 * stage c, input b
 xc_head c_hd en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as a
-xc_up c b c_hd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ as a
-xc_down c b c_ft vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 as=0.2175 ad=0.2175 ps=2.08 pd=2.08 $ as a
+xc_up c b c_hd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as a
+xc_down c b c_ft vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
 xc_foot c_ft en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as a
-xc_load_n vss c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as a
-xc_load_p vdd c vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as a
+xc_load_n vss c vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ as a
+xc_load_p vdd c vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ as a
 
 * start-up hold
 * node a is held low from reset until the first gate. The ring would otherwise power up balanced,
