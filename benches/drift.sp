@@ -57,11 +57,13 @@ bcount count 0 v=6*(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128
 .model to_unit dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-12 t_fall=1e-12)
 
 * ring transitions at vdd/2 with 10 % hysteresis
+* the smoothing band of ring_band is kept to a microvolt, because a node that freezes inside
+* it and creeps back moves the output part way and back, which would count as transitions
 aring_a xdut.a ring_a ring_band
 aring_b xdut.b ring_b ring_band
 aring_c xdut.c ring_c ring_band
 .model ring_band hyst(in_low={vdd/2-1m} in_high={vdd/2+1m} hyst={0.1*vdd} out_lower_limit=0
-+ out_upper_limit=1 input_domain=1m fraction=false)
++ out_upper_limit=1 input_domain=1u fraction=false)
 
 * start frozen at phase 0 (a, b, c = 1, 0, 1) with the latches agreeing
 .ic v(xdut.a)={vdd} v(xdut.b)=0 v(xdut.c)={vdd}

@@ -82,11 +82,13 @@ aband_qc qc_out qc_mark logic_band
 .model to_unit dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-12 t_fall=1e-12)
 
 * ring transitions at vdd/2 with 10 % hysteresis, and qc edges that pass one of the logic levels only
+* the smoothing band of ring_band is kept to a microvolt, because a node that freezes inside
+* it and creeps back moves the output part way and back, which would count as transitions
 aring_a xdut.a ring_a ring_band
 aring_b xdut.b ring_b ring_band
 aring_c xdut.c ring_c ring_band
 .model ring_band hyst(in_low={vdd/2-1m} in_high={vdd/2+1m} hyst={0.1*vdd} out_lower_limit=0
-+ out_upper_limit=1 input_domain=1m fraction=false)
++ out_upper_limit=1 input_domain=1u fraction=false)
 alow_qc qc_out low_qc low_band
 ahigh_qc qc_out high_qc high_band
 .model low_band hyst(in_low={0.3*vdd-1m} in_high={0.3*vdd+1m} hyst={0.02*vdd} out_lower_limit=0
