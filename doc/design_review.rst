@@ -25,7 +25,7 @@ The last column names the test or run that guards the fix, or says that its part
      - The frozen ring leaks through off devices during the 1 ms idle (several stages at ff and 85 C), so the latches jump when the sense gate opens and count_sense is off by up to 5 counts.
      - serious
      - A prime gate of 8 cycles at every start and on entry to test mode, with P0 taken two cycles later. The model carries the phase only within a conversion.
-     - The prime gate is in the logic and is checked by the logic bench and the conv bench (three gates a conversion). The drift bench (two conversions 1 ms apart at ff and 85 C) is not built yet.
+     - The prime gate is in the logic and is checked by the logic bench and the conv bench (three gates a conversion). Drift bench at ff and 85 C, row drift_count_error (0 counts, with 0.35 stages of drift over the idle). At this core's node capacitance the drift moves no latch, so the bench also passes with the prime removed and does not by itself show that the prime is needed.
    * - R3
      - With 2 pF and a threshold near 0.5 V in moderate inversion the pulse's sensitivity was about 0.48 %/K, so the error budget reached 3 C and the resolution at ss and 85 C was 0.094 C to 0.099 C.
      - serious
@@ -109,8 +109,8 @@ The last column names the test or run that guards the fix, or says that its part
    * - R17
      - Test-mode counts rose by 9.84 % and 9.59 % between process corners, short of the 10 % of both speed goals.
      - serious
-     - A stage delay that follows the transistors' drive.
-     - Not done yet. The speed rows and goals are judged on the schematic.
+     - The stages' pull-ups (0.84/0.15) and pull-downs (0.42/0.15) are at minimum length, and MOS gate loads of 1.3 um by 1.3 um hold the period, because the kit's corners move threshold and effective size but not gate capacitance.
+     - Ring bench at 27 C and 1.8 V on the schematic (rises of 21.9 % and 19.6 %). Speed rows and both goals in CI.
    * - R18
      - The comparator's margin was defined with the ramp held still, where the comparator has already tripped.
      - serious
@@ -124,8 +124,8 @@ The last column names the test or run that guards the fix, or says that its part
    * - R20
      - A drift bench without the prime cannot test R2.
      - serious
-     - The drift bench drives the real sequence: a gate, 1 ms idle, the prime, P0 and the sense gate.
-     - Not built yet.
+     - The drift bench drives the real sequence: a gate, 1 ms idle, the prime, two cycles, P0 and the sense gate.
+     - Drift bench, row drift_count_error, which compares the sense count with the ring's transitions inside the sense gate only.
    * - R21
      - The planted model fault could not fail temperature_error, since the two-point trim removes its gain error.
      - serious

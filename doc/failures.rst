@@ -220,3 +220,21 @@ Stability bench latched at its operating point
 With ramp_run high, the operating point found the tripped comparator even with a nodeset on the decision node.
 The bench now takes a nodeset of every node from a 2 us transient with ramp_run raised, and steps v_ramp from there.
 Its gate-drain capacitance is read at 100 Hz, because at 1 MHz and above the loops no longer hold the sense drain and the figure swung between -0.1 pF and 0.95 pF.
+
+Speed goal missed by the long-channel ring
+------------------------------------------
+
+With 0.5 um channels in the stages, the ring's delay barely followed the kit's corners, and the test-mode counts rose by 10.02 % and 9.78 % from ss to tt and from tt to ff, against 10 % for both speed goals.
+The stages now have minimum-length pull-ups and pull-downs, and larger MOS gate loads hold the fastest period above 2.0 ns, so the delay follows the drive while the load does not move with the corners.
+
+Frozen node counted twice by the transition detector
+----------------------------------------------------
+
+In the freeze bench, a ring node that froze inside the transition detector's 1 mV smoothing band crept back out, and the detector's output went part way and back, which counted as a transition (tt, sample 5, read 2).
+The band is now 1 uV in the freeze and drift benches.
+
+Drift bench read a running value across long steps
+--------------------------------------------------
+
+Over the 1 ms idle the solver takes long steps, and a measure taken at an instant returned an interpolated value (0.73 V for a node frozen at 1.39 V).
+The drift deck now reads the last time point before each instant.
