@@ -1,10 +1,12 @@
 IVERILOG ?= iverilog
 IVFLAGS  := -g2012 -Wall
+PYTHON_EXE ?= python3
+KLAYOUT ?= klayout
 
 build := build
 rtl   := rtl/gro_counter.sv rtl/phase_decode.sv rtl/therm_logic.sv rtl/therm_digital.sv
 
-.PHONY: all cosim logic pytest test signoff check clean
+.PHONY: all cosim gds picture logic pytest test signoff check clean
 
 all: cosim
 
@@ -22,6 +24,12 @@ $(build)/logic/therm_tb.vvp: tests/logic/therm_tb.sv $(rtl)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s therm_tb -o $@ $^
 
+gds: $(build)/gds/gro_core.gds
+
+$(build)/gds/gro_core.gds: layout/gro_core.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/gro_core.py $@
+
 logic: $(build)/logic/therm_tb.vvp
 	vvp -n $<
 
@@ -30,7 +38,8 @@ pytest:
 
 test: logic pytest
 
-signoff: cosim
+signoff: cosim gds
+	signoff run signoff/gro.toml
 	signoff run signoff/therm.toml
 
 check: test signoff
