@@ -30,6 +30,11 @@ $(build)/gds/gro_core.gds: layout/gro_core.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/gro_core.py $@
 
+picture: doc/gro_core_layout.png
+
+doc/gro_core_layout.png: $(build)/gds/gro_core.gds layout/picture.py
+	GDS=$< PNG=$@ $(KLAYOUT) -zz -r layout/picture.py
+
 logic: $(build)/logic/therm_tb.vvp
 	vvp -n $<
 

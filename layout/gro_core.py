@@ -49,11 +49,11 @@ logic = [
 ]
 stage = [
     ("{p}_head", "p", "{p}_hd", "en_n", "vdd", 2.0, 0.5),
-    ("{p}_up", "p", "{p}", "{i}", "{p}_hd", 1.5, 0.5),
-    ("{p}_down", "n", "{p}", "{i}", "{p}_ft", 0.75, 0.5),
+    ("{p}_up", "p", "{p}", "{i}", "{p}_hd", 0.84, 0.15),
+    ("{p}_down", "n", "{p}", "{i}", "{p}_ft", 0.42, 0.15),
     ("{p}_foot", "n", "{p}_ft", "en", "vss", 1.0, 0.5),
-    ("{p}_load_n", "n", "vss", "{p}", "vss", 0.5, 0.5),
-    ("{p}_load_p", "p", "vdd", "{p}", "vdd", 0.5, 0.5),
+    ("{p}_load_n", "n", "vss", "{p}", "vss", 1.3, 1.3),
+    ("{p}_load_p", "p", "vdd", "{p}", "vdd", 1.3, 1.3),
     ("{p}_hold", "n", "{p}", "{h}", "vss", 0.42, 0.5),
     ("{p}_in_p", "p", "{p}_lp", "{p}", "vdd", 2.0, 0.25),
     ("{p}_clk_p", "p", "{p}_x", "latch_en_n", "{p}_lp", 2.0, 0.25),
@@ -215,18 +215,22 @@ for block, group, rows in blocks:
 inner_right = x - block_gap + 1.2
 width = inner_right + 1.0 + tie_width
 
-# local rows, shared by nets whose spans do not overlap; the hold gate comes last so that the
-# three stages get the same rows
+# local rows, shared by nets whose spans do not overlap
+# The latch nodes x run from the stages to the latches over all three stages and take the first
+# rows, so that every stage sees the same rows beneath it and its ring drops cross the same
+# tracks. The hold gate comes last for the same reason.
+stage_left = min(column for group, name, kind, net, column, terminal in pins if name.split("_")[0] in ring)
+reach = [f"{node}_x" for node in ring]
 local_row = {}
 local_count = 0
 for group in dict.fromkeys(group for block, group, rows in blocks):
     spans = {}
-    for pin_block, name, kind, net, column, terminal in pins:
-        if pin_block == group and net not in shared_rows + ring_rows:
-            left, right = spans.get(net, (column, column))
+    for pin_group, name, kind, net, column, terminal in pins:
+        if pin_group == group and net not in shared_rows + ring_rows:
+            left, right = spans.get(net, (stage_left if net in reach else column, column))
             spans[net] = (min(left, column), max(right, column))
     ends = []
-    for net in sorted(spans, key=lambda net: net == "hold"):
+    for net in sorted(spans, key=lambda net: (net not in reach, net == "hold")):
         left, right = spans[net]
         row = next((k for k, end in enumerate(ends) if end + 0.6 < left - 0.2), len(ends))
         if row == len(ends):
@@ -276,15 +280,18 @@ for block, name, kind, net, column, terminal in pins:
         box("met1", column - 0.13, middle, column + 0.13, guard_bottom)
         continue
     target = row_y(block, kind, net)
+    # ring drops run across all three ring rows, so that every node has the same drop lengths
     if kind == "p":
-        box("met1", column - 0.13, middle if terminal != "g" else gate_y + 0.15, column + 0.13, target - 0.16)
+        end = ring_y[ring_rows.index(ring[-1])] if net in ring else target
+        box("met1", column - 0.13, middle if terminal != "g" else gate_y + 0.15, column + 0.13, end - 0.16)
         square("via", column, target, 0.075)
     else:
         start = n_edge - 0.16 if terminal != "g" else gate_y
         square("via", column, start, 0.075)
         square("met2", column, start, 0.185)
         square("via2", column, start, 0.1)
-        box("met3", column - 0.165, start - 0.185, column + 0.165, target + 0.185)
+        end = ring_y[ring_rows.index(ring[0])] if net in ring else target
+        box("met3", column - 0.165, start - 0.185, column + 0.165, end + 0.185)
         square("via2", column, target, 0.1)
         if terminal != "g":
             box("met1", column - 0.13, start - 0.16, column + 0.13, start + 0.16)
@@ -303,6 +310,8 @@ for key, columns in tracks.items():
         continue
     y = row_y(block, "p", net)
     left, right = (ring_left, ring_right) if net in ring else (min(columns), max(columns))
+    if net in reach:
+        left = stage_left
     if net == "vdd":
         left = 1.5
     box("met2", left - 0.2, y - track_width / 2, right + 0.2, y + track_width / 2)
