@@ -151,63 +151,4 @@ xc_sch_fp vss c_z c_sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1
 xc_sch_fn vdd c_z c_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
 xc_out_p qc c_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as a
 xc_out_n qc c_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
-
-* wire estimates
-cw_cmp_n cmp_n vss 2f
-cw_test_mode_n test_mode_n vss 2f
-cw_run_m run_m vss 1f
-cw_run_s run_s vss 1f
-cw_run_n run_n vss 1f
-cw_run run vss 2f
-cw_mux_m mux_m vss 1f
-cw_mux_s1 mux_s1 vss 1f
-cw_mux_s2 mux_s2 vss 1f
-cw_gate_n gate_n vss 1f
-cw_gate gate vss 2f
-cw_en_pre en_pre vss 1f
-cw_en_n_pre en_n_pre vss 1f
-cw_en en vss 5f
-cw_en_n en_n vss 5f
-cw_hold hold vss 2f
-cw_late_1 late_1 vss 1f
-cw_en_late en_late vss 1f
-cw_open_m open_m vss 1f
-cw_latch_en_n latch_en_n vss 4f
-cw_latch_en latch_en vss 4f
-cw_a a vss 4f
-cw_a_hd a_hd vss 1f
-cw_a_ft a_ft vss 1f
-cw_b b vss 4f
-cw_b_hd b_hd vss 1f
-cw_b_ft b_ft vss 1f
-cw_c c vss 4f
-cw_c_hd c_hd vss 1f
-cw_c_ft c_ft vss 1f
-cw_a_lp a_lp vss 1f
-cw_a_ln a_ln vss 1f
-cw_a_x a_x vss 1f
-cw_a_y a_y vss 2f
-cw_a_kp a_kp vss 1f
-cw_a_kn a_kn vss 1f
-cw_a_sp a_sp vss 1f
-cw_a_sn a_sn vss 1f
-cw_a_z a_z vss 1f
-cw_b_lp b_lp vss 1f
-cw_b_ln b_ln vss 1f
-cw_b_x b_x vss 1f
-cw_b_y b_y vss 2f
-cw_b_kp b_kp vss 1f
-cw_b_kn b_kn vss 1f
-cw_b_sp b_sp vss 1f
-cw_b_sn b_sn vss 1f
-cw_b_z b_z vss 1f
-cw_c_lp c_lp vss 1f
-cw_c_ln c_ln vss 1f
-cw_c_x c_x vss 1f
-cw_c_y c_y vss 2f
-cw_c_kp c_kp vss 1f
-cw_c_kn c_kn vss 1f
-cw_c_sp c_sp vss 1f
-cw_c_sn c_sn vss 1f
-cw_c_z c_z vss 1f
 .ends
