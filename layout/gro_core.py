@@ -107,7 +107,7 @@ layers = {
 # rules used below (um)
 track_width = 0.30
 track_pitch = 0.44
-ring_pitch = 0.90
+ring_pitch = 0.60
 p_column = 0.46
 n_column = 0.65
 p_gap = 0.30
@@ -215,12 +215,13 @@ for block, group, rows in blocks:
 inner_right = x - block_gap + 1.2
 width = inner_right + 1.0 + tie_width
 
-# local rows, shared by nets whose spans do not overlap
-# The latch nodes x run from the stages to the latches over all three stages and take the first
-# rows, so that every stage sees the same rows beneath it and its ring drops cross the same
-# tracks. The hold gate comes last for the same reason.
+# local rows
+# The stages take fixed rows, so that each sees the same tracks beneath it and its ring drops
+# cross the same wires. The latch nodes x run from the stages to their latches over all three
+# stages for the same reason. Other nets share rows where their spans do not overlap.
 stage_left = min(column for group, name, kind, net, column, terminal in pins if name.split("_")[0] in ring)
 reach = [f"{node}_x" for node in ring]
+fixed = [[net] for net in reach] + [[f"{node}_{part}" for node in ring] for part in ("hd", "lp", "ft", "ln")]
 local_row = {}
 local_count = 0
 for group in dict.fromkeys(group for block, group, rows in blocks):
@@ -230,7 +231,12 @@ for group in dict.fromkeys(group for block, group, rows in blocks):
             left, right = spans.get(net, (stage_left if net in reach else column, column))
             spans[net] = (min(left, column), max(right, column))
     ends = []
-    for net in sorted(spans, key=lambda net: (net not in reach, net == "hold")):
+    for nets in fixed if group == "core" else []:
+        ends.append(max(spans[net][1] for net in nets) + 0.2)
+        local_row.update({(group, net): len(ends) - 1 for net in nets})
+    for net in sorted(spans, key=lambda net: net == "hold"):
+        if (group, net) in local_row:
+            continue
         left, right = spans[net]
         row = next((k for k, end in enumerate(ends) if end + 0.6 < left - 0.2), len(ends))
         if row == len(ends):
@@ -280,9 +286,10 @@ for block, name, kind, net, column, terminal in pins:
         box("met1", column - 0.13, middle, column + 0.13, guard_bottom)
         continue
     target = row_y(block, kind, net)
-    # ring drops run across all three ring rows, so that every node has the same drop lengths
+    # Each node has four pfet and four nfet pins on its row besides the hold drain, so its drop
+    # lengths add up to the same for every row. The hold drain runs across all three ring rows.
     if kind == "p":
-        end = ring_y[ring_rows.index(ring[-1])] if net in ring else target
+        end = target
         box("met1", column - 0.13, middle if terminal != "g" else gate_y + 0.15, column + 0.13, end - 0.16)
         square("via", column, target, 0.075)
     else:
@@ -290,7 +297,7 @@ for block, name, kind, net, column, terminal in pins:
         square("via", column, start, 0.075)
         square("met2", column, start, 0.185)
         square("via2", column, start, 0.1)
-        end = ring_y[ring_rows.index(ring[0])] if net in ring else target
+        end = ring_y[ring_rows.index(ring[0])] if net in ring and name.endswith("_hold") else target
         box("met3", column - 0.165, start - 0.185, column + 0.165, end + 0.185)
         square("via2", column, target, 0.1)
         if terminal != "g":
