@@ -34,7 +34,7 @@ set num_threads=1
 save v(vdd) v(xdut.a) v(xdut.b) v(xdut.c)
 
 * tmax of 50 ps leaves the step to truncation-error control; fixed 0.5 ps steps gave the same
-* stage delays within 0.03 % at tt, at about 30 times the cost
+* stage delays within 0.1 % at tt and ff, at about 30 times the cost
 tran 10p 150n 0 50p
 
 * walk the edges a rise, b fall, c rise, a fall, b rise, c fall over eight periods after the first four
