@@ -217,18 +217,17 @@ width = inner_right + 1.0 + tie_width
 
 # local rows
 # The stages take fixed rows, so that each sees the same tracks beneath it and its ring drops
-# cross the same wires. The latch nodes x run from the stages to their latches over all three
-# stages for the same reason. Other nets share rows where their spans do not overlap.
-stage_left = min(column for group, name, kind, net, column, terminal in pins if name.split("_")[0] in ring)
-reach = [f"{node}_x" for node in ring]
-fixed = [[net] for net in reach] + [[f"{node}_{part}" for node in ring] for part in ("hd", "lp", "ft", "ln")]
+# cross the same wires. The latch nodes x keep to their own spans, because a longer x put a runt
+# on qc when the freeze bench froze the ring on the c latch's threshold. Other nets share rows
+# where their spans do not overlap.
+fixed = [[f"{node}_x"] for node in ring] + [[f"{node}_{part}" for node in ring] for part in ("hd", "lp", "ft", "ln")]
 local_row = {}
 local_count = 0
 for group in dict.fromkeys(group for block, group, rows in blocks):
     spans = {}
     for pin_group, name, kind, net, column, terminal in pins:
         if pin_group == group and net not in shared_rows + ring_rows:
-            left, right = spans.get(net, (stage_left if net in reach else column, column))
+            left, right = spans.get(net, (column, column))
             spans[net] = (min(left, column), max(right, column))
     ends = []
     for nets in fixed if group == "core" else []:
@@ -317,8 +316,6 @@ for key, columns in tracks.items():
         continue
     y = row_y(block, "p", net)
     left, right = (ring_left, ring_right) if net in ring else (min(columns), max(columns))
-    if net in reach:
-        left = stage_left
     if net == "vdd":
         left = 1.5
     box("met2", left - 0.2, y - track_width / 2, right + 0.2, y + track_width / 2)
