@@ -52,7 +52,7 @@ check: test signoff
 crossings := ss_cold_passives_low ss_hot ff_hot_low_supply ff_cold_passives_high sf fs
 
 # outside CI: the shortest bench of each block at the crossings of benches/crossings.toml
-crossings: cosim
+crossings: cosim gds
 	for bench in startup cmp ring idle; do \
 	  for corner in $(crossings); do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \

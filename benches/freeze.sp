@@ -160,6 +160,12 @@ else
   meas tran slot_en when v(xdut.en)=$&half fall=1 td=25e-9
   let period = (fall_4 - fall_2) / 2
   let centre = rise_2 - fall_2 - (slot_en - slot_fall - 0.3e-9)
+
+  * a slow en path can put the c edge before the slot's own delay; the slot then waits one period
+  * more, so every instant keeps a positive delay
+  if centre lt 0.4 * period + 0.7e-9
+    let centre = centre + period
+  end
   set period = $&period
   set centre = $&centre
   destroy all
@@ -170,8 +176,8 @@ else
   set start = $&start
   alterparam arm_start=$start
   alterparam arm_width=20e-9
-  let low = $centre - 200e-12
-  let high = $centre + 300e-12
+  let low = $centre - 0.4 * $period
+  let high = $centre + 0.4 * $period
   set low = $&low
   set high = $&high
   set bracket = 1

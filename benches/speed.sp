@@ -19,5 +19,8 @@ vstart start_src 0 0
 vmode test_mode_src 0 pwl(0 0 65.02u 0 65.0202u {vdd})
 vgate test_gate_src 0 pwl(0 0 65.52u 0 65.5202u {vdd} 69.52u {vdd} 69.5202u 0)
 
+* the count is a raw count, so the deck runs at a reltol of 2e-4; the default 1e-3 left the ring
+* 0.07 % to 0.08 % slow at ss and ff, 4 and 7 counts short of a run at 2e-4
+.option reltol=2e-4
 .tran 0.1n 70u 0 20n
 .end

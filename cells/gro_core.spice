@@ -55,24 +55,24 @@ xa_head a_hd en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 as=0.58 ad=0.58 ps
 xa_up a c a_hd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ minimum l and narrow w, so the delay follows the pfet drive over process
 xa_down a c a_ft vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum size, so the delay follows the nfet drive over process
 xa_foot a_ft en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ wider than the pull-down
-xa_load_n vss a vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ gate load sets the period, even over the swing with load_p
-xa_load_p vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ gate load
+xa_load_n vss a vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ gate load sets the period with about 18 fF of drawn wiring, even over the swing with load_p
+xa_load_p vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ gate load
 
 * stage b, input a
 xb_head b_hd en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as a
 xb_up b a b_hd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as a
 xb_down b a b_ft vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
 xb_foot b_ft en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as a
-xb_load_n vss b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ as a
-xb_load_p vdd b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ as a
+xb_load_n vss b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ as a
+xb_load_p vdd b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ as a
 
 * stage c, input b
 xc_head c_hd en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as a
 xc_up c b c_hd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as a
 xc_down c b c_ft vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
 xc_foot c_ft en vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as a
-xc_load_n vss c vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ as a
-xc_load_p vdd c vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1.3 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ as a
+xc_load_n vss c vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ as a
+xc_load_p vdd c vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ as a
 
 * start-up hold
 * node a is held low from reset until the first gate. The ring would otherwise power up balanced,
