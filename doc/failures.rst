@@ -238,3 +238,35 @@ Drift bench read a running value across long steps
 
 Over the 1 ms idle the solver takes long steps, and a measure taken at an instant returned an interpolated value (0.73 V for a node frozen at 1.39 V).
 The drift deck now reads the last time point before each instant.
+
+Drawn ring slower than the schematic
+------------------------------------
+
+The first drawing placed three full slices (stage and latch) in a row, so the ring rows were 65.6 um long and each ring node carried 28.6 fF to 29.1 fF of wiring, and the extracted ring ran at 8.31 ns at tt against about 3.4 ns on the schematic.
+The stages now sit side by side ahead of the three latches, with 30.7 um ring rows and 17 fF to 18 fF a node.
+That was still about 14 fF a node more than the 4 fF estimated, and with the 1.3 um by 1.3 um gate loads the extracted ring ran 53 % slower than the schematic (4.89 ns against 3.20 ns at tt and -20 C), so the slowest stage (1.16 ns at ss) missed the 0.9 ns budget.
+The gate loads are now 0.6 um by 0.6 um, sized on the extracted core, which gives 2.33 ns at ff, 1.9 V and -20 C and 4.61 ns at ss and -20 C (0.77 ns a stage).
+
+Stage c on other rows than its twins
+------------------------------------
+
+First-fit row sharing put stage c's footer and latch-input nets on other rows than stages a and b, so node a carried about 1 fF less wiring than b and c.
+The stage nets now have fixed rows, and the spread of the three stage delays is 1.3 % to 1.4 %.
+
+Runt on qc from a long latch node
+---------------------------------
+
+With each latch's x node drawn across all three stages, the freeze bench at tt gave count_error 1.98, with a runt on qc.
+Deleting the x, y and z wiring capacitors from the extracted netlist gave 1 and no runt, so each x node is now kept to its own span.
+
+Freeze instants with a negative delay
+-------------------------------------
+
+On the extracted core the enable path is slower than on the schematic, and the c edge came before the freeze slot's own delay, so the bench's computed delays went negative (-301 ps at tt), most instants froze at the same moment and count_error read 3 at tt. At ss and ff the critical instant lay outside the bisection's bracket of -200 ps to +300 ps.
+The slot now waits one period more when the delay would be short, and the bracket spans 0.4 of a period on each side of the estimate.
+
+DRC on the first drawing
+------------------------
+
+pfet gate contacts 0.21 um from p-diffusion broke Magic's licon and implant spacing (0.235 um) at 190 places, and tap contacts too near the strip ends broke the metal1 end rule.
+The gate contacts are now 0.33 um from diffusion, and the tap contacts are kept back from the ends.
