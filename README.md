@@ -38,63 +38,50 @@ The comparator's sense gate adds about 1.4 pF to the 2.0 pF of MIM on v_ramp.
 
 ## Results
 
-Every figure below is on the schematic (transistors with junction areas and estimated wire loads) and comes from the run named beside it.
+gro_core is drawn by layout/gro_core.py (`make gds` writes build/gds/gro_core.gds, and `make picture` makes doc/gro_core_layout.png).
+The nets are assigned to horizontal metal2 rows by a first-fit rule inside the script.
+signoff/gro.toml judges the drawn core alone (DRC, LVS, extraction and stage_delay_spread), and every bench of signoff/therm.toml simulates the extracted core with the other blocks as schematics.
+signoff's tables label these rows "schematic" because the other blocks are, although each run's cells.spice holds the extracted gro_core.
 Rows that are not met or not built are listed in signoff/pending, which CI prints.
+The figures come from the CI run of commit 1091535 on a clean clone (.ci/run, empty HOME, 8 cores, 19 min of wall time and 109 CPU minutes), which ended in SIGNOFF FAIL on conv_count_error at ss and freeze_count_error in one sample; both rows were then listed in signoff/pending.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure (tt / ss / ff) | Run |
 |---|---|---|---|
-| conv_ratio_typ | 0.45 to 0.55 at tt | 0.534592 (pulse 2.138 us) | conv bench |
-| conv_ratio_corners | 0.2 to 1.5 | 0.5346 / 0.9154 / 0.2649 (tt / ss / ff) | conv bench |
-| conv_count_error | at most 1 count | 0 / 0 / 0 (tt / ss / ff) | conv bench |
-| conv_escape (own row) | at most 1 ring period | 0.30 / 0.29 / 0.57 periods (tt / ss / ff) | conv bench |
-| startup_time | at most 20 us, eight mismatch samples | 10.74 / 19.41 / 10.48 us (tt / ss / ff, worst sample) | startup bench |
-| startup_settle (own row) | at most 32 us | 12.02 / 17.51 / 11.88 us (tt / ss / ff) | startup bench |
-| ref_loop_gain, cmp_phase_margin | at most 0.5, at least 45 degrees | not built | stability bench |
-| supply_current | at most 10 uA at tt | 2.64 uA, analog blocks and interface cells only, the logic not counted | power bench |
-| ring_period | at least 2.0 ns | 2.618 ns fastest (ff, -20 C), 4.439 ns slowest (ss, 85 C) | ring bench at -20 C and 85 C at every corner |
-| speed_ss, speed_tt, speed_ff | at least 1000 counts | 6369 / 7007 / 7692 (ss / tt / ff) | speed bench at 27 C and 1.8 V (the specification asks for the extracted layout, which is not drawn yet) |
-| speed rise goals | at least 1.10 | 1.1002, and 1.0978 short of the limit (ss to tt, tt to ff) | speed bench |
-| speed_count_error (own row) | at most 1 count | 0 / 0 / 0 (ss / tt / ff) | speed bench |
-| freeze_count_error (own row) | at most 1 count | 1 / 1 / 1 (tt / ss / ff) | freeze bench |
-| idle_current (own row) | at most 10 nA | 0.105 / 0.091 / 0.597 nA (tt / ss / ff) | idle bench |
+| conv_ratio_typ | 0.45 to 0.55 at tt | 0.53457 | conv bench |
+| conv_ratio_corners | 0.2 to 1.5 | 0.5346 / 0.9083 / 0.2648 | conv bench |
+| conv_count_error | at most 1 count | 0 / 84 / 1, missed at ss (0 at trtol 1 in a lone run) | conv bench |
+| conv_escape (own row) | at most 1 ring period | 0.21 / 0.26 / 0.44 | conv bench |
+| startup_time, startup_settle | 20 us, 32 us | settle 12.02 / 17.51 / 11.88 us | startup bench, eight samples |
+| ref_loop_gain | at most 0.5 | 0.340 / 0.426 / 0.336 | stability bench |
+| cmp_phase_margin | at least 45 degrees | 26.5 / -17.2 / 28.8, missed | stability bench |
+| cmp_offset (own row) | -15 mV to 15 mV, eight samples | within -7.4 mV to -1.0 mV (lone runs) | offset bench |
+| supply_current | at most 10 uA at tt | 3.30 uA, the logic not counted (idle 1.99 uA, 1.32 nC a conversion) | power bench |
+| ring_period | at least 2.0 ns | 2.330 ns fastest (ff, -20 C), 4.606 ns slowest (ss, -20 C) | ring bench |
+| speed_ss, speed_tt, speed_ff | at least 1000 counts | 6000 / 7436 / 9047 | speed bench, 27 C and 1.8 V |
+| speed rise goals | at least 1.10 | 1.2393 (ss to tt), 1.2166 (tt to ff) | speed bench |
+| speed_count_error (own row) | at most 1 count | 0 / 0 / 0 | speed bench |
+| freeze_count_error (own row) | at most 1 count, eight samples | 1 everywhere but tt sample 4 (2, one qc runt) | freeze bench |
+| idle_current (own row) | at most 10 nA | 0.104 / 0.090 / 0.609 nA | idle bench |
+| drift_count_error (own row) | at most 1 count at ff | 0, with 0.29 stages of drift over the idle | drift bench |
+| stage_delay_spread (gro.toml) | at most 3 % | 1.46 / 1.53 / 1.43 % | spread bench; area 2421 um2, wiring 391 fF |
 | logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic bench (Icarus, on the RTL) |
-| temperature_error, resolution, model_agreement | | not built | model and agree benches |
-| flow slack and violation rows | | not built | flow script |
+| temperature_error, resolution, model_agreement, flow rows | | not built | |
 
-Unless the run column says otherwise, the figures come from the signoff run of .ci/run on a clean clone (signoff 1.6c, fixed seed 1), and from the schematic.
-The power bench at tt gives an idle current of 1.99 uA and a conversion charge of 0.668 nC, with the ring running for 6.39 us.
-The ring draws 87 uA while running at tt and -20 C, and 118 uA at ff and -20 C (ring bench).
+doc/crossings.rst gives the blocks at the crossings of process, temperature, supply and passives.
 
 ## Run time
 
-The whole-circuit decks run the 64 us hold-off at a maximum step of 20 ns, and from just before its end they put a time point on every clock edge.
-ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present.
-The conv and power decks set it back to 7, because their ratio, pulse, count error and average current hold against trtol 1, while the ring runs about 1 % slow there, so those decks print the raw counts and the ring period for diagnosis only.
-The speed deck, whose figure is a raw count, keeps trtol 1.
-These runs at tt prove the settings. They are lone decks with a copy of signoff's netlist, seven or eight of them sharing the 8 cores, made before whole_chip.spice put a time point on every clock edge and, for the speed deck, before test mode primed the ring (doc/failures.rst).
-
-| Deck | Setting | Figures | CPU time |
-|---|---|---|---|
-| conv | trtol 7, hold-off at 20 ns steps | ratio 0.534545, pulse 2.13803 us, count_error 1, escape 0.33 periods | 811 s |
-| conv | trtol 1, hold-off at 20 ns steps | ratio 0.534685, pulse 2.13806 us, count_error 1, escape 0.31 periods, period 3.42552 ns | 1,733 s |
-| conv | trtol 1, hold-off at 2 ns steps | ratio 0.534685, pulse 2.13806 us, count_error 1, period 3.42551 ns | 1,810 s |
-| power | trtol 7 | 2.64351 uA | 762 s |
-| power | trtol 1 | 2.63189 uA | 1,712 s |
-| speed | trtol 1 | count 7009 | 1,127 s |
-| speed | trtol 1, reltol 2e-4 | count 7009 | 2,052 s |
-
-A conversion at tt still takes more than the 5 CPU minutes aimed at, and conv_cpu_time stands in signoff/pending (doc/failures.rst gives the attempts).
-
-In the CI run that made the results above (.ci/run on a clean clone with an empty HOME, on this 8-core machine), .ci/run took 26 minutes of wall time and 141 CPU minutes.
-The whole-circuit decks took 120 of those minutes, as ngspice's own analysis times show.
+The conv and power decks run at trtol 7 and the speed deck at reltol 2e-4, and the speed deck simulates the ring and its interface with the logic but not the idle reference, ramp and comparator (7007 counts and a period within 0.0003 % of the whole circuit at tt).
+signoff/pending (step_control) gives the lone runs that judged these settings at ss and ff, made on the schematic before the core was drawn.
+In the CI run above the whole-circuit decks took these CPU times (ngspice's analysis times); the run as a whole took 109 CPU minutes.
 
 | Deck | tt | ss | ff |
 |---|---|---|---|
-| conv | 845 s | 944 s | 828 s |
-| power | 876 s | | |
-| speed (27 C, 1.8 V) | 1,229 s | 1,105 s | 1,352 s |
+| conv | 582 s | 489 s | 652 s |
+| power | 543 s | | |
+| speed (27 C, 1.8 V) | 848 s | 722 s | 799 s |
 
-No 2-core machine was tried. At 141 CPU minutes the run would need at least 71 minutes there, and the `minutes` of the whole-circuit benches (45 for conv and power, 60 for speed) are more than twice each deck's slowest run here.
+A conversion at trtol 1 on the extracted core at ss took about 1,700 CPU s in a lone run. No 2-core machine was tried.
 
 ## Files
 
@@ -105,7 +92,8 @@ No 2-core machine was tried. At 141 CPU minutes the run would need at least 71 m
 | benches/ | ngspice decks, the d_cosim wrappers and the whole-circuit measurement |
 | tests/ | the logic's self-checking Icarus bench and the measurement's tests |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and failure log |
+| layout/ | the klayout.db script that draws gro_core, and its picture |
+| doc/ | design review, crossings and failure log |
 
 ## Use
 
