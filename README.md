@@ -79,7 +79,7 @@ In the CI run above the whole-circuit decks took these CPU times (ngspice's anal
 |---|---|---|---|
 | conv | 582 s | 489 s | 652 s |
 | power | 543 s | | |
-| speed (27 C, 1.8 V) | 848 s | 722 s | 799 s |
+| speed (27 C, 1.8 V) | 799 s | 722 s | 848 s |
 
 A conversion at trtol 1 on the extracted core at ss took about 1,700 CPU s in a lone run. No 2-core machine was tried.
 
