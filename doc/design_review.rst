@@ -75,7 +75,7 @@ The last column names the test or run that guards the fix, or says that its part
      - The whole-circuit rows depended on the machine and on step control. Seven whole-circuit runs of about 35 CPU minutes each were stopped at signoff's 30-minute limit, and the speed deck repeated a whole conversion before its window.
      - serious
      - The speed deck enters test mode straight after the hold-off. The hold-off runs at a maximum step of 20 ns once the ring is held (R14). The conv and power decks run at ngspice's trtol of 7, where the ratio, the pulse and the count error hold against trtol 1 at tt and the raw counts do not, so they are printed for diagnosis only. The speed deck keeps trtol 1.
-     - The step-control runs at tt named in the README. The same proof at ss and ff is not run yet, and a conversion still takes more than the 5 CPU minutes aimed at (conv_cpu_time in signoff/pending).
+     - The step-control runs named in the README and in signoff/pending (step_control). The speed deck now runs at reltol 2e-4, without the idle analog blocks. On the extracted core the conv deck's trtol 7 gave 84 counts of count_error at ss, where trtol 1 gives 0, so conv_count_error stands in signoff/pending.
    * - R11
      - No feedback loop's stability was shown: the reference's positive loop and the comparator's regulated cascode and clamp loops.
      - serious
@@ -110,7 +110,7 @@ The last column names the test or run that guards the fix, or says that its part
      - Test-mode counts rose by 9.84 % and 9.59 % between process corners, short of the 10 % of both speed goals.
      - serious
      - The stages' pull-ups (0.84/0.15) and pull-downs (0.42/0.15) are at minimum length, and MOS gate loads of 1.3 um by 1.3 um hold the period, because the kit's corners move threshold and effective size but not gate capacitance.
-     - Ring bench at 27 C and 1.8 V on the schematic (rises of 21.9 % and 19.6 %). Speed rows and both goals in CI.
+     - Speed rows and both goals in CI on the extracted core, with the loads resized there to 0.6 um by 0.6 um (rises of 23.9 % and 21.7 %).
    * - R18
      - The comparator's margin was defined with the ramp held still, where the comparator has already tripped.
      - serious
