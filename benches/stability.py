@@ -226,6 +226,16 @@ def loop_gains(directory, count):
     return frequency, gains
 
 
+# node and gate-drain capacitance of v_ramp at the probe frequency, for the overlap current
+OVERLAP_PROBE = f"""  alter @iprobe[acmag] = 1
+  ac dec {POINTS_PER_DECADE} {FREQUENCY_START} {FREQUENCY_STOP}
+  let w = 2 * pi * real(frequency[{PROBE_INDEX}])
+  let const.cnode = imag(1 / v(v_ramp)[{PROBE_INDEX}]) / w
+  let const.cdg = -imag(i(vsense)[{PROBE_INDEX}] / v(v_ramp)[{PROBE_INDEX}]) / w
+  alter @iprobe[acmag] = 0
+"""
+
+
 def sweep_deck(header, netlist, loops, nodeset):
     control = f"""
 .control
@@ -255,13 +265,7 @@ while const.pass < 2
   alter @iov[dc] = $&const.iov
   op
   let const.iramp = i(vramp_meas)
-  alter @iprobe[acmag] = 1
-  ac dec {POINTS_PER_DECADE} {FREQUENCY_START} {FREQUENCY_STOP}
-  let w = 2 * pi * real(frequency[{PROBE_INDEX}])
-  let const.cnode = imag(1 / v(v_ramp)[{PROBE_INDEX}]) / w
-  let const.cdg = -imag(i(vsense)[{PROBE_INDEX}] / v(v_ramp)[{PROBE_INDEX}]) / w
-  alter @iprobe[acmag] = 0
-  let const.iov = const.cdg * const.iramp / const.cnode
+{OVERLAP_PROBE}  let const.iov = const.cdg * const.iramp / const.cnode
   destroy all
   let const.pass = const.pass + 1
 end
@@ -277,13 +281,7 @@ while const.done < 1
   let const.vsd = v(sense_drain)
   let const.vgo = v(gain_out)
   let const.vgp = v(vgp)
-  alter @iprobe[acmag] = 1
-  ac dec {POINTS_PER_DECADE} {FREQUENCY_START} {FREQUENCY_STOP}
-  let w = 2 * pi * real(frequency[{PROBE_INDEX}])
-  let const.cnode = imag(1 / v(v_ramp)[{PROBE_INDEX}]) / w
-  let const.cdg = -imag(i(vsense)[{PROBE_INDEX}] / v(v_ramp)[{PROBE_INDEX}]) / w
-  alter @iprobe[acmag] = 0
-  let const.iovnext = const.cdg * const.iramp / const.cnode
+{OVERLAP_PROBE}  let const.iovnext = const.cdg * const.iramp / const.cnode
   echo point $&const.k $&const.v $&const.iov $&const.iovnext $&const.iclamp $&const.iramp $&const.vdecide $&const.vload $&const.cnode $&const.cdg $&const.vsd $&const.vgo $&const.vgp
 """
     for loop, (source, current) in loops.items():
