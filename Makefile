@@ -1,12 +1,19 @@
 IVERILOG ?= iverilog
 IVFLAGS  := -g2012 -Wall
 PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 
 build := build
 rtl   := rtl/gro_counter.sv rtl/phase_decode.sv rtl/therm_logic.sv rtl/therm_digital.sv
 
-.PHONY: all cosim gds picture logic pytest test signoff check crossings clean
+netlist     := $(build)/flow/results/sky130hd/therm/base/6_final.v
+cell_models := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+               $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+# the kit's models switch in zero time, so the flops get 0.1 ns to keep them from racing down the clock tree
+gate_flags  := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 -DGATE_LEVEL
+
+.PHONY: all cosim gds flow picture logic pytest test signoff check crossings datasheet clean
 
 all: cosim
 
@@ -20,11 +27,22 @@ $(build)/rtl/therm_cosim.vvp: benches/therm_cosim.sv $(rtl)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s therm_cosim -o $@ $^
 
-$(build)/logic/therm_tb.vvp: tests/logic/therm_tb.sv $(rtl)
+$(build)/logic/therm_tb.vvp: tests/logic/therm_tb.sv tests/logic/ring_model.sv tests/logic/comparator_model.sv $(rtl)
 	@mkdir -p $(@D)
 	$(IVERILOG) $(IVFLAGS) -s therm_tb -o $@ $^
 
 gds: $(build)/gds/gro_core.gds
+
+# every call runs the whole flow afresh
+flow:
+	$(PYTHON_EXE) flow/run.py
+
+# the logic bench takes the netlist as the flow left it and never reruns the flow, so a planted
+# fault in the RTL reruns the RTL bench only
+$(build)/logic/therm_tb_gates.vvp: tests/logic/therm_tb.sv tests/logic/ring_model.sv tests/logic/comparator_model.sv $(wildcard $(netlist))
+	@test -f $(netlist) || { echo "error: no routed netlist, run make flow first" >&2; exit 1; }
+	@mkdir -p $(@D)
+	$(IVERILOG) $(gate_flags) -s therm_tb -o $@ $< tests/logic/ring_model.sv tests/logic/comparator_model.sv $(netlist) $(cell_models)
 
 $(build)/gds/gro_core.gds: layout/gro_core.py
 	@mkdir -p $(@D)
@@ -35,19 +53,19 @@ picture: doc/gro_core_layout.png
 doc/gro_core_layout.png: $(build)/gds/gro_core.gds layout/picture.py
 	GDS=$< PNG=$@ $(KLAYOUT) -zz -r layout/picture.py
 
-logic: $(build)/logic/therm_tb.vvp
-	vvp -n $<
+logic: $(build)/logic/therm_tb.vvp $(build)/logic/therm_tb_gates.vvp
+	python3 tests/logic/run.py $^
 
 pytest:
 	python3 -m pytest -q tests
 
 test: logic pytest
 
-signoff: cosim gds
+signoff: cosim gds flow
 	signoff run signoff/gro.toml
 	signoff run signoff/therm.toml
 
-check: test signoff
+check: flow test signoff
 
 crossings := ss_cold_passives_low ss_hot ff_hot_low_supply ff_cold_passives_high sf fs
 
@@ -58,6 +76,10 @@ crossings: cosim gds
 	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# outside CI: the datasheet's plots, from a model run made here and the last make signoff (needs matplotlib)
+datasheet: cosim gds
+	python3 doc/datasheet.py
 
 clean:
 	rm -rf $(build)

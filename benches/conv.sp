@@ -3,10 +3,11 @@ whole conversion on transistors after the reset hold-off
 .include cells/therm.spice
 .include benches/logic_cosim.spice
 
-* ngspice drops trtol from 7 to 1 once XSPICE devices are present. At 7 a conversion needs 2.5 times
-* fewer iterations, and the ratio, the pulse and the count error hold against trtol 1, but the ring
-* runs about 1 % slow, so the raw counts and the period are printed for diagnosis only. The escape
-* time is given in those periods, and its 1 % error is far inside its one-period limit.
+* ngspice drops trtol from 7 to 1 once XSPICE devices are present. At 7 a conversion needs 2.4 times
+* fewer iterations, and on the extracted core the ratio, the pulse and the count error hold against
+* trtol 1, but the ring runs 1.4 % to 2.6 % slow, so the raw counts and the period are printed for
+* diagnosis only. The escape time moves by up to 0.09 periods against trtol 1, far inside its
+* one-period limit.
 .control
 set xtrtol=7
 .endc

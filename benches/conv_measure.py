@@ -1,9 +1,13 @@
 """Counts, pulse width and count error of a whole-circuit run, from the deck's whole.dat."""
 
 import os
+import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "flow"))
+import logic_power  # noqa: E402
 
 RING_NODES = ("v(xtherm.xring.xgro.a)", "v(xtherm.xring.xgro.b)", "v(xtherm.xring.xgro.c)")
 ENABLE = "v(xtherm.xring.xgro.en)"
@@ -187,7 +191,9 @@ def integral(time, signal, start, stop):
 
 
 def measure_power(table):
-    """Average supply current at one conversion a millisecond, from one conversion and the idle after it."""
+    """Analog supply current at one conversion a millisecond, from one conversion and the idle after it.
+
+    The logic runs in d_cosim here and draws nothing, so its share is added by add_logic."""
     conversion = measure_conversion(table)
     vdd = supply(table)
     time = column(table, "time")
@@ -204,12 +210,35 @@ def measure_power(table):
     average = (charge + idle * (SAMPLE_PERIOD - (stop - start))) / SAMPLE_PERIOD
     running = float(np.sum(np.diff(time) * (column(table, ENABLE)[:-1] > 0.5 * vdd)))
     return {
-        "iavg_ua": average * 1e6,
+        "iavg_analog_ua": average * 1e6,
         "conversion_nc": charge * 1e9,
         "idle_ua": idle * 1e6,
         "ring_running_us": running * 1e6,
         "count_window": conversion["count_window"],
     }
+
+
+def add_logic(analog, logic):
+    """The whole supply current, the analog part and the routed logic's part at one conversion a millisecond."""
+    if not logic.get("iavg_logic_ua", 0) > 0:
+        raise MeasureError("no logic current")
+    if abs(logic["logic_count_window"] - analog["count_window"]) > 0.05 * analog["count_window"]:
+        raise MeasureError(f"the gate-level run counted {logic['logic_count_window']} in the window against "
+                           f"{analog['count_window']} in the whole circuit")
+    figures = {"iavg_ua": analog["iavg_analog_ua"] + logic["iavg_logic_ua"]}
+    figures.update(analog)
+    figures["iavg_logic_ua"] = logic["iavg_logic_ua"]
+    figures["logic_ring_running_us"] = logic["logic_ring_running_us"]
+    return figures
+
+
+def measure_supply(table):
+    folder = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "logic")
+    try:
+        logic = logic_power.logic_current(folder)
+    except (logic_power.PowerError, OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"logic power: {error}") from error
+    return add_logic(measure_power(table), logic)
 
 
 def measure_test_window(table):
@@ -229,12 +258,12 @@ def measure_test_window(table):
     return {"count": count, "ring_count": ring_count, "count_error": abs(count - ring_count)}
 
 
-MODES = {"conv": measure_conversion, "power": measure_power, "speed": measure_test_window}
+MODES = {"conv": measure_conversion, "power": measure_supply, "speed": measure_test_window}
 
 # the conv and power decks run at ngspice's trtol of 7, where the ring runs about 1 % slow; the
 # ratio, the pulse and the count error hold against finer runs, the raw counts and the period do not
 DIAGNOSTIC = {"conv": ("count_sense", "count_window", "ring_sense", "ring_window", "period_ns"),
-              "power": ("count_window",)}
+              "power": ("count_window", "logic_ring_running_us")}
 
 
 def main(argv):

@@ -175,11 +175,18 @@ else
   let start = 5e-9 + 2 * $period
   set start = $&start
   alterparam arm_start=$start
-  alterparam arm_width=20e-9
   let low = $centre - 0.4 * $period
   let high = $centre + 0.4 * $period
   set low = $&low
   set high = $&high
+  * within femtoseconds of the metastable point the latch takes several nanoseconds to resolve
+  * after it closes, so each run stops at least 24 ns after its freeze, and the slot holds the ring
+  * frozen past the stop of the latest trial; a qc still between 0.1 vdd and 0.9 vdd at the end has
+  * not resolved, and counts as an error like a runt
+  set settle = 24e-9
+  let hold_width = $period + $high + $settle + 1e-9
+  set hold_width = $&hold_width
+  alterparam arm_width=$hold_width
   set bracket = 1
   set runts = 0
   set step = 0
@@ -196,17 +203,18 @@ else
     end
     alterparam delay_1=$trial
     reset
-    let stop = $start + $period + $trial + 4e-9
+    let stop = $start + $period + $trial + $settle
     tran 20p $&stop
     let half = v(vdd)[0] / 2
     let last = length(v(qc)) - 1
     let state = v(qc)[last] gt half
+    let unresolved = (v(qc)[last] gt 0.2 * half) * (v(qc)[last] lt 1.8 * half)
     let n = length(v(low_qc))
     let low_edges = mean(abs(v(low_qc)[1,n-1] - v(low_qc)[0,n-2])) * (n - 1)
     let high_edges = mean(abs(v(high_qc)[1,n-1] - v(high_qc)[0,n-2])) * (n - 1)
-    let runts = $runts + abs(low_edges - high_edges)
+    let runts = $runts + abs(low_edges - high_edges) + unresolved
     set runts = $&runts
-    echo "bisection step $step: slot delay $trial s, qc $&state"
+    echo "bisection step $step: slot delay $trial s, qc $&state, unresolved $&unresolved"
     if $step = 0
       if state = 1
         set bracket = 0

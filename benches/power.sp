@@ -3,9 +3,9 @@ average supply current at 1 ks/s from one conversion and an idle stretch
 .include cells/therm.spice
 .include benches/logic_cosim.spice
 
-* ngspice drops trtol from 7 to 1 once XSPICE devices are present. At 7 a conversion needs 2.5 times
-* fewer iterations and the average current holds within 0.5 % of trtol 1, though the ring runs about
-* 1 % slow.
+* ngspice drops trtol from 7 to 1 once XSPICE devices are present. At 7 a conversion needs 2.4 times
+* fewer iterations, and on the extracted core the average current holds within 0.26 % of trtol 1,
+* though the ring runs 1.6 % slow.
 .control
 set xtrtol=7
 .endc

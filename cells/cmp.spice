@@ -76,7 +76,10 @@ xgsink1 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 p
 xgsink2 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
 xgsink3 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
 xgsink4 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
-xclamp vss gain_out i_load vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small gate on the fast node, low vt for ss headroom
+* the clamp sits in its own n-well with the body on its source, because with the body on vdd
+* its threshold rose by the gain stage's v_sg and left xgsink without headroom at 1.7 v and cold
+xclamp vss gain_out i_load i_load sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small gate on the fast node, short for ss headroom
+xcgain gain_out vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 ff, dominant pole of the clamp loop
 
 * run control
 xrunn run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter

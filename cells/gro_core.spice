@@ -99,12 +99,12 @@ xa_keep_nr a_kn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 as=0.1218 ad=0.
 * metastability filter a, schmitt trigger
 * a latch that closed mid-swing leaves y near 0.77 v, inside the trigger's window of about
 * 0.6 v to 1.1 v, so q makes one full edge or none while the latch resolves.
-xa_sch_p1 a_sp a_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow, l of 0.25 for leakage
-xa_sch_p2 a_z a_y a_sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow, l of 0.25 for leakage
+xa_sch_p1 a_sp a_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ three times the nfets, so z rises as fast as it falls and q keeps the ring's duty cycle; l of 0.25 for leakage
+xa_sch_p2 a_z a_y a_sp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ as sch_p1
 xa_sch_n2 a_z a_y a_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 xa_sch_n1 a_sn a_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
-xa_sch_fp vss a_z a_sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, narrows the window and the crowbar current
-xa_sch_fn vdd a_z a_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, as sch_fp
+xa_sch_fp vss a_z a_sp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ long, narrows the window and the crowbar current; scaled with sch_p1, so the window stays
+xa_sch_fn vdd a_z a_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long, narrows the window and the crowbar current
 xa_out_p qa a_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives a buf_2 input and its wire
 xa_out_n qa a_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 
@@ -121,11 +121,11 @@ xb_keep_n b_x b_y b_kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.
 xb_keep_nr b_kn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
 
 * metastability filter b
-xb_sch_p1 b_sp b_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
-xb_sch_p2 b_z b_y b_sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
+xb_sch_p1 b_sp b_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ as a
+xb_sch_p2 b_z b_y b_sp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ as a
 xb_sch_n2 b_z b_y b_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
 xb_sch_n1 b_sn b_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
-xb_sch_fp vss b_z b_sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
+xb_sch_fp vss b_z b_sp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ as a
 xb_sch_fn vdd b_z b_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
 xb_out_p qb b_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as a
 xb_out_n qb b_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
@@ -143,11 +143,11 @@ xc_keep_n c_x c_y c_kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.
 xc_keep_nr c_kn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
 
 * metastability filter c
-xc_sch_p1 c_sp c_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
-xc_sch_p2 c_z c_y c_sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
+xc_sch_p1 c_sp c_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ as a
+xc_sch_p2 c_z c_y c_sp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ as a
 xc_sch_n2 c_z c_y c_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
 xc_sch_n1 c_sn c_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
-xc_sch_fp vss c_z c_sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
+xc_sch_fp vss c_z c_sp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ as a
 xc_sch_fn vdd c_z c_sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a
 xc_out_p qc c_z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as a
 xc_out_n qc c_z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as a

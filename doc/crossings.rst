@@ -54,6 +54,7 @@ Results
 -------
 
 The startup and cmp figures come from the schematic, and the ring and idle figures from gro_core's extracted layout (the benches' gro_core has its layout key in benches/crossings.toml).
+The ring and idle columns were run again, with the same command for those two benches, after the latch filters of gro_core were resized (doc/failures.rst, "Latch outputs with a short low pulse"); the blocks of the startup and cmp benches did not change.
 The limits are those of the rows that the benches feed at the sign-off corners: startup_time (at most 20 us) and startup_settle (at most 32 us), the comparator's pulse inside the 0.8 us to 6 us of conv_ratio_corners and its delay inside the architecture's 100 ns, ring_period (at least 2.0 ns) with the slowest stage delay of at most 0.9 ns (a period of at most 5.4 ns), and idle_current (at most 10 nA).
 
 .. list-table:: Figures at the crossings
@@ -71,43 +72,43 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - 15.59
      - 2.417
      - 47.9
-     - 4.606
-     - 0.090
+     - 4.607
+     - 0.086
    * - ss_hot
      - 10.53
      - 11.93
      - 1.373
      - 31.7
-     - 4.553
-     - 0.152
+     - 4.554
+     - 0.146
    * - ff_hot_low_supply
      - 10.48
      - 12.08
      - 1.285
      - 19.5
      - 2.995
-     - 0.528
+     - 0.475
    * - ff_cold_passives_high
      - 10.82
      - 12.56
      - 3.628
      - 13.4
      - 2.330
-     - 0.112
+     - 0.104
    * - sf
      - 11.79
      - 13.25
      - 1.890
      - 7.8
-     - 3.183
-     - 0.118
+     - 3.184
+     - 0.112
    * - fs
      - 10.53
      - 12.08
      - 2.364
      - 39.3
      - 3.336
-     - 0.111
+     - 0.101
 
 Every block works at every crossing, and no figure is outside its limit, so no crossing needed a change or a row of its own.
 The longest start-up, 15.3 us, comes with slow transistors and low resistors at -20 C, 4.7 us inside the limit.

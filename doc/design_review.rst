@@ -30,17 +30,17 @@ The last column names the test or run that guards the fix, or says that its part
      - With 2 pF and a threshold near 0.5 V in moderate inversion the pulse's sensitivity was about 0.48 %/K, so the error budget reached 3 C and the resolution at ss and 85 C was 0.094 C to 0.099 C.
      - serious
      - The threshold device works deep in weak inversion near 0.3 V, the ramp capacitor is about 3.3 pF, and the budgets assume 0.75 %/K with a slow stage of at most 0.9 ns.
-     - The cmp bench prints the threshold voltage. The model bench, which prints the sensitivity at both temperature ends, is not built yet.
+     - The cmp bench prints the threshold voltage. The model bench prints the sensitivity at both temperature ends (0.682 %/K at -20 C and 0.867 %/K at 85 C at tt, model, CI run of commit 4ab9428), which misses the 0.75 %/K budget at the cold end (sensitivity in the pending list), and the rows resolution and temperature_error, which are met.
    * - R4
      - d_cosim draws no current, so the power bench could not see the counter, the clock gate or the registers, and a clock gate stuck open would have passed.
      - serious
-     - The power bench runs the synthesised logic as kit cells at transistor level, and the current budget is 6 uA with the logic at 2.1 uA.
-     - Not built yet: the power bench runs the logic in d_cosim until the flow produces the gate-level netlist.
+     - The current budget is 6 uA with the logic at 2.1 uA. The logic as kit cells at transistor level is beyond a CI run, so the power bench adds the routed logic's current from OpenSTA at tt, with the activity of a gate-level Icarus run of one conversion and the rest of 1 ms, to its transistor figure.
+     - Power bench, row supply_current, which prints the analog part, the logic part and their sum. The planted fault clock_gate_open is caught by the logic bench, which counts gated-clock edges while idle.
    * - R5
      - A freeze while node c crosses the latch threshold lets the c latch resolve slowly, so qc can send a runt to the counter and the decoder disagrees with it by 6 counts or more.
      - serious
      - A metastability filter after the c latch, so that qc makes a full edge or none.
-     - Freeze bench, row freeze_count_error.
+     - Freeze bench, row freeze_count_error (1 in every sample at tt, ss and ff). Its bisection runs stop at least 24 ns after their freeze (4 ns before), so the latch has resolved before qc is judged, and a qc left between the rails counts as an error.
    * - R6
      - Nothing stopped a start right after reset, before the reference had settled, and 1 % of current error is 1.3 C.
      - serious
@@ -55,7 +55,7 @@ The last column names the test or run that guards the fix, or says that its part
      - A comparator output stage biased at a fraction of a microampere takes tens of nanoseconds, so its delay moved the pulse by about 0.3 % over 1.7 V to 1.9 V.
      - serious
      - A regenerative output stage biased at a few microamperes only while ramp_run is high.
-     - The cmp bench prints the delay. The model bench, which characterises t_cmp at 1.7 V, 1.8 V and 1.9 V, is not built yet.
+     - The cmp bench prints the delay. The model bench characterises t_cmp at 1.7 V, 1.8 V and 1.9 V and prints its change (t_cmp_supply_ns), and temperature_error includes the supply. The change is 0.7 ns to 0.9 ns (model, CI run of commit 4ab9428), over the 0.5 ns budget, but the pulse meets its own supply row pulse_supply (at most 0.05 %).
    * - R9
      - A phase latch whose input stage stays powered draws 1 uA to 2 uA of crowbar current through the whole idle when its ring node froze mid-swing.
      - serious
@@ -75,12 +75,12 @@ The last column names the test or run that guards the fix, or says that its part
      - The whole-circuit rows depended on the machine and on step control. Seven whole-circuit runs of about 35 CPU minutes each were stopped at signoff's 30-minute limit, and the speed deck repeated a whole conversion before its window.
      - serious
      - The speed deck enters test mode straight after the hold-off. The hold-off runs at a maximum step of 20 ns once the ring is held (R14). The conv and power decks run at ngspice's trtol of 7, where the ratio, the pulse and the count error hold against trtol 1 at tt and the raw counts do not, so they are printed for diagnosis only. The speed deck keeps trtol 1.
-     - The step-control runs named in the README and in signoff/pending (step_control). The speed deck now runs at reltol 2e-4, without the idle analog blocks. On the extracted core the conv deck's trtol 7 gave 84 counts of count_error at ss, where trtol 1 gives 0, so conv_count_error stands in signoff/pending.
+     - The step-control runs named in the README and in signoff/pending (step_control), on the extracted core at tt, ss and ff. The speed deck now runs at reltol 2e-4, without the idle analog blocks. On the extracted core the conv deck's trtol 7 first gave 84 counts of count_error at ss, where trtol 1 gave 0: the latch filters left qc low for only 0.75 ns of a 4.6 ns period, and trtol 7's steps missed some of those pulses. With the filters' pull-ups widened (doc/failures.rst) count_error is 0, 1 and 1 at trtol 7 and 0, 0 and 1 at trtol 1. The ring period at trtol 7 stays 1.4 % to 2.6 % off, so step_control stays in signoff/pending.
    * - R11
      - No feedback loop's stability was shown: the reference's positive loop and the comparator's regulated cascode and clamp loops.
      - serious
      - A stability bench with loop breaks in .ac, locked rows ref_loop_gain and cmp_phase_margin.
-     - Stability bench at tt, ss and ff. ref_loop_gain is met (0.340, 0.426, 0.336). cmp_phase_margin is missed by the regulated cascode (26.5, -17.2 and 28.8 degrees) after three recorded attempts, and stays in signoff/pending.
+     - Stability bench at tt, ss and ff. ref_loop_gain is met (0.340, 0.342, 0.337). cmp_phase_margin is missed by the regulated cascode (26.6, 26.0 and 28.8 degrees) after three recorded attempts, and stays in signoff/pending.
    * - R12
      - conv_count_error passed on a broken conversion, such as a comparator that never fires or fires at once.
      - serious
@@ -90,7 +90,7 @@ The last column names the test or run that guards the fix, or says that its part
      - The comparator's sense gate is about 1.4 pF of the ramp's 3.4 pF, so a model with a constant C_ramp misses the transistor ratio by more than 0.3 %.
      - serious
      - The model takes the ramp's charge at the trip from block simulation at each corner and temperature.
-     - Not built yet (model bench).
+     - The model bench takes Q_trip from block simulation at every temperature and supply and prints the effective C_ramp at both temperature ends. The agree bench holds model_agreement at every corner.
    * - R14
      - The first conversion after power-up started from a balanced ring, whose escape time was set by step control alone (7 ns to over 380 ns), and count_sense came out 61 counts short in one run.
      - serious
@@ -130,9 +130,9 @@ The last column names the test or run that guards the fix, or says that its part
      - The planted model fault could not fail temperature_error, since the two-point trim removes its gain error.
      - serious
      - The model bench prints the supply sensitivity of t_pulse as a row of the project's own, and the fault is aimed at it.
-     - Not built yet.
+     - Model bench, row pulse_supply, and the fault ramp_mirror_no_cascode, which moves the row from at most 0.040 % to 0.30 % to 0.51 % (model, the CI run of commit 4ab9428 and a signoff sim of the model bench on a patched copy).
    * - R22
      - The second round of benches pushed the whole-circuit runs from 7 to 10 and CI past 150 CPU minutes.
      - serious
      - Block simulations from operating points, the logic fault aimed at the logic bench, and a CPU table of every bench.
-     - The README's CPU table covers the benches built so far.
+     - The model's block simulations start from operating points and run ramps at six temperatures at 1.8 V and at the supply ends only at -20 C and 85 C. The logic fault is caught by the logic bench. The README's CPU table gives every bench's CPU time in CI.

@@ -270,3 +270,151 @@ DRC on the first drawing
 
 pfet gate contacts 0.21 um from p-diffusion broke Magic's licon and implant spacing (0.235 um) at 190 places, and tap contacts too near the strip ends broke the metal1 end rule.
 The gate contacts are now 0.33 um from diffusion, and the tap contacts are kept back from the ends.
+
+Latch outputs with a short low pulse
+------------------------------------
+
+On the extracted core at ss, -20 C and 1.7 V, the conv deck at trtol 7 counted 84 fewer sense transitions than the ring made.
+The ring itself ran cleanly: the latch chain's falling edge took 3.4 ns and its rising edge 1.9 ns, so qa, qb and qc were low for only 0.75 ns to 0.9 ns of each 4.6 ns period, and at trtol 7, with 0.3 ns to 0.45 ns steps, the buf_2 after qc missed some of those pulses.
+The same skew gave low pulses of 0.73 ns at tt and 0.42 ns at ff and -20 C (lone test-mode runs of the extracted core with the interface buffers, reltol 1e-4).
+The cause was the Schmitt trigger's pull-up, two 0.42 um pfets in series, which raised z in 1.55 ns against 0.37 ns for its fall.
+Its pfets, with the feedback pfet scaled with them so that the window stays at 0.62 V to 1.12 V (0.59 V to 1.10 V before, tt), are now 1.26 um wide, and qc is high for 2.37 ns and low for 2.23 ns at ss, 1.64 and 1.58 ns at tt, and 1.22 and 1.11 ns at ff and -20 C.
+
+Freeze bisection judged a latch still resolving
+-----------------------------------------------
+
+The freeze bench's bisection runs stopped 2 ns after the latch closed, and within a picosecond of the metastable point qc was still moving (0.77 V to 1.55 V at the end), so the bench counted an edge caught part way as a runt (tt, sample 4, read 2) and took its state from a value that had not resolved.
+Each bisection run now stops at least 24 ns after its freeze (4 ns before), with the ring held frozen to the end, and a qc that has still not reached a rail counts as an error.
+
+Counter increment too slow at ss through the kit's adder map
+------------------------------------------------------------
+
+In the first run of the stock flow, the kit's adder map built the 14-bit increment of gro_counter as a ripple of half adders, about 0.36 ns each in ss_n40C_1v60, and setup slack at the slow corner was -1.39 ns with qc at 4.607 ns (OpenSTA on the routed result).
+The flow's configuration now leaves the adder map out, so ABC builds the increment from plain gates, and the slow setup slack became 0.39 ns.
+
+Clock trees on the phase decoder's nets
+---------------------------------------
+
+qc clocks the counter and also reaches the phase decoder as data, and the tree builder took every net that the clock passes through, in the decoder and the span adders, for a clock net and gave 52 of them trees of sixteen-fold buffers with dummy loads.
+The placed area grew from 15,300 um2 to 20,500 um2, and detailed routing took 457 s of a 1,006 CPU s flow.
+The tree builder is now given the gated clock and qc only, with clkbuf_2 and clkbuf_4.
+
+Free clock's tree drew tens of microamperes
+-------------------------------------------
+
+With trees of clkbuf_16 on the free 32 MHz clock, and eight delay buffers that matched its six sinks to the gated tree, the routed logic drew 28.5 uA at 1 kS/s (power analysis at tt from a gate-level run).
+The free clock's six sinks now take it without a tree, and the hold misses that the gated tree's latency leaves are repaired with delay cells on the data paths, which seldom switch.
+The logic then drew 11.26 uA, still above its 2.1 uA budget (see the pending list).
+
+Power analysis took the clocks' activity from the SDC
+-----------------------------------------------------
+
+The first power analysis read the flow's SDC, and OpenSTA then set the activity of each clock network from its period, the gated clock running at 32 MHz through the whole millisecond and qc at 217 MHz, which gave 535 uA.
+The power session now has only a virtual clock, so every pin takes its activity from the gate-level trace.
+
+Pulse moves with the supply at cold
+-----------------------------------
+
+The model bench (signoff sim, nominal samples) gave a spread of the pulse over 1.7 V to 1.9 V of 0.576 % at tt, 0.682 % at ss and 0.075 % at ff, against the architecture's 0.05 % budget (pulse_supply row).
+The worst temperature is -20 C at every corner, and at 85 C the spread is 0.012 % at tt.
+The reference is not the cause, because i_ramp moves by only 0.03 % over the same supply range.
+At tt the comparator fires 17.1 ns earlier at 1.7 V than at 1.8 V (t_cmp 8.5 ns against 25.6 ns at -20 C), which is the supply term of R8 returning at low supply and cold, where the gain stage runs short of headroom (cmp_gain_headroom in the pending list).
+At ss and -20 C the pulse is not monotonic in the supply (3.655 us, 3.630 us and 3.650 us at 1.7 V, 1.8 V and 1.9 V), so the row takes the spread over the three supplies and not the change between the ends, which would read 0.134 %.
+A run of the tt blocks with finer step control (reltol 1e-5 and 0.5 ns steps against 1e-4 and 2 ns) gave 0.570 % against 0.576 %, and error_c 0.960 C against 0.956 C.
+The cause was the comparator's clamp, and its fix is under "Comparator clamp out of headroom at low supply" below.
+
+Planted ramp mirror fault caught by nothing
+-------------------------------------------
+
+Without i_ramp's cascode the ramp current rises 0.43 % from 1.7 V to 1.9 V at tt, and the supply spread of the pulse becomes 0.330 %, 0.898 % and 0.259 % at tt, ss and ff (signoff sim of the model bench on a patched copy, nominal samples).
+At tt and -20 C the falling pulse partly cancels the comparator's own supply term above, so the spread drops from 0.576 % to 0.330 % there.
+Because pulse_supply already fails on the clean design, the fault cannot turn a passing item into a failing one until the comparator meets the budget.
+Once the clamp was fixed and the model bench read the edge off its fine time points, the clean row read 0.029 %, 0.021 % and 0.040 %, and the fault 0.401 %, 0.511 % and 0.297 % (signoff sim of the model bench, nominal samples, on a patched copy), so CI's fault run now catches it.
+
+Logic current five times its budget
+-----------------------------------
+
+The first routed netlist drew 11.26 uA at 1 kS/s (flow/logic_power.py at tt), against the 2.1 uA of the architecture's budget, so supply_current read 14.76 uA against the specification's 10 uA.
+Two causes were found in the power report.
+The count spans were formed from the live counter and phase (span(p1, now) and span(p0, now)), so their adders switched at every ring transition while the ring ran.
+The reset and test_mode synchronisers sat on the free 32 MHz clock and took 2.6 uW between them.
+The spans now take a third registered snapshot P2, so their adders move only at the snapshots, and both synchronisers run on the gated clock.
+The hold-off keeps the gate open through reset, and the raw test_mode now opens the gate too, so that test mode is still seen while the sequencer is idle.
+The logic then drew 3.98 uA (lone run on the new routed netlist), and the logic bench passed on the RTL and on the routed netlist.
+
+Comparator clamp out of headroom at low supply
+----------------------------------------------
+
+The clamp had its body on vdd, so its source on i_load sat about 0.9 V (the gain stage's v_sg) below its body, and the body effect raised its threshold.
+The gain stage's v_sg and the clamp's v_sg together left gain_out at 54 mV at tt and 5 mV at ss (1.7 V, -20 C), xgsink fell out of saturation, and the clamp loop lost its gain.
+i_load then drifted toward the detector's level well before the crossing, and the comparator fired early at 1.7 V, which was the supply term of the pulse at cold (pulse_supply).
+
+Three attempts were made.
+Each was judged first with the model bench's block deck (benches/model.py, schematic, nominal sample) rerun with a 0.5 ns step limit and reltol 1e-5, because the bench's own 2 ns steps cannot resolve the output edge (see the next entry).
+
+1. The clamp in its own n-well with its body on its source, sizes unchanged. The spread was 0.005 % at tt and -20 C, but 0.26 % at ss and -20 C, where gain_out still began the ramp at 95 mV and t_cmp was 43.4 ns at 1.7 V against 52.4 ns at 1.8 V. Dropped.
+2. As 1, with the clamp's length cut from 1 um to 0.5 um. Every corner was at most 0.033 % except ff at 85 C (0.055 %), but at ss the revived gain stage carried the regulated cascode's oscillation near the end of the ramp onto gain_out (717 kHz, 0.2 V peak to peak), the stability bench's clamp step did not settle, and the bench gave no figure at ss. Longer gain sinks (l of 12 um and 16 um) made t_cmp flatter at tt but raised ss at -20 C to 0.056 % and 0.11 %. Dropped.
+3. As 2, with about 20 fF of MIM on gain_out. Kept.
+
+With the clamp loop working at ss, i_load is held there as at tt, and the cascode loop's least margin at ss rose from -17.2 to 26.0 degrees.
+The kept design gave these figures (signoff sim, schematic, nominal samples unless noted).
+
+=====================================  ==========  ==========  ==========  ===========
+Figure                                 tt          ss          ff          Before (tt, ss)
+=====================================  ==========  ==========  ==========  ===========
+pulse spread at -20 C, fine steps      0.033 %     0.012 %     0.030 %     0.570 %, 0.685 %
+pulse spread at 85 C, fine steps       0.004 %     0.013 %     0.041 %     0.005 %, 0.062 %
+t_cmp, 1.7 V less 1.9 V, -20 C         0.94 ns     0.22 ns     0.72 ns     -16.9 ns, 3.2 ns
+t_cmp, 1.7 V less 1.9 V, 85 C          0.63 ns     0.75 ns     0.58 ns
+pulse_supply_pct, model bench          0.0185 %    0.0804 %    0.0854 %    0.576 %, 0.682 %
+cmp bench delay_ns                     25.8        21.5        21.0        31.0, 24.7
+cmp bench icmp_ua                      0.408       0.306       0.679       0.380, 0.143
+offset_mv, eight samples               -6.0..-2.5  -3.7..-0.4  -7.6..-3.2
+cmp_margin_deg (stability)             26.6        26.0        28.8        26.5, -17.2
+clamp_margin_deg (stability)           61.5        65.0        57.4        44.7, 77.1
+ref_loop_gain (stability)              0.340       0.342       0.337       0.340, 0.426
+startup time_us, worst of eight        12.08       19.74       10.48       10.74, 19.41
+startup settle_us                      12.12       18.03       11.88
+=====================================  ==========  ==========  ==========  ===========
+
+The fine-step rows come from the model bench's block deck at a 0.25 ns step limit and reltol 1e-5 (0.5 ns gave 0.036 %, 0.015 % and 0.024 % at -20 C and 0.002 %, 0.004 % and 0.033 % at 85 C).
+The last column comes from the same deck at 0.5 ns and from the same benches before the change, except the start-up times, which are those of the pending list.
+t_cmp still falls with the supply by up to 0.94 ns, against the 0.5 ns of R8, and in the trial with 16 um gain sinks that change was below 0.2 ns at tt and at ss and 85 C, so most of it is the drain conductance of xgsink, whose v_ds follows vdd.
+That fall offsets the ramp's own rise at 85 C (next entry but one), so flattening t_cmp alone would move the pulse at ss and 85 C to about 0.057 %.
+A whole-circuit conversion at ss (conv bench, signoff sim, schematic) gave a ratio of 0.915, count_error 0 and escape_periods 0.26.
+The clamp's 20 fF MIM needs about 3.2 um by 3.2 um, and its own n-well adds a few femtofarads to i_load, which is not in the schematic.
+
+Model bench steps over the comparator's edge
+--------------------------------------------
+
+The model bench's ramp transients run at a 2 ns step limit and reltol 1e-4, and there the solver crosses the regenerative output edge in one step, from decide at 0.54 V with out low to out at 1.66 V.
+t_out is then set by the step grid, within about 2 ns.
+At ss, 85 C and 1.8 V the first attempt above gave t_out 1.67385 us at 2 ns steps against 1.67625 us at 0.5 ns steps and reltol 1e-5.
+pulse_supply needs 0.67 ns to 0.82 ns at 85 C (0.05 % of the pulse), so the bench's figure there is set by where the edges fall on the grid, and the kept design reads 0.0804 % at ss (85 C) and 0.0854 % at ff (-20 C) in the bench against 0.013 % and 0.030 % with fine steps.
+The cmp bench uses the same step limit.
+The benches are unchanged here, and the row stays pending.
+
+Ramp charge rising with the supply at 85 C
+------------------------------------------
+
+At 85 C the charge that the ramp takes to reach the threshold rises with the supply, by about 0.046 % at tt and 0.063 % at ss from 1.7 V to 1.9 V, although the threshold and i_ramp barely move.
+40 ns into the ramp at tt and 85 C, v_ramp was 8.578 mV at 1.7 V and 8.431 mV at 1.9 V for the same charge through the measuring source (23.20 fC), so about 0.5 fC that moves with the supply reaches v_ramp at the start of the ramp by another path, most likely the reset switch's gate (runs of the model bench's block deck at 0.5 ns and reltol 1e-5, with a trial comparator whose sense drain moved by the same 2.24 mV at every supply).
+The ramp and its reset drive are outside the comparator, and the cause is not confirmed.
+
+Model bench's comparator edge on the step grid
+----------------------------------------------
+
+With the clamp in its own well the model bench still read pulse_supply as 0.080 % at ss and 0.085 % at ff, while the same block deck at 0.25 ns steps and reltol 1e-5 read 0.013 % and 0.041 %.
+At 2 ns steps the solver crossed the comparator's output edge in one step, so t_out landed up to 2 ns off, against the 0.7 ns that the row allows at 85 C.
+Each ramp now runs twice, first with 20 ns steps to find the edge and then with time points forced every 0.1 ns from 60 ns before it to 30 ns after it.
+The bench then read 0.029 %, 0.021 % and 0.040 % at tt, ss and ff (nominal samples, signoff sim), and a run with 25 ps forced points, 0.5 ns steps and reltol 1e-5 read 0.033 %, 0.016 % and 0.042 %.
+The two readings differ by up to 0.005 % of the pulse (0.1 ns to 0.2 ns), which the ramp's own 2 ns steps leave, and the row holds in both.
+The second run doubles the bench's CPU time to about 45 s a run.
+
+Conversion ratio at ss against trtol 1 after the clamp change
+--------------------------------------------------------------
+
+With the comparator's clamp in its own well, lone trtol-1 conversions (signoff sim of benches/conv.sp without its xtrtol line) gave ratios of 0.53323, 0.91436 and 0.26375 at tt, ss and ff, against 0.533306, 0.914881 and 0.263763 at trtol 7 in the CI run of commit 4ab9428.
+tt and ff agree within 0.014 %, but ss differs by 0.057 %, where the earlier comparator agreed within 0.021 %.
+count_error was the same in both settings (0, 0 and 1).
+Running the conversion decks at trtol 1 would cost about 2.4 times their CPU time, about 20 more CPU minutes on this machine's fast days, so the decks stay at trtol 7 and the miss is listed under step_control in the pending list.

@@ -54,22 +54,25 @@ module therm_logic #(
   logic        gate_enable, gate_latched, gclk;
   logic [2:0]  phase;
   logic        phase_valid;
-  snapshot_t   p0, p1, now;
+  snapshot_t   p0, p1, p2, now;
   logic        sense_timeout, sense_phase_error, test_phase_error;
   logic [16:0] delta_sense, delta_window, delta_test;
 
-  // reset: asserted at once, released on the free clock
-  always_ff @(posedge clk or negedge rst_n)
+  // reset: asserted at once, released on the gated clock, which the hold-off keeps open
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
     else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
 
-  always_ff @(posedge clk or negedge rst_sync_n)
+  always_ff @(posedge gclk or negedge rst_sync_n)
     if (!rst_sync_n) {mode_sync, mode_meta} <= 2'b00;
     else             {mode_sync, mode_meta} <= {mode_meta, test_mode};
 
   // clock gate, enable latched while clk is low
+  // The raw test_mode opens the gate, so that no flop stays on the free clock. A runt that its
+  // asynchronous edge may cut is harmless, because in IDLE only the synchronisers' inputs differ
+  // from their outputs.
   assign holdoff_active = holdoff != 12'(HOLDOFF_CYCLES);
-  assign gate_enable = start || holdoff_active || mode_sync || state != IDLE;
+  assign gate_enable = start || holdoff_active || test_mode || mode_sync || state != IDLE;
   assign busy = holdoff_active || (state >= PRIME && state <= SETTLE_WINDOW) ||
                 state == TEST_PRIME || state == TEST_ARM;
 
@@ -109,9 +112,10 @@ module therm_logic #(
     return count[16] ? 16'hffff : count[15:0];
   endfunction
 
+  // the spans see registered snapshots only, so their adders stay still while the ring counts
   assign delta_sense  = span(p0, p1);
-  assign delta_window = span(p1, now);
-  assign delta_test   = span(p0, now);
+  assign delta_window = span(p1, p2);
+  assign delta_test   = span(p0, p2);
 
   always_ff @(posedge gclk or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -125,6 +129,7 @@ module therm_logic #(
       ring_hold         <= 1'b1;
       p0                <= '0;
       p1                <= '0;
+      p2                <= '0;
       count_sense       <= '0;
       count_window      <= '0;
       done              <= 1'b0;
@@ -214,12 +219,16 @@ module therm_logic #(
 
           SETTLE_WINDOW: begin
             timer <= timer + 9'd1;
+            if (timer == 9'(SETTLE_CYCLES - 2)) begin
+              p2                <= now;
+              sense_phase_error <= sense_phase_error || !phase_valid;
+            end
             if (timer == 9'(SETTLE_CYCLES - 1)) begin
               state        <= FINISH;
               count_sense  <= saturate(delta_sense);
               count_window <= saturate(delta_window);
               timeout      <= sense_timeout;
-              phase_error  <= sense_phase_error || !phase_valid;
+              phase_error  <= sense_phase_error;
               overflow     <= delta_sense[16] || delta_window[16];
               done         <= 1'b1;
               timer        <= '0;
@@ -252,17 +261,19 @@ module therm_logic #(
               if (test_timer != 10'h3ff)
                 test_timer <= test_timer + 10'd1;
             end else begin
-              state <= TEST_SETTLE;
-              timer <= '0;
+              state            <= TEST_SETTLE;
+              p2               <= now;
+              test_phase_error <= test_phase_error || !phase_valid;
+              timer            <= '0;
             end
 
           // a second window starts from this one's end, so counts never add up across windows
           TEST_SETTLE: begin
             state        <= TEST_WAIT;
-            p0           <= now;
+            p0           <= p2;
             count_sense  <= saturate(delta_test);
             timeout      <= 1'b0;
-            phase_error  <= test_phase_error || !phase_valid;
+            phase_error  <= test_phase_error;
             overflow     <= delta_test[16] || test_timer > 10'(TEST_LIMIT);
             done         <= 1'b1;
             test_timer   <= '0;

@@ -101,7 +101,35 @@ def test_power_known_answer():
     ring_time = sum(stop - start for start, stop in GATES)
     assert figures["ring_running_us"] == pytest.approx(ring_time * 1e6, rel=1e-3)
     assert figures["idle_ua"] == pytest.approx(1.0, rel=1e-6)
-    assert figures["iavg_ua"] == pytest.approx(1.0 + 100.0 * ring_time / 1e-3, rel=1e-3)
+    assert figures["iavg_analog_ua"] == pytest.approx(1.0 + 100.0 * ring_time / 1e-3, rel=1e-3)
+    assert "iavg_ua" not in figures
+
+
+def logic(current=1.25, count_window=8000):
+    return {"iavg_logic_ua": current, "logic_ring_running_us": 6.39, "logic_count_window": count_window}
+
+
+def test_logic_is_added():
+    table = with_idle(synthetic(GATES, DONE_AT, (4200, 8000)), DONE_AT + 12e-6)
+    analog = measure.measure_power(table)
+    figures = measure.add_logic(analog, logic())
+    assert figures["iavg_ua"] == pytest.approx(analog["iavg_analog_ua"] + 1.25, rel=1e-9)
+    assert figures["iavg_logic_ua"] == 1.25
+    assert figures["iavg_analog_ua"] == analog["iavg_analog_ua"]
+
+
+@pytest.mark.parametrize("current", [0.0, -1.0])
+def test_missing_logic_current_fails(current):
+    analog = {"iavg_analog_ua": 3.5, "count_window": 8000}
+    with pytest.raises(measure.MeasureError):
+        measure.add_logic(analog, logic(current))
+
+
+@pytest.mark.parametrize("count_window", [7000, 9000])
+def test_logic_run_of_another_ring_fails(count_window):
+    analog = {"iavg_analog_ua": 3.5, "count_window": 8000}
+    with pytest.raises(measure.MeasureError, match="gate-level"):
+        measure.add_logic(analog, logic(count_window=count_window))
 
 
 def test_power_supply_sign_fails():
@@ -237,3 +265,11 @@ def test_command_prints_proven_figures_only(tmp_path):
     assert float(printed["ratio"]) == pytest.approx(0.525)
     assert "count_sense" not in printed
     assert "count_sense: 4200" in result.stderr
+
+
+def test_power_without_routed_logic_fails(tmp_path, monkeypatch):
+    table = with_idle(synthetic(GATES, DONE_AT, (4200, 8000)), DONE_AT + 12e-6)
+    monkeypatch.setattr(measure.logic_power, "RESULTS", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError, match="logic power"):
+        measure.measure_supply(table)

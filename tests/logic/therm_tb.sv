@@ -7,7 +7,7 @@ module therm_tb;
   localparam real PULSE_WIDTH = 2100.0;
 
   logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, test_mode = 1'b0, test_gate = 1'b0;
-  logic cmp = 1'b0;
+  logic cmp;
   logic ramp_run, window_en, test_sel, ring_hold, done, busy, timeout, phase_error, overflow;
   logic [15:0] count_sense, count_window;
 
@@ -15,60 +15,15 @@ module therm_tb;
   int unknown_outputs = 0;
   int dones = 0;
 
-  // ring model: a -> b -> c -> a, one inversion a stage, phase carried across freezes
+  // ring and comparator models
   logic en;
-  logic [2:0] nodes = 3'b101;
-  int transitions = 0;
-  real progress = 0.0;
+  logic [2:0] nodes;
 
   assign en = test_sel ? test_gate : ((ramp_run && !cmp) || window_en);
 
-  function automatic logic [2:0] step_ring(logic [2:0] abc);
-    case (abc)
-      3'b101:  return 3'b001;
-      3'b001:  return 3'b011;
-      3'b011:  return 3'b010;
-      3'b010:  return 3'b110;
-      3'b110:  return 3'b100;
-      default: return 3'b101;
-    endcase
-  endfunction
+  ring_model #(.STAGE_DELAY(STAGE_DELAY)) ring (.en, .nodes);
 
-  initial forever begin
-    real began;
-    wait (en === 1'b1);
-    began = $realtime;
-    fork
-      begin : running
-        #(STAGE_DELAY - progress);
-        nodes = step_ring(nodes);
-        transitions++;
-        progress = 0.0;
-      end
-      begin
-        wait (en !== 1'b1);
-        progress = progress + ($realtime - began);
-        disable running;
-      end
-    join_any
-    disable fork;
-  end
-
-  // comparator model: fires a fixed time after ramp_run rises, released with it
-  real pulse_width = PULSE_WIDTH;
-  always @(posedge ramp_run) begin : comparator
-    fork
-      begin : fire
-        #(pulse_width) cmp = 1'b1;
-      end
-      begin
-        @(negedge ramp_run);
-        disable fire;
-      end
-    join_any
-    disable fork;
-  end
-  always @(negedge ramp_run) cmp = 1'b0;
+  comparator_model #(.PULSE_WIDTH(PULSE_WIDTH)) comparator (.ramp_run, .cmp);
 
   always #(CLK_PERIOD / 2) clk = !clk;
 
@@ -81,9 +36,29 @@ module therm_tb;
 
   always @(posedge done) dones++;
 
-  // transitions at the start of each gate of a conversion
+  // gated-clock edges while idle, from the fall of done outside test mode to the next start or reset
+  // the gated clock's net keeps its name through the flow, escaped once flattened
+`ifdef GATE_LEVEL
+  wire gated_clock = dut.\logic_core.gclk ;
+`else
+  wire gated_clock = dut.logic_core.gclk;
+`endif
+  bit idle_watch = 1'b0;
+  int idle_edges = 0;
+  int idle_cycles = 0;
+  int gated_edges = 0;
+  always @(negedge done) if (!test_mode && test_sel === 1'b0 && rst_n === 1'b1 && dones > 0) idle_watch = 1'b1;
+  always @(posedge start or negedge rst_n or posedge test_mode) idle_watch = 1'b0;
+  always @(posedge gated_clock) begin
+    gated_edges++;
+    if (idle_watch)
+      idle_edges++;
+  end
+  always @(posedge clk) if (idle_watch) idle_cycles++;
+
+  // ring transitions at the start of each gate of a conversion
   int gate_marks[$];
-  always @(posedge en) gate_marks.push_back(transitions);
+  always @(posedge en) gate_marks.push_back(ring.transitions);
   always @(posedge en) #1 check("ring released while it runs", ring_hold === 1'b0);
 
   task automatic check(string what, bit condition);
@@ -126,7 +101,7 @@ module therm_tb;
     check({name, ": done"}, seen);
     check({name, ": three gates"}, gate_marks.size() == 3);
     sense = gate_marks.size() == 3 ? gate_marks[2] - gate_marks[1] : -1;
-    window = gate_marks.size() == 3 ? transitions - gate_marks[2] : -1;
+    window = gate_marks.size() == 3 ? ring.transitions - gate_marks[2] : -1;
     check({name, ": count_sense"}, count_sense == sense);
     check({name, ": count_window"}, count_window == window);
     check({name, ": flags"}, !timeout && !phase_error && !overflow);
@@ -137,7 +112,7 @@ module therm_tb;
   // test mode primes the ring, takes P0 and drops busy before the tester opens its gate
   task automatic enter_test_mode(string name);
     int first, waited;
-    first = transitions;
+    first = ring.transitions;
     test_mode = 1'b1;
     cycles(4);
     check({name, ": busy while arming"}, busy === 1'b1);
@@ -147,22 +122,22 @@ module therm_tb;
       waited++;
     end
     #1 check({name, ": armed"}, busy === 1'b0 && test_sel === 1'b1 && ring_hold === 1'b0);
-    check({name, ": primed"}, transitions > first);
+    check({name, ": primed"}, ring.transitions > first);
   endtask
 
   task automatic tester_window(string name, real width, int expect_overflow);
     bit seen;
     int first_transition;
     @(negedge clk);
-    first_transition = transitions;
+    first_transition = ring.transitions;
     #7.3 test_gate = 1'b1;
     #(width) test_gate = 1'b0;
     wait_done(10, seen);
     check({name, ": done"}, seen);
     if (!expect_overflow)
-      check({name, ": count_sense"}, count_sense == transitions - first_transition);
+      check({name, ": count_sense"}, count_sense == ring.transitions - first_transition);
     check({name, ": overflow"}, overflow == expect_overflow);
-    $display("%s: count_sense %0d (ring %0d) overflow %0d", name, count_sense, transitions - first_transition, overflow);
+    $display("%s: count_sense %0d (ring %0d) overflow %0d", name, count_sense, ring.transitions - first_transition, overflow);
   endtask
 
   int sense, window, first_dones;
@@ -190,7 +165,7 @@ module therm_tb;
     convert("conversion", sense, window);
     check("ring released", ring_hold === 1'b0);
     check("conversion ratio", real'(sense) / real'(window) > 0.5 && real'(sense) / real'(window) < 0.55);
-    cycles(20);
+    cycles(300);
     convert("second conversion", sense, window);
 
     // start while busy is ignored
@@ -202,14 +177,14 @@ module therm_tb;
     check("start while busy ignored", dones == first_dones + 1);
 
     // timeout
-    pulse_width = 1.0e6;
+    comparator.pulse_width = 1.0e6;
     pulse_start();
     wait_done(600, seen);
     check("timeout: done", seen);
     check("timeout: flag", timeout === 1'b1);
     cycles(2);
     check("timeout: busy cleared", busy === 1'b0);
-    pulse_width = PULSE_WIDTH;
+    comparator.pulse_width = PULSE_WIDTH;
     cycles(20);
     convert("conversion after timeout", sense, window);
 
@@ -239,6 +214,11 @@ module therm_tb;
     tester_window("window after the hold-off", 4000.0, 0);
     test_mode = 1'b0;
     check_known("end");
+
+    $display("idle: %0d gated-clock edges in %0d clk cycles, %0d in all", idle_edges, idle_cycles, gated_edges);
+    check("idle stretches watched", idle_cycles > 500);
+    check("gated clock seen", gated_edges > 1000);
+    check("clock gate closed while idle", idle_edges == 0);
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

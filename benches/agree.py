@@ -1,0 +1,119 @@
+import importlib.util
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches import conv_measure  # noqa: E402
+from model import therm_model as tm  # noqa: E402
+
+# benches/model.py shares its name with the model package, so it is loaded by path
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+
+class AgreeError(Exception):
+    pass
+
+
+def top_netlist():
+    """cells/therm.spice without its includes, which signoff's netlist replaces."""
+    lines = (ROOT / "cells" / "therm.spice").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
+def ratio_error(model, circuit):
+    """Model ratio against the whole circuit's, in percent of the latter."""
+    if not (model > 0 and circuit > 0):
+        raise AgreeError(f"ratios must be positive: model {model!r}, circuit {circuit!r}")
+    return 100 * abs(model - circuit) / circuit
+
+
+def conversion_deck(header, netlist, deck=None):
+    """benches/conv.sp with the blocks from signoff's netlist and the logic from this tree's build."""
+    if deck is None:
+        deck = (ROOT / "benches" / "conv.sp").read_text()
+    logic = (ROOT / "benches" / "logic_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    replacements = {
+        ".include cells/therm.spice": f".include {header}\n.include {netlist}\n{top_netlist()}",
+        ".include benches/logic_cosim.spice": logic,
+        ".include benches/whole_chip.spice": f".include {ROOT / 'benches' / 'whole_chip.spice'}",
+    }
+    for old, new in replacements.items():
+        if deck.count(old) != 1:
+            raise AgreeError(f"benches/conv.sp does not hold '{old}' exactly once")
+        deck = deck.replace(old, new)
+    return deck
+
+
+def run_conversion(deck, directory):
+    path = Path(directory) / "conversion.sp"
+    path.write_text(deck)
+    Path(directory, "whole.dat").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (Path(directory) / "conversion.log").write_text(log)
+    if result.returncode != 0:
+        raise AgreeError(f"ngspice conversion exited with {result.returncode}")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if "timestep too small" in lowered or "fatal" in lowered or "behind vtime" in lowered:
+            raise AgreeError(f"ngspice conversion: {line.strip()}")
+    return conv_measure.measure_conversion(conv_measure.read_table(Path(directory) / "whole.dat"))
+
+
+def model_ratio(env):
+    """The model's ratio at the corner's own temperature and supply, from its own block runs."""
+    key = (env["temp"], env["vdd"])
+    blocks_log = bench.run_ngspice(bench.blocks_deck(env["header"], env["netlist"], [key + (True,)]),
+                                   env["directory"], "blocks")
+    ring_log = bench.run_ngspice(bench.ring_deck(env["header"], env["netlist"], [key]), env["directory"], "ring")
+    operating = bench.read_lines(blocks_log, "op")
+    pulses = bench.read_lines(blocks_log, "pulse")
+    rings = bench.read_lines(ring_log, "ring")
+    bench.require(operating, [key], "op")
+    bench.require(pulses, [key], "pulse")
+    bench.require(rings, [key], "ring")
+    point = bench.block_points(operating, pulses, [key])[key]
+    t_run, t_cross, t_out, _ = bench.crossing(point.v_threshold, *pulses[key])
+    stage_delay = rings[key][0] / 6
+    pulse = tm.t_pulse(point)
+    ramp_current = point.q_trip / (t_cross - t_run)
+    return tm.ratio(pulse, stage_delay), pulse, t_out - t_run, 100 * (ramp_current / point.i_ramp - 1)
+
+
+def main():
+    env = bench.environment()
+    directory = env["directory"]
+    Path(directory, ".spiceinit").write_text(bench.SPICEINIT)
+
+    ratio, pulse, block_pulse, current_shift = model_ratio(env)
+    circuit = run_conversion(conversion_deck(env["header"], env["netlist"]), directory)
+    error = ratio_error(ratio, circuit["ratio"])
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {
+        "ratio_error_pct": error,
+        "model_ratio": ratio,
+        "circuit_ratio": circuit["ratio"],
+        "model_pulse_us": pulse * 1e6,
+        "block_pulse_us": block_pulse * 1e6,
+        "ramp_current_shift_pct": current_shift,
+        "circuit_pulse_us": circuit["pulse_us"],
+        "circuit_count_error": circuit["count_error"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"agree: {usage.ru_utime + usage.ru_stime:.0f} CPU s in ngspice", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (AgreeError, bench.BenchError, tm.ModelError, conv_measure.MeasureError) as error:
+        print(f"agree: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,425 @@
+wigwag-therm datasheet
+======================
+
+wigwag-therm is a temperature and process monitor for SKY130, delivered as one hard analog macro (top netlist therm) with its control logic in synthesisable SystemVerilog.
+It is placed beside the all-digital PLL of a radio transmitter and draws a few microamperes at one conversion a millisecond.
+
+Temperature is turned into the width of one pulse.
+A PTAT current from a self-biased reference charges a MIM capacitor from ground, and a comparator ends the pulse when the ramp reaches the gate-source voltage of a diode-connected NMOS in weak inversion, so the width is a CTAT voltage over a PTAT current (about 2.1 us at 27 C).
+A three-stage gated ring oscillator counts stage delays during the pulse and then during a window of 128 clk cycles.
+Both counts are in the same stage delays, so their ratio cancels the ring's own process, supply and temperature dependence.
+The ring is never reset between gates, so the phase left at the end of one gate starts the next and the quantization error is first-order shaped.
+
+In test mode the ring is gated by a window that the tester sets, and the count reads NMOS and PMOS speed together.
+
+The ring with its phase latches and gating (gro_core) is drawn, and the figure below shows its layout.
+The reference, the ramp and the comparator are hand-written transistor netlists.
+The drawn core occupies 2421 um2 (gro.toml, CI run of commit 4ab9428).
+
+.. figure:: gro_core_layout.png
+   :width: 100%
+
+   The drawn gro_core (made by ``make picture`` from layout/gro_core.py).
+
+Pins
+----
+
+The logic pins swing between vss and vdd.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - One supply domain for the analog blocks, the ring and the logic.
+   * - clk
+     - input
+     - 32 MHz reference clock, taken from the PLL's reference.
+   * - rst_n
+     - input
+     - Asynchronous reset, active low, released on clk. It is normally driven by the chip's power-on reset.
+   * - start
+     - input
+     - Conversion request, one clk cycle wide and synchronous to clk. A start while busy is high is ignored.
+   * - test_mode
+     - input
+     - Static mode select, synchronised by two flops. When high, the sequencer is stopped and the ring is gated by test_gate.
+   * - test_gate
+     - input
+     - The tester's window in test mode, asynchronous to clk, at most 640 clk cycles (20 us).
+   * - count_sense[15:0]
+     - output
+     - Stage delays counted during the sensor pulse, or during the tester's window in test mode.
+   * - count_window[15:0]
+     - output
+     - Stage delays counted during the window of 128 clk cycles.
+   * - done
+     - output
+     - Strobe of one clk cycle. The counts and flags are valid from done until the next done.
+   * - busy
+     - output
+     - High through the reset hold-off, through a conversion, and while test mode primes the ring.
+   * - timeout
+     - output
+     - The comparator did not fire within 256 clk cycles, and the sense gate was closed at that limit.
+   * - phase_error
+     - output
+     - A latched ring state was 000 or 111.
+   * - overflow
+     - output
+     - A count saturated at 65535, or the tester's window was longer than 640 clk cycles.
+
+Operating conditions
+--------------------
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply, vdd to vss
+     - 1.7 V to 1.9 V
+   * - Temperature
+     - -20 C to 85 C
+   * - clk
+     - 32 MHz
+   * - Conversion rate
+     - 1 kS/s, at which the supply current is specified
+   * - Tester's window in test mode
+     - at most 640 clk cycles (20 us)
+
+The window count is taken over 128 clk periods, so the ratio scales with the clk period.
+The trim holds only at the clk frequency that was used when the part was trimmed.
+
+Modes
+-----
+
+Conversion
+~~~~~~~~~~
+
+After rst_n is released, busy stays high for a hold-off of 2048 clk cycles (64 us) while the reference settles, and a start in that time is ignored.
+A start then runs one conversion, and done is strobed at its end.
+Between conversions the clock is gated inside the macro and the ring is frozen.
+
+Test mode
+~~~~~~~~~
+
+Raising test_mode stops the sequencer and primes the ring as a conversion does, with busy high.
+The tester must hold test_gate low until busy has fallen, then hold it high for its window.
+count_sense is the ring's count over the window, and it is valid with done three clk cycles after test_gate falls.
+Further windows may follow without leaving test mode, and each is counted from the end of the one before.
+A window longer than 640 clk cycles (20 us) sets overflow, because beyond it the internal 14-bit cycle difference can wrap at the fastest ring period.
+count_window is not updated in test mode.
+
+Conversion sequence
+-------------------
+
+.. list-table:: Conversion sequence
+   :header-rows: 1
+   :widths: 12 20 68
+
+   * - Step
+     - clk cycles
+     - Action
+   * - prime
+     - 8
+     - The ring runs briefly and freezes, so that its drift during the idle never enters a count.
+   * - arm
+     - 2
+     - The ring's position P0 is taken with the ring frozen.
+   * - sense
+     - t_pulse, at most 256
+     - The ramp is released and the ring is enabled on the same edge. The comparator ends the gate inside gro_core.
+   * - settle
+     - 3
+     - The comparator output is synchronised, the ramp is reset and P1 is taken.
+   * - window
+     - 128
+     - The ring is enabled for exactly 128 clk cycles.
+   * - settle
+     - 3
+     - P2 is taken. count_sense = P1 - P0 and count_window = P2 - P1.
+   * - done
+     - 1
+     - done is strobed and the clock gate closes until the next start.
+
+A conversion takes at most 410 clk cycles (12.8 us).
+At 1 kS/s the macro is idle for 99 % of the time.
+
+Temperature
+-----------
+
+The chip's controller forms temperature from the two counts of a conversion in which timeout, phase_error and overflow are low.
+The count ratio is
+
+.. math::
+
+   r = \frac{\mathrm{count\_sense}}{\mathrm{count\_window}}
+
+Each part is trimmed at two temperatures at 1.8 V.
+The ratios r_0 at 0 C and r_70 at 70 C are stored, and a linear temperature is formed as
+
+.. math::
+
+   T_{lin} = 70 \cdot \frac{r - r_0}{r_{70} - r_0}
+
+One fixed second-order correction is then applied, with the same constant k2 for every part,
+
+.. math::
+
+   T = T_{lin} + k_2 \cdot T_{lin} \cdot (T_{lin} - 70)
+
+Temperatures are in degrees Celsius.
+k2 is 2.57e-3 per degree, the least-squares fit of the correction to the model's typical corner at its nominal sample.
+The model uses this calculation for the temperature_error and resolution rows.
+
+Results
+-------
+
+Every row of the specification's limits and of the project's own configuration is listed below with its figure at each corner.
+The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low), except where a row sets its own temperature or supply.
+The benches of the whole circuit simulate the extracted gro_core with the other blocks as schematics.
+signoff labels these rows "schematic", because most of their cells are.
+Every figure comes from the CI run of commit 4ab9428 on a clean clone, which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro.
+
+.. list-table:: Results
+   :header-rows: 1
+   :widths: 19 14 11 11 11 18 16
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Run
+   * - conv_ratio_typ
+     - 0.45 to 0.55, tt only
+     - 0.53331
+     -
+     -
+     - extracted core
+     - conv bench
+   * - conv_ratio_corners
+     - 0.2 to 1.5
+     - 0.5333
+     - 0.9149
+     - 0.2638
+     - extracted core
+     - conv bench
+   * - conv_count_error
+     - at most 1 count
+     - 0
+     - 0
+     - 1
+     - extracted core
+     - conv bench
+   * - conv_escape
+     - at most 1 ring period
+     - 0.22
+     - 0.26
+     - 0.45
+     - extracted core
+     - conv bench
+   * - startup_time
+     - at most 20 us, 8 samples
+     - 12.08 us
+     - 19.74 us
+     - 10.48 us
+     - schematic
+     - startup bench
+   * - startup_settle
+     - at most 32 us
+     - 12.12 us
+     - 18.03 us
+     - 11.88 us
+     - schematic
+     - startup bench
+   * - ref_loop_gain
+     - at most 0.5
+     - 0.340
+     - 0.342
+     - 0.337
+     - schematic
+     - stability bench
+   * - cmp_phase_margin
+     - at least 45 deg
+     - 26.6 deg, not met
+     - 26.0 deg, not met
+     - 28.8 deg, not met
+     - schematic
+     - stability bench
+   * - cmp_offset
+     - -15 mV to 15 mV, 8 samples
+     - -6.02 mV to -2.54 mV
+     - -3.69 mV to -0.37 mV
+     - -7.57 mV to -3.24 mV
+     - schematic
+     - offset bench
+   * - supply_current
+     - at most 10 uA, tt only
+     - 7.47 uA
+     -
+     -
+     - extracted core and routed logic
+     - power bench
+   * - ring_period
+     - at least 2.0 ns, at -20 C and 85 C
+     - 3.188 ns
+     - 4.554 ns
+     - 2.330 ns
+     - extracted core
+     - ring bench
+   * - speed_ss, speed_tt, speed_ff
+     - at least 1000 counts, 27 C, 1.8 V
+     - 7436
+     - 5998
+     - 9048
+     - extracted core
+     - speed bench
+   * - speed_rise_slow_to_typical, speed_rise_typical_to_fast
+     - at least 1.10
+     - 1.2397 (ss to tt), 1.2168 (tt to ff)
+     -
+     -
+     - extracted core
+     - speed bench
+   * - speed_count_error
+     - at most 1 count, 27 C, 1.8 V
+     - 0
+     - 0
+     - 0
+     - extracted core
+     - speed bench
+   * - freeze_count_error
+     - at most 1 count, 8 samples at tt
+     - 1
+     -
+     -
+     - extracted core
+     - freeze bench
+   * - idle_current
+     - at most 10 nA
+     - 0.098 nA
+     - 0.086 nA
+     - 0.545 nA
+     - extracted core
+     - idle bench
+   * - drift_count_error
+     - at most 1 count, ff only
+     -
+     -
+     - 0
+     - extracted core
+     - drift bench
+   * - stage_delay_spread (gro.toml)
+     - at most 3 %
+     - 1.42 %
+     - 1.48 %
+     - 1.41 %
+     - extracted layout
+     - spread bench
+   * - temperature_error
+     - at most 2.5 C, 8 samples
+     - 1.37 C
+     - 1.62 C
+     - 1.45 C
+     - model
+     - model bench
+   * - temperature_error_stretch
+     - at most 1.0 C, stretch
+     - 1.37 C, not met
+     - 1.62 C, not met
+     - 1.45 C, not met
+     - model
+     - model bench
+   * - resolution
+     - at most 0.1 C
+     - 0.0531 C
+     - 0.0554 C
+     - 0.0544 C
+     - model
+     - model bench
+   * - pulse_supply
+     - at most 0.05 %
+     - 0.029 %
+     - 0.021 %
+     - 0.040 %
+     - model
+     - model bench
+   * - model_agreement
+     - at most 0.3 %
+     - 0.115 %
+     - 0.169 %
+     - 0.168 %
+     - model against extracted core
+     - agree bench
+   * - logic_failures, logic_unknown_outputs
+     - 0, tt only
+     - 0, 0
+     -
+     -
+     - RTL and routed netlist in Icarus
+     - logic bench
+   * - flow_setup_slack_slow, flow_hold_slack_slow
+     - at least 0 ns
+     - 0.320 ns, 0.089 ns
+     -
+     -
+     - routed logic
+     - flow bench
+   * - flow_setup_slack_fast, flow_hold_slack_fast
+     - at least 0 ns
+     - 0.673 ns, 0.124 ns
+     -
+     -
+     - routed logic
+     - flow bench
+   * - flow_route_violations
+     - 0
+     - 0
+     -
+     -
+     - routed logic
+     - flow bench
+
+The ring_period figure at each corner is the shorter period of -20 C and 85 C.
+startup_time and temperature_error give the worst of eight mismatch samples at each corner, and cmp_offset the range of the eight samples.
+The flow's slow corner is the kit's ss_n40C_1v60 Liberty with qc at 4.607 ns, and its fast corner ff_100C_1v95 with qc at 2.0 ns, each with a 5 % derate.
+
+The supply current is a sum of two parts.
+The analog blocks, the extracted core and the interface cells draw 3.50 uA on transistors, of which 1.99 uA while idle and 1.52 nC a conversion.
+The logic draws 3.98 uA, from OpenSTA's power analysis of the routed netlist at tt with the switching activity of a gate-level run of one conversion and the rest of 1 ms.
+While it runs, the extracted ring draws 223 uA at tt and -20 C (ring bench), about 1.4 uA averaged at 1 kS/s over the 6.39 us that it runs in a conversion at tt.
+
+The model bench gives a sensitivity of the pulse of 0.682 %/K at -20 C and 0.867 %/K at 85 C at tt.
+The comparator's delay changes by 0.91 ns over 1.7 V to 1.9 V at tt, and temperature_error includes that supply term.
+The comparator's and the reference's thermal noise, estimated from .noise, give 3.0 ns of timing jitter at the trip at tt, or 0.18 C.
+The comparator's phase margin is not met at any corner, and signoff/pending gives its reasons with every other open item.
+
+Plots
+-----
+
+The plots are written by ``make datasheet`` (doc/datasheet.py, which needs matplotlib).
+It runs the model bench at tt, ss and ff with eight mismatch samples and reads the power and speed figures from the last ``make signoff``.
+Each plot names the run that it comes from, here the model bench run by ``make datasheet`` and the ``make signoff`` of the CI run of commit 4ab9428.
+
+.. figure:: ratio.png
+
+   Count ratio against temperature at 1.8 V at each corner, with the mismatch samples (model).
+
+.. figure:: error.png
+
+   Error after trim and correction against temperature over 1.7 V to 1.9 V, with the mismatch samples (model).
+
+.. figure:: supply.png
+
+   Average supply current at 1 kS/s at tt, split into analog blocks, interface cells, ring and logic as far as the power bench separates them (schematic and extracted core, power bench).
+
+.. figure:: speed.png
+
+   Test-mode count in a 4 us window at 27 C and 1.8 V at the three corners (extracted core, speed bench).

@@ -1,0 +1,46 @@
+export PLATFORM        = sky130hd
+export DESIGN_NAME     = therm_digital
+export DESIGN_NICKNAME = therm
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(THERM_ROOT)/rtl/gro_counter.sv \
+                       $(THERM_ROOT)/rtl/phase_decode.sv \
+                       $(THERM_ROOT)/rtl/therm_logic.sv \
+                       $(THERM_ROOT)/rtl/therm_digital.sv
+export SDC_FILE   = $(THERM_ROOT)/flow/therm.sdc
+export THERM_SDC  = $(SDC_FILE)
+
+# the kit's adder map makes the counter's increment a ripple of half adders, 1.4 ns too slow at ss
+export ADDER_MAP_FILE :=
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.55
+
+# repair both corners: the ss Liberty at 1.60 V and -40 C bounds the project's ss corner (1.7 V,
+# -20 C), and the ff Liberty at 1.95 V and 100 C is the one nearest the ff corner (1.9 V, 85 C), at
+# which the ring's 2.0 ns period holds
+export KIT_LIB    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS    = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# repair after the tree with the SDC read again, so that the tree's latencies are seen
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(THERM_ROOT)/flow/post_cts.tcl
+
+# trees on the gated clock and on qc only, of small buffers and with no dummy loads. qc also feeds the
+# phase decoder as data, and the tree builder gave each of the decoder's and the span adders' nets a tree
+# of its own. On the free 32 MHz clock, which drives only the clock gate and needs no tree, the builder's buffers and the
+# delay buffers that matched it to the gated tree drew about 20 uA.
+export CTS_ARGS = -clk_nets {logic_core.gclk qc} \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
+                  -root_buf sky130_fd_sc_hd__clkbuf_4 \
+                  -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
+export PRE_DETAIL_PLACE_TCL = $(THERM_ROOT)/flow/padding.tcl
+export PRE_CTS_TCL          = $(THERM_ROOT)/flow/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(THERM_ROOT)/flow/padding.tcl
+
+export NUM_CORES = 2

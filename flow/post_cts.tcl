@@ -1,0 +1,8 @@
+source $::env(THERM_ROOT)/flow/padding.tcl
+
+set ::clock_tree_built 1
+read_sdc $::env(THERM_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -42,46 +42,78 @@ gro_core is drawn by layout/gro_core.py (`make gds` writes build/gds/gro_core.gd
 The nets are assigned to horizontal metal2 rows by a first-fit rule inside the script.
 signoff/gro.toml judges the drawn core alone (DRC, LVS, extraction and stage_delay_spread), and every bench of signoff/therm.toml simulates the extracted core with the other blocks as schematics.
 signoff's tables label these rows "schematic" because the other blocks are, although each run's cells.spice holds the extracted gro_core.
+The logic is synthesised, placed and routed by the kit's stock OpenROAD flow (`make flow`, flow/run.py, sky130hd), and its current at tt comes from OpenSTA's power analysis of the routed netlist with the activity of a gate-level Icarus run (flow/logic_power.py).
 Rows that are not met or not built are listed in signoff/pending, which CI prints.
-The figures come from the CI run of commit 1091535 on a clean clone (.ci/run, empty HOME, 8 cores, 19 min of wall time and 109 CPU minutes), which ended in SIGNOFF FAIL on conv_count_error at ss and freeze_count_error in one sample; both rows were then listed in signoff/pending.
+doc/datasheet.rst gives the same figures for an integrator, with the datasheet's plots.
+The figures come from the CI run of commit 4ab9428 on a clean clone (.ci/run, empty HOME, 8 cores), which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro.
 
-| Row | Limit | Figure (tt / ss / ff) | Run |
+| Row | Limit | Figure (tt / ss / ff) | Source, bench |
 |---|---|---|---|
-| conv_ratio_typ | 0.45 to 0.55 at tt | 0.53457 | conv bench |
-| conv_ratio_corners | 0.2 to 1.5 | 0.5346 / 0.9083 / 0.2648 | conv bench |
-| conv_count_error | at most 1 count | 0 / 84 / 1, missed at ss (0 at trtol 1 in a lone run) | conv bench |
-| conv_escape (own row) | at most 1 ring period | 0.21 / 0.26 / 0.44 | conv bench |
-| startup_time, startup_settle | 20 us, 32 us | settle 12.02 / 17.51 / 11.88 us | startup bench, eight samples |
-| ref_loop_gain | at most 0.5 | 0.340 / 0.426 / 0.336 | stability bench |
-| cmp_phase_margin | at least 45 degrees | 26.5 / -17.2 / 28.8, missed | stability bench |
-| cmp_offset (own row) | -15 mV to 15 mV, eight samples | within -7.4 mV to -1.0 mV (lone runs) | offset bench |
-| supply_current | at most 10 uA at tt | 3.30 uA, the logic not counted (idle 1.99 uA, 1.32 nC a conversion) | power bench |
-| ring_period | at least 2.0 ns | 2.330 ns fastest (ff, -20 C), 4.606 ns slowest (ss, -20 C) | ring bench |
-| speed_ss, speed_tt, speed_ff | at least 1000 counts | 6000 / 7436 / 9047 | speed bench, 27 C and 1.8 V |
-| speed rise goals | at least 1.10 | 1.2393 (ss to tt), 1.2166 (tt to ff) | speed bench |
-| speed_count_error (own row) | at most 1 count | 0 / 0 / 0 | speed bench |
-| freeze_count_error (own row) | at most 1 count, eight samples | 1 everywhere but tt sample 4 (2, one qc runt) | freeze bench |
-| idle_current (own row) | at most 10 nA | 0.104 / 0.090 / 0.609 nA | idle bench |
-| drift_count_error (own row) | at most 1 count at ff | 0, with 0.29 stages of drift over the idle | drift bench |
-| stage_delay_spread (gro.toml) | at most 3 % | 1.46 / 1.53 / 1.43 % | spread bench; area 2421 um2, wiring 391 fF |
-| logic_failures, logic_unknown_outputs | 0 | 0, 0 | logic bench (Icarus, on the RTL) |
-| temperature_error, resolution, model_agreement, flow rows | | not built | |
+| conv_ratio_typ | 0.45 to 0.55 at tt | 0.53331 | extracted core, conv |
+| conv_ratio_corners | 0.2 to 1.5 | 0.5333 / 0.9149 / 0.2638 | extracted core, conv |
+| conv_count_error | at most 1 count | 0 / 0 / 1 | extracted core, conv |
+| conv_escape (own row) | at most 1 ring period | 0.22 / 0.26 / 0.45 | extracted core, conv |
+| startup_time | 20 us, eight samples | 12.08 / 19.74 / 10.48 us, worst sample | schematic, startup |
+| startup_settle (own row) | 32 us | 12.12 / 18.03 / 11.88 us | schematic, startup |
+| ref_loop_gain | at most 0.5 | 0.340 / 0.342 / 0.337 | schematic, stability |
+| cmp_phase_margin | at least 45 degrees | 26.6 / 26.0 / 28.8, missed | schematic, stability |
+| cmp_offset (own row) | -15 mV to 15 mV, eight samples | -6.02 to -2.54 / -3.69 to -0.37 / -7.57 to -3.24 mV | schematic, offset |
+| supply_current | at most 10 uA at tt | 7.47 uA: 3.50 uA analog blocks, core and interface cells, and 3.98 uA of logic | extracted core and routed logic, power |
+| ring_period | at least 2.0 ns | 2.330 ns fastest (ff, -20 C), 4.607 ns slowest (ss, -20 C) | extracted core, ring |
+| speed_ss, speed_tt, speed_ff | at least 1000 counts | 5998 / 7436 / 9048 at 27 C and 1.8 V | extracted core, speed |
+| speed rise goals | at least 1.10 | 1.2397 (ss to tt), 1.2168 (tt to ff) | extracted core, speed |
+| speed_count_error (own row) | at most 1 count | 0 / 0 / 0 | extracted core, speed |
+| freeze_count_error (own row) | at most 1 count, eight samples at tt | 1 in every sample | extracted core, freeze |
+| idle_current (own row) | at most 10 nA | 0.098 / 0.086 / 0.545 nA | extracted core, idle |
+| drift_count_error (own row) | at most 1 count at ff | 0 | extracted core, drift |
+| stage_delay_spread (gro.toml) | at most 3 % | 1.42 / 1.48 / 1.41 % | extracted layout, spread |
+| temperature_error | 2.5 C, eight samples | 1.37 / 1.62 / 1.45 C, worst sample | model, model |
+| temperature_error_stretch | 1.0 C (stretch) | missed in 8 of 24 samples | model, model |
+| resolution | at most 0.1 C | 0.0531 / 0.0554 / 0.0544 C | model, model |
+| pulse_supply (own row) | at most 0.05 % | 0.029 / 0.021 / 0.040 % | model, model |
+| model_agreement | at most 0.3 % | 0.115 / 0.169 / 0.168 % | model against extracted core, agree |
+| logic_failures, logic_unknown_outputs | 0 | 0, 0 on the RTL and on the routed netlist | Icarus, logic |
+| flow setup slack, slow and fast | at least 0 ns | 0.320 ns (ss_n40C_1v60, qc at 4.607 ns), 0.673 ns (ff_100C_1v95, qc at 2.0 ns) | routed logic, flow |
+| flow hold slack, slow and fast | at least 0 ns | 0.089 ns, 0.124 ns | routed logic, flow |
+| flow_route_violations | 0 | 0 | routed logic, flow |
 
+At tt the model bench also gives a sensitivity of 0.682 %/K at -20 C and 0.867 %/K at 85 C, an effective ramp capacitance of 3.37 pF at -20 C and 3.39 pF at 85 C, a change of the comparator's delay of 0.91 ns over 1.7 V to 1.9 V, and the second-order constant k2 = 2.57e-3.
+Its noise figures are estimates from .noise: 3.0 ns of timing jitter at the trip, or 0.18 C.
 doc/crossings.rst gives the blocks at the crossings of process, temperature, supply and passives.
 
 ## Run time
 
-The conv and power decks run at trtol 7 and the speed deck at reltol 2e-4, and the speed deck simulates the ring and its interface with the logic but not the idle reference, ramp and comparator (7007 counts and a period within 0.0003 % of the whole circuit at tt).
-signoff/pending (step_control) gives the lone runs that judged these settings at ss and ff, made on the schematic before the core was drawn.
-In the CI run above the whole-circuit decks took these CPU times (ngspice's analysis times); the run as a whole took 109 CPU minutes.
+The conv, power and agree decks run at trtol 7 and the speed deck at reltol 2e-4, and the speed deck simulates the ring and its interface with the logic but not the idle reference, ramp and comparator (7007 counts and a period within 0.0003 % of the whole circuit at tt, on the schematic).
+signoff/pending (step_control) gives the lone runs on the extracted core that judged these settings at tt, ss and ff.
+The CI run of commit 4ab9428 took 20.2 min of wall time and 107.2 CPU minutes (user and system time of .ci/run).
+These are the CPU times of its benches:
 
-| Deck | tt | ss | ff |
-|---|---|---|---|
-| conv | 582 s | 489 s | 652 s |
-| power | 543 s | | |
-| speed (27 C, 1.8 V) | 799 s | 722 s | 848 s |
+| Bench | CPU time | Measured in |
+|---|---|---|
+| speed (27 C, 1.8 V) | 440 / 387 / 509 s (tt / ss / ff) | CI, ngspice's analysis time |
+| model, eight samples and the nominal run at each corner | 1246 s, 46 s a run | CI, ngspice's time as the bench prints it |
+| conv | 248 / 237 / 263 s | CI, ngspice's analysis time |
+| agree | 234 / 217 / 231 s, the model's blocks included | CI, ngspice's time as the bench prints it |
+| freeze, eight samples at tt | 615 s | lone signoff sim |
+| flow (make flow) | 597 s | CI, flow/run.py |
+| power | 264 s | CI, ngspice's analysis time |
+| ring | 181 s | lone signoff sim |
+| startup, eight samples at each corner | 180 s | lone signoff sim |
+| stability | 67 s | lone signoff sim |
+| gro.toml (DRC, LVS, extraction, spread) | 58 s | lone signoff run |
+| offset, eight samples at each corner | 71 s | lone signoff sim |
+| drift | 46 s | CI, ngspice's analysis time |
+| pytest | 11 s | lone run |
+| idle, logic | 6 s, 5 s | lone signoff sim |
 
-A conversion at trtol 1 on the extracted core at ss took about 1,700 CPU s in a lone run. No 2-core machine was tried.
+These add up to 107 CPU minutes.
+The offset bench was run alone on the CI run's clone right after it, and the other lone runs, one bench at a time with two jobs, on the clone of the CI run of commit 0b281fd, whose benches were the same but for the comparator's clamp.
+
+The machine's speed varies from day to day by more than a factor of two.
+The conversion at ss took 251 CPU s in the CI run of commit 0b281fd, 458 s in that of fe74761 and 697 s in that of 279addf, with 307,336 solver iterations in the first two.
+On a day as slow as that of 279addf the total would be about 2.6 times as large, near 280 CPU minutes, past the 150 that keep .ci/run within 120 minutes on a 2-core machine.
+No 2-core machine was tried.
+The `minutes` of each whole-circuit bench (45 for conv, power and agree, 60 for speed) allow such a slow day with two runs sharing each core.
 
 ## Files
 
@@ -89,19 +121,21 @@ A conversion at trtol 1 on the extracted core at ss took about 1,700 CPU s in a 
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top netlist therm.spice |
 | rtl/ | synthesisable SystemVerilog: gro_counter, phase_decode, therm_logic, therm_digital |
-| benches/ | ngspice decks, the d_cosim wrappers and the whole-circuit measurement |
-| tests/ | the logic's self-checking Icarus bench and the measurement's tests |
+| benches/ | ngspice decks, the d_cosim wrappers, the whole-circuit measurement and the command benches (stability, model, agree, flow) |
+| model/ | the Python model of the pulse, the counts and the trim |
+| flow/ | the OpenROAD flow script with its configuration and SDC, and the logic's power analysis |
+| tests/ | the logic's self-checking Icarus bench, its gate-level and power runs, the planted faults and the measurements' tests |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the klayout.db script that draws gro_core, and its picture |
-| doc/ | design review, crossings and failure log |
+| doc/ | datasheet and its plot generator, design review, crossings and failure log |
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, as well as ngspice with d_cosim on Icarus, Icarus Verilog, Python 3 with NumPy and pytest, and the sky130A kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on the design machines, as well as ngspice with d_cosim on Icarus, Icarus Verilog, Python 3 with NumPy and pytest, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, OpenSTA, Yosys, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`.
 `signoff` judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off.
 A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
-One conversion at tt, about 14 CPU minutes:
+One conversion at tt, 4 to 13 CPU minutes with the machine's speed:
 
     make cosim
     signoff sim signoff/therm.toml conv --corner tt
@@ -109,3 +143,5 @@ One conversion at tt, about 14 CPU minutes:
 The tests, with the whole sign-off run (the command that CI runs through .ci/run):
 
     make check
+
+The datasheet's plots are made outside CI by `make datasheet`, which needs matplotlib for Python 3, runs the model bench and reads the last `make signoff`.
