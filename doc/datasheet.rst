@@ -14,7 +14,7 @@ In test mode the ring is gated by a window that the tester sets, and the count r
 
 The ring with its phase latches and gating (gro_core) is drawn, and the figure below shows its layout.
 The reference, the ramp and the comparator are hand-written transistor netlists.
-The drawn core occupies 2421 um2 (gro.toml, CI run of commit 4ab9428).
+The drawn core occupies 2421 um2 (gro.toml, CI run of commit cd7ea85).
 
 .. figure:: gro_core_layout.png
    :width: 100%
@@ -184,7 +184,7 @@ Every row of the specification's limits and of the project's own configuration i
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low), except where a row sets its own temperature or supply.
 The benches of the whole circuit simulate the extracted gro_core with the other blocks as schematics.
 signoff labels these rows "schematic", because most of their cells are.
-Every figure comes from the CI run of commit 4ab9428 on a clean clone, which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro.
+Every figure comes from the CI run of commit cd7ea85 on a clean clone, which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro.
 
 .. list-table:: Results
    :header-rows: 1
@@ -406,7 +406,7 @@ Plots
 
 The plots are written by ``make datasheet`` (doc/datasheet.py, which needs matplotlib).
 It runs the model bench at tt, ss and ff with eight mismatch samples and reads the power and speed figures from the last ``make signoff``.
-Each plot names the run that it comes from, here the model bench run by ``make datasheet`` and the ``make signoff`` of the CI run of commit 4ab9428.
+Each plot names the run that it comes from, here the model bench run by ``make datasheet`` and the ``make signoff`` of the CI run of commit cd7ea85.
 
 .. figure:: ratio.png
 

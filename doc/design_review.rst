@@ -30,7 +30,7 @@ The last column names the test or run that guards the fix, or says that its part
      - With 2 pF and a threshold near 0.5 V in moderate inversion the pulse's sensitivity was about 0.48 %/K, so the error budget reached 3 C and the resolution at ss and 85 C was 0.094 C to 0.099 C.
      - serious
      - The threshold device works deep in weak inversion near 0.3 V, the ramp capacitor is about 3.3 pF, and the budgets assume 0.75 %/K with a slow stage of at most 0.9 ns.
-     - The cmp bench prints the threshold voltage. The model bench prints the sensitivity at both temperature ends (0.682 %/K at -20 C and 0.867 %/K at 85 C at tt, model, CI run of commit 4ab9428), which misses the 0.75 %/K budget at the cold end (sensitivity in the pending list), and the rows resolution and temperature_error, which are met.
+     - The cmp bench prints the threshold voltage. The model bench prints the sensitivity at both temperature ends (0.682 %/K at -20 C and 0.867 %/K at 85 C at tt, model, CI run of commit cd7ea85), which misses the 0.75 %/K budget at the cold end (sensitivity in the pending list), and the rows resolution and temperature_error, which are met.
    * - R4
      - d_cosim draws no current, so the power bench could not see the counter, the clock gate or the registers, and a clock gate stuck open would have passed.
      - serious
@@ -55,7 +55,7 @@ The last column names the test or run that guards the fix, or says that its part
      - A comparator output stage biased at a fraction of a microampere takes tens of nanoseconds, so its delay moved the pulse by about 0.3 % over 1.7 V to 1.9 V.
      - serious
      - A regenerative output stage biased at a few microamperes only while ramp_run is high.
-     - The cmp bench prints the delay. The model bench characterises t_cmp at 1.7 V, 1.8 V and 1.9 V and prints its change (t_cmp_supply_ns), and temperature_error includes the supply. The change is 0.7 ns to 0.9 ns (model, CI run of commit 4ab9428), over the 0.5 ns budget, but the pulse meets its own supply row pulse_supply (at most 0.05 %).
+     - The cmp bench prints the delay. The model bench characterises t_cmp at 1.7 V, 1.8 V and 1.9 V and prints its change (t_cmp_supply_ns), and temperature_error includes the supply. The change is 0.7 ns to 0.9 ns (model, CI run of commit cd7ea85), over the 0.5 ns budget, but the pulse meets its own supply row pulse_supply (at most 0.05 %).
    * - R9
      - A phase latch whose input stage stays powered draws 1 uA to 2 uA of crowbar current through the whole idle when its ring node froze mid-swing.
      - serious
@@ -130,7 +130,7 @@ The last column names the test or run that guards the fix, or says that its part
      - The planted model fault could not fail temperature_error, since the two-point trim removes its gain error.
      - serious
      - The model bench prints the supply sensitivity of t_pulse as a row of the project's own, and the fault is aimed at it.
-     - Model bench, row pulse_supply, and the fault ramp_mirror_no_cascode, which moves the row from at most 0.040 % to 0.30 % to 0.51 % (model, the CI run of commit 4ab9428 and a signoff sim of the model bench on a patched copy).
+     - Model bench, row pulse_supply, and the fault ramp_mirror_no_cascode, which moves the row from at most 0.040 % to 0.30 % to 0.51 % (model, the CI run of commit cd7ea85 and a signoff sim of the model bench on a patched copy).
    * - R22
      - The second round of benches pushed the whole-circuit runs from 7 to 10 and CI past 150 CPU minutes.
      - serious

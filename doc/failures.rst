@@ -414,7 +414,7 @@ The second run doubles the bench's CPU time to about 45 s a run.
 Conversion ratio at ss against trtol 1 after the clamp change
 --------------------------------------------------------------
 
-With the comparator's clamp in its own well, lone trtol-1 conversions (signoff sim of benches/conv.sp without its xtrtol line) gave ratios of 0.53323, 0.91436 and 0.26375 at tt, ss and ff, against 0.533306, 0.914881 and 0.263763 at trtol 7 in the CI run of commit 4ab9428.
+With the comparator's clamp in its own well, lone trtol-1 conversions (signoff sim of benches/conv.sp without its xtrtol line) gave ratios of 0.53323, 0.91436 and 0.26375 at tt, ss and ff, against 0.533306, 0.914881 and 0.263763 at trtol 7 in the CI run of commit cd7ea85.
 tt and ff agree within 0.014 %, but ss differs by 0.057 %, where the earlier comparator agreed within 0.021 %.
 count_error was the same in both settings (0, 0 and 1).
 Running the conversion decks at trtol 1 would cost about 2.4 times their CPU time, about 20 more CPU minutes on this machine's fast days, so the decks stay at trtol 7 and the miss is listed under step_control in the pending list.

@@ -45,7 +45,7 @@ signoff's tables label these rows "schematic" because the other blocks are, alth
 The logic is synthesised, placed and routed by the kit's stock OpenROAD flow (`make flow`, flow/run.py, sky130hd), and its current at tt comes from OpenSTA's power analysis of the routed netlist with the activity of a gate-level Icarus run (flow/logic_power.py).
 Rows that are not met or not built are listed in signoff/pending, which CI prints.
 doc/datasheet.rst gives the same figures for an integrator, with the datasheet's plots.
-The figures come from the CI run of commit 4ab9428 on a clean clone (.ci/run, empty HOME, 8 cores), which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro.
+The figures come from the CI run of commit cd7ea85 on a clean clone (.ci/run, empty HOME, 8 cores), which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro.
 
 | Row | Limit | Figure (tt / ss / ff) | Source, bench |
 |---|---|---|---|
@@ -85,33 +85,33 @@ doc/crossings.rst gives the blocks at the crossings of process, temperature, sup
 
 The conv, power and agree decks run at trtol 7 and the speed deck at reltol 2e-4, and the speed deck simulates the ring and its interface with the logic but not the idle reference, ramp and comparator (7007 counts and a period within 0.0003 % of the whole circuit at tt, on the schematic).
 signoff/pending (step_control) gives the lone runs on the extracted core that judged these settings at tt, ss and ff.
-The CI run of commit 4ab9428 took 20.2 min of wall time and 107.2 CPU minutes (user and system time of .ci/run).
+The CI run of commit cd7ea85 took 19.0 min of wall time and 99.6 CPU minutes (user and system time of .ci/run, measured with /usr/bin/time).
 These are the CPU times of its benches:
 
 | Bench | CPU time | Measured in |
 |---|---|---|
-| speed (27 C, 1.8 V) | 440 / 387 / 509 s (tt / ss / ff) | CI, ngspice's analysis time |
-| model, eight samples and the nominal run at each corner | 1246 s, 46 s a run | CI, ngspice's time as the bench prints it |
-| conv | 248 / 237 / 263 s | CI, ngspice's analysis time |
-| agree | 234 / 217 / 231 s, the model's blocks included | CI, ngspice's time as the bench prints it |
-| freeze, eight samples at tt | 615 s | lone signoff sim |
-| flow (make flow) | 597 s | CI, flow/run.py |
-| power | 264 s | CI, ngspice's analysis time |
-| ring | 181 s | lone signoff sim |
-| startup, eight samples at each corner | 180 s | lone signoff sim |
-| stability | 67 s | lone signoff sim |
-| gro.toml (DRC, LVS, extraction, spread) | 58 s | lone signoff run |
-| offset, eight samples at each corner | 71 s | lone signoff sim |
-| drift | 46 s | CI, ngspice's analysis time |
+| speed (27 C, 1.8 V) | 391 / 345 / 462 s (tt / ss / ff) | CI, ngspice's analysis time |
+| model, eight samples and the nominal run at each corner | 1143 s, 42 s a run | CI, ngspice's time as the bench prints it |
+| conv | 241 / 232 / 254 s | CI, ngspice's analysis time |
+| agree | 222 / 207 / 218 s, the model's blocks included | CI, ngspice's time as the bench prints it |
+| freeze, eight samples at tt | 690 s | lone signoff sim |
+| flow (make flow) | 560 s | CI, flow/run.py |
+| power | 237 s | CI, ngspice's analysis time |
+| ring | 166 s | lone signoff sim |
+| startup, eight samples at each corner | 201 s | lone signoff sim |
+| offset, eight samples at each corner | 68 s | lone signoff sim |
+| stability | 64 s | lone signoff sim |
+| gro.toml (DRC, LVS, extraction, spread) | 60 s | lone signoff run |
+| drift | 44 s | CI, ngspice's analysis time |
 | pytest | 11 s | lone run |
-| idle, logic | 6 s, 5 s | lone signoff sim |
+| idle, logic | 5 s, 5 s | lone signoff sim |
 
-These add up to 107 CPU minutes.
-The offset bench was run alone on the CI run's clone right after it, and the other lone runs, one bench at a time with two jobs, on the clone of the CI run of commit 0b281fd, whose benches were the same but for the comparator's clamp.
+These add up to 97 CPU minutes; the rest of CI's time goes to installing packages, building the co-simulation and the layout, and signoff's own checks.
+The lone runs were made one bench at a time with two jobs on the clone of that CI run, right after it (user and system time from /usr/bin/time).
 
 The machine's speed varies from day to day by more than a factor of two.
-The conversion at ss took 251 CPU s in the CI run of commit 0b281fd, 458 s in that of fe74761 and 697 s in that of 279addf, with 307,336 solver iterations in the first two.
-On a day as slow as that of 279addf the total would be about 2.6 times as large, near 280 CPU minutes, past the 150 that keep .ci/run within 120 minutes on a 2-core machine.
+The conversion at ss took 232 CPU s with 307,690 solver iterations in the CI run of commit cd7ea85, 458 s with 307,336 iterations in that of fe74761, whose comparator was slightly different, and 697 s in the CI run of an earlier revision whose commit was not kept.
+A day as slow as that last one, three times slower than the run above, would make the total near 300 CPU minutes, past the 150 that keep .ci/run within 120 minutes on a 2-core machine.
 No 2-core machine was tried.
 The `minutes` of each whole-circuit bench (45 for conv, power and agree, 60 for speed) allow such a slow day with two runs sharing each core.
 
