@@ -1,12 +1,11 @@
 import importlib.util
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import conv_measure  # noqa: E402
+from benches import conv_measure, ngspice_batch  # noqa: E402
 from model import therm_model as tm  # noqa: E402
 
 # benches/model.py shares its name with the model package, so it is loaded by path
@@ -49,19 +48,13 @@ def conversion_deck(header, netlist, deck=None):
     return deck
 
 
+# lines of the conversion's log that mean it did not do its job
+FAILURES = ("timestep too small", "fatal", "behind vtime")
+
+
 def run_conversion(deck, directory):
-    path = Path(directory) / "conversion.sp"
-    path.write_text(deck)
     Path(directory, "whole.dat").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(directory) / "conversion.log").write_text(log)
-    if result.returncode != 0:
-        raise AgreeError(f"ngspice conversion exited with {result.returncode}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if "timestep too small" in lowered or "fatal" in lowered or "behind vtime" in lowered:
-            raise AgreeError(f"ngspice conversion: {line.strip()}")
+    ngspice_batch.run(deck, directory, "conversion", AgreeError, FAILURES, error_lines=False)
     return conv_measure.measure_conversion(conv_measure.read_table(Path(directory) / "whole.dat"))
 
 

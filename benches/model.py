@@ -2,13 +2,13 @@ import csv
 import math
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import ngspice_batch  # noqa: E402
 from model import therm_model as tm  # noqa: E402
 
 TEMPS = (-20.0, 0.0, 20.0, 45.0, 70.0, 85.0)
@@ -212,21 +212,12 @@ wrdata ramp_noise.txt onoise_spectrum
 """
 
 
+# lines of an ngspice log that mean the run did not do its job
+FAILURES = ("fatal", "no such vector", "singular matrix", "timestep too small", "failed", "aborted")
+
+
 def run_ngspice(deck, directory, name):
-    path = Path(directory) / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(directory) / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice {name} exited with {result.returncode}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "no such vector" in lowered \
-                or "singular matrix" in lowered or "timestep too small" in lowered \
-                or "failed" in lowered or "aborted" in lowered:
-            raise BenchError(f"ngspice {name}: {line.strip()}")
-    return log
+    return ngspice_batch.run(deck, directory, name, BenchError, FAILURES)
 
 
 FIELDS = {"op": 2, "pulse": 6, "ring": 1, "threshold_noise": 1}

@@ -1,11 +1,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+import ngspice_batch
 
 # frequency grid of every .ac run, and the index of 100 Hz in it
 POINTS_PER_DECADE = 10
@@ -45,6 +46,10 @@ LOAD_WINDOW = 1.5e-6
 LOAD_BEFORE_TRIP = 0.1e-6
 LOAD_EARLIEST = 0.2e-6
 LOAD_LEAST_WINDOW = 0.3e-6
+
+
+# lines of an ngspice log that mean the run did not do its job
+FAILURES = ("fatal", "no such vector", "singular matrix", "timestep too small")
 
 
 class StabilityError(Exception):
@@ -599,19 +604,7 @@ def summarize(frequency, gains, points, inside):
 
 
 def run_ngspice(deck, directory, name):
-    path = Path(directory) / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(directory) / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise StabilityError(f"ngspice {name} exited with {result.returncode}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "no such vector" in lowered \
-                or "singular matrix" in lowered or "timestep too small" in lowered:
-            raise StabilityError(f"ngspice {name}: {line.strip()}")
-    return log
+    return ngspice_batch.run(deck, directory, name, StabilityError, FAILURES)
 
 
 def main():

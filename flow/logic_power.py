@@ -65,7 +65,7 @@ def parse_total_power(text):
         internal, switching, leakage, total = (float(field) for field in rows[0][1:5])
     except ValueError as error:
         raise PowerError(f"unparsed Total row: {' '.join(rows[0])}") from error
-    if len(rows[0]) < 5 or min(internal, switching, leakage) < 0:
+    if min(internal, switching, leakage) < 0:
         raise PowerError(f"unparsed Total row: {' '.join(rows[0])}")
     if abs(internal + switching + leakage - total) > 1e-3 * total + 1e-12:
         raise PowerError("the Total row's parts do not add up")

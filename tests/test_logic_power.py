@@ -47,6 +47,12 @@ def test_garbled_total_fails():
         logic_power.parse_total_power(text)
 
 
+def test_short_total_row_fails():
+    text = REPORT.replace(" 8.820196e-09 1.182284e-04 100.0%", "") + logic_power.END_MARK + "\n"
+    with pytest.raises(logic_power.PowerError, match="unparsed"):
+        logic_power.parse_total_power(text)
+
+
 def test_figures_of_the_gate_level_run():
     figures = logic_power.parse_figures("VCD info: dumpfile\ncount_window = 7118\ntrace_us = 1000.0000\n")
     assert figures == {"count_window": 7118.0, "trace_us": 1000.0}
