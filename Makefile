@@ -13,7 +13,7 @@ cell_models := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v
 # the kit's models switch in zero time, so the flops get 0.1 ns to keep them from racing down the clock tree
 gate_flags  := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 -DGATE_LEVEL
 
-.PHONY: all cosim gds flow picture logic pytest test signoff check crossings datasheet clean
+.PHONY: all cosim gds flow picture logic pytest test signoff check crossings startup-samples datasheet clean
 
 all: cosim
 
@@ -76,6 +76,10 @@ crossings: cosim gds
 	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# outside CI: the startup bench with 30 mismatch samples at ss, the first eight being CI's
+startup-samples: gds
+	signoff sim signoff/therm.toml startup --corner ss --samples 30 --out $(build)/signoff/startup_samples
 
 # outside CI: the datasheet's plots, from a model run made here and the last make signoff (needs matplotlib)
 datasheet: cosim gds

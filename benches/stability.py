@@ -107,7 +107,7 @@ def loop_copy(lines, name, ports):
 
 def ptat_ref_loop(text):
     lines = subckt(text, "ptat_ref")
-    lines = rewire(lines, 1, "vgp", "vgp_mirror", keep=("xmp2",))
+    lines = rewire(lines, 1, "vgp", "vgp_mirror", keep=("xmp2a", "xmp2b"))
     return loop_copy(lines, "ptat_ref_loop", ["vgp", "vgp_mirror"])
 
 

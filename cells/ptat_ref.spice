@@ -1,21 +1,28 @@
 .subckt ptat_ref vdd vss i_ramp i_thr i_load i_cmp
 
 * pmos mirror units, 0.1 uA each
-* strong inversion for matching, and vgp well below vdd keeps the start-up devices shut at ff
-xmp1 p1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* at a fixed current and w/l the current mismatch of a mirror in strong inversion falls as 1/l, so l = 18
+* cuts the spread of i_ramp between draws to a quarter of l = 6; w/l as before keeps vgp, and with it
+* the output cascodes' compliance, where it was
+* vgp well below vdd keeps the start-up devices shut at ff
+* core branches of two units each, so the core runs at 0.2 uA and vgp settles twice as fast
+xmp1a p1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmp1b p1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 * wide enough to stay in moderate inversion, long for low dibl
-xmp1c na vcp p1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* unit mirror
-xmp2 p2 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* unit cascode, diode taken from its drain
-xmp2c vgp vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmp1c na vcp p1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* diode branch
+xmp2a p2 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmp2b p2 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* diode taken from the cascode's drain
+xmp2c vgp vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * beta multiplier, k = 8
-* w/l = 2 at 0.1 uA, weak inversion (gm/id near 24); l = 1 would flatten the ptat slope by a fifth
-xmn1 na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* w/l = 2 a unit at 0.1 uA, weak inversion (gm/id near 24); l = 1 would flatten the ptat slope by a fifth
+xmn1a na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmn1b na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * lvt cascode holds the drain of m2 against vdd, which m2's dibl would otherwise turn into supply sensitivity
-xmn2c vgp vcn n2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* eight copies of the m1 unit
+xmn2c vgp vcn n2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* sixteen copies of the m1 unit
 xmn2_0 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmn2_1 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmn2_2 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -24,16 +31,24 @@ xmn2_4 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8
 xmn2_5 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmn2_6 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmn2_7 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmn2_8 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmn2_9 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmn2_10 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmn2_11 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmn2_12 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmn2_13 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmn2_14 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmn2_15 n2 na ns vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* source resistor, about 670 kohm in eight equal segments
-xr0 ns r0 vss sky130_fd_pr__res_high_po w=0.35 l=84
-xr1 r0 r1 vss sky130_fd_pr__res_high_po w=0.35 l=84
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=84
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=84
-xr4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=84
-xr5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=84
-xr6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=84
-xr7 r6 vss vss sky130_fd_pr__res_high_po w=0.35 l=84
+* source resistor, about 335 kohm in eight equal segments
+xr0 ns r0 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xr1 r0 r1 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xr4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xr5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xr6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xr7 r6 vss vss sky130_fd_pr__res_high_po w=0.35 l=42
 
 * pmos cascode bias
 * the follower makes vcp = vgp - vgs, so vcp falls with vgp during start-up and never holds the cascodes off.
@@ -44,7 +59,7 @@ xmfs vcp na vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8
 
 * nmos cascode bias
 * unit mirror
-xmp3 p3 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmp3 p3 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 * unit cascode
 xmp3c vcn vcp p3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * two narrow lvt diodes put vcn near 1.1 v
@@ -73,32 +88,32 @@ xmkg vgp kk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.
 xmkc vcp kk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * i_ramp, five units
-xmr0 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmr1 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmr2 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmr3 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmr4 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmr0 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmr1 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmr2 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmr3 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmr4 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 * five unit cascodes in one
 xmrc i_ramp vcp pr vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * i_thr, three units
-xmt0 pt vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmt1 pt vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmt2 pt vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmt0 pt vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmt1 pt vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmt2 pt vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 * three unit cascodes in one
 xmtc i_thr vcp pt vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * i_load, the same devices as i_thr
-xml0 pl vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xml1 pl vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xml2 pl vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xml0 pl vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xml1 pl vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xml2 pl vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 * three unit cascodes in one
 xmlc i_load vcp pl vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * i_cmp, three units
-xmc0 pc vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmc1 pc vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmc2 pc vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmc0 pc vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmc1 pc vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmc2 pc vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 * three unit cascodes in one
 xmcc i_cmp vcp pc vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
 

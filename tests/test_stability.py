@@ -125,8 +125,10 @@ def test_read_blocks_rejects_bad_files(tmp_path):
 
 
 NETLIST = """.subckt ptat_ref vdd vss i_ramp i_thr i_load i_cmp
-xmp1 p1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6
-xmp2 p2 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6
+xmp1a p1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18
+xmp1b p1 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18
+xmp2a p2 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18
+xmp2b p2 vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18
 xmp2c vgp vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 .ends ptat_ref
 """
@@ -134,15 +136,17 @@ xmp2c vgp vcp p2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4
 
 def test_reference_break_keeps_the_diode():
     copy = stability.ptat_ref_loop(NETLIST)
-    assert "xmp1 p1 vgp_mirror vdd vdd" in copy
-    assert "xmp2 p2 vgp vdd vdd" in copy
+    assert "xmp1a p1 vgp_mirror vdd vdd" in copy
+    assert "xmp1b p1 vgp_mirror vdd vdd" in copy
+    assert "xmp2a p2 vgp vdd vdd" in copy
+    assert "xmp2b p2 vgp vdd vdd" in copy
     assert "xmp2c vgp vcp p2 vdd" in copy
     assert copy.splitlines()[0].endswith("i_cmp vgp vgp_mirror")
 
 
 def test_reference_break_without_diode_fails():
     with pytest.raises(stability.StabilityError):
-        stability.ptat_ref_loop(NETLIST.replace("xmp2 ", "xmq2 "))
+        stability.ptat_ref_loop(NETLIST.replace("xmp2b ", "xmq2b "))
     with pytest.raises(stability.StabilityError):
         stability.ptat_ref_loop("* empty\n")
 
