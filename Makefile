@@ -13,7 +13,7 @@ cell_models := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v
 # the kit's models switch in zero time, so the flops get 0.1 ns to keep them from racing down the clock tree
 gate_flags  := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 -DGATE_LEVEL
 
-.PHONY: all cosim gds flow picture logic pytest test signoff check crossings datasheet clean
+.PHONY: all cosim gds flow picture logic pytest test signoff check crossings datasheet conversion agree-temps clean
 
 all: cosim
 
@@ -76,6 +76,16 @@ crossings: cosim gds
 	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# one conversion at tt on transistors, read with the model's trim of the typical part
+conversion: cosim gds
+	signoff sim signoff/therm.toml conv --corner tt --out $(build)/conversion/conv
+	signoff sim signoff/therm.toml model --corner tt --samples 0 --out $(build)/conversion/model
+	python3 model/reading.py $(build)/conversion/conv/spec/conv/tt $(build)/conversion/model/spec/model/tt
+
+# outside CI: the agree bench at both ends of the temperature range at tt
+agree-temps: cosim gds
+	signoff sim signoff/therm.toml agree --corner tt --at temp=-20,85 --out $(build)/agree_temps -j 2
 
 # outside CI: the datasheet's plots, from a model run made here and the last make signoff (needs matplotlib)
 datasheet: cosim gds

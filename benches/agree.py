@@ -61,21 +61,14 @@ def run_conversion(deck, directory):
 def model_ratio(env):
     """The model's ratio at the corner's own temperature and supply, from its own block runs."""
     key = (env["temp"], env["vdd"])
-    blocks_log = bench.run_ngspice(bench.blocks_deck(env["header"], env["netlist"], [key + (True,)]),
-                                   env["directory"], "blocks")
+    operating, pulses = bench.simulate_blocks(env, [key], {key})
     ring_log = bench.run_ngspice(bench.ring_deck(env["header"], env["netlist"], [key]), env["directory"], "ring")
-    operating = bench.read_lines(blocks_log, "op")
-    pulses = bench.read_lines(blocks_log, "pulse")
     rings = bench.read_lines(ring_log, "ring")
-    bench.require(operating, [key], "op")
-    bench.require(pulses, [key], "pulse")
     bench.require(rings, [key], "ring")
-    point = bench.block_points(operating, pulses, [key])[key]
-    t_run, t_cross, t_out, _ = bench.crossing(point.v_threshold, *pulses[key])
-    stage_delay = rings[key][0] / 6
+    point = bench.ramp_point(key, operating[key][1], pulses[key])
+    t_run, _, t_out, _ = bench.crossing(point.v_threshold, *pulses[key])
     pulse = tm.t_pulse(point)
-    ramp_current = point.q_trip / (t_cross - t_run)
-    return tm.ratio(pulse, stage_delay), pulse, t_out - t_run, 100 * (ramp_current / point.i_ramp - 1)
+    return tm.ratio(pulse, rings[key][0] / 6), pulse, t_out - t_run, 100 * (point.i_ramp / operating[key][0] - 1)
 
 
 def main():

@@ -1,6 +1,7 @@
 import csv
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -11,14 +12,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches import ngspice_batch  # noqa: E402
 from model import therm_model as tm  # noqa: E402
 
-TEMPS = (-20.0, 0.0, 20.0, 45.0, 70.0, 85.0)
+TEMPS = (-20.0, -10.0, 0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0, 80.0, 85.0)
+RAMP_TEMPS = (-20.0, 0.0, 20.0, 50.0, 70.0, 85.0)
 SUPPLIES = (1.7, 1.8, 1.9)
 COLD, HOT = TEMPS[0], TEMPS[-1]
-MID_SUPPLY = 1.8
+MID_SUPPLY = tm.TRIM_VDD
 
 # stop of each ramp transient, from the operating point with a capacitance 15 % above the largest seen (ss)
 STOP_CAPACITANCE = 4.2e-12
 STOP_MARGIN = 0.15e-6
+RUN_AT = 20e-9
 
 # ring node a crossings that bound the period, after the ring has left its start state
 RING_FIRST_RISE = 2
@@ -37,9 +40,17 @@ GRID_BEFORE = 60e-9
 GRID_AFTER = 30e-9
 GRID_OFF = 1.0
 
-NOISE_START = 1e3
-NOISE_STOP = 1e9
+# held ramp for the operating points and the noise runs
+HOLD_OFF = 1e15
+HOLD_ON = 1.0
 NOISE_LOAD = 10e3
+NOISE_START = 1.0
+NOISE_STOP = 1e9
+SETTLE_RUN_AT = 0.2e-6
+SETTLE_STOP = 2e-6
+SEARCH_BELOW = 0.06
+SEARCH_STEP = 1e-3
+NOISE_MARGIN = 2e-3
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -50,10 +61,9 @@ class BenchError(Exception):
     pass
 
 
-def blocks_circuit(header, netlist, run_at, run_source=True):
+def blocks_circuit(header, netlist, run, ramp=True, hold_load=HOLD_OFF):
     """Reference, ramp and comparator with the interface cells and loads of cells/therm.spice."""
-    run = f"vrun ramp_run_in 0 pwl(0 0 {run_at:g} 0 {run_at + 100e-12:g} {{vdd}})" if run_source \
-        else "vrun ramp_run_in 0 0"
+    ramp_lines = "xramp v_ramp ramp_reset vss ramp\ncw_ramp_reset ramp_reset vss 3f" if ramp else ""
     return f""".include {header}
 .include {netlist}
 
@@ -61,16 +71,20 @@ def blocks_circuit(header, netlist, run_at, run_source=True):
 vgrid grid 0 pulse(0 1 {{grid_start}} {GRID_STEP:g} {GRID_STEP:g} {GRID_STEP:g} {4 * GRID_STEP:g})
 rgrid grid 0 1meg noisy=0
 
-vsupply supply 0 dc {{vdd}} ac 1
+vsupply supply 0 dc {{vdd}} ac 0
 rsupply supply vdd 0.5
 vground vss 0 0
 
 xref vdd vss i_ramp i_thr i_load i_cmp ptat_ref
 vramp_meas i_ramp v_ramp 0
-xramp v_ramp ramp_reset vss ramp
+{ramp_lines}
+
+* a noiseless source that holds the ramp for operating points and noise runs
+vhold hold 0 dc 0 ac 1
+rhold hold v_ramp {hold_load:g} noisy=0
 
 * ramp_run as the logic drives it, reset through inv_2 and the blocks through buf_2
-{run}
+vrun ramp_run_in 0 {run}
 xinv_reset ramp_run_in vss vss vdd vdd ramp_reset sky130_fd_sc_hd__inv_2
 xbuf_run ramp_run_in vss vss vdd vdd ramp_run sky130_fd_sc_hd__buf_2
 xcmp vdd vss v_ramp i_thr i_load i_cmp ramp_run cmp cmp
@@ -84,7 +98,6 @@ cw_v_ramp v_ramp vss 4f
 cw_i_thr i_thr vss 3f
 cw_i_load i_load vss 3f
 cw_i_cmp i_cmp vss 3f
-cw_ramp_reset ramp_reset vss 3f
 cw_cmp cmp vss 5f
 cw_ramp_run ramp_run vss 6f
 """
@@ -99,17 +112,27 @@ option temp={temp:g}
 """
 
 
+# the second operating point starts a new plot, so its inputs are kept in the const plot
+HELD_OP = f"""op
+let const.vth = v(i_thr)
+let const.vhalf = const.vth / 2
+alter vhold dc = $&const.vhalf
+alter rhold = {HOLD_ON:g}
+op
+let const.iramp = i(vramp_meas)
+alter rhold = {HOLD_OFF:g}
+alter vhold dc = 0"""
+
+
 def blocks_deck(header, netlist, points):
-    """One session: an operating point at every point, and a ramp where the point asks for one."""
-    run_at = 20e-9
-    control = ["set num_threads=1", "option reltol=1e-4"]
+    """One session: the ramp current with the ramp held at half the threshold at every point, and a
+    ramp transient where the point asks for one."""
+    control = ["set num_threads=1", "option reltol=1e-4", "let vth = 0", "let vhalf = 0", "let iramp = 0"]
     for temp, vdd, transient in points:
         control.append(set_point(temp, vdd, f"{GRID_OFF:g}"))
-        control.append(f"""op
-let iramp = i(vramp_meas)
-let vth = v(i_thr)
-echo op {temp:g} {vdd:g} $&iramp $&vth
-let tstop = {run_at:g} + {STOP_CAPACITANCE:g} * vth / iramp + {STOP_MARGIN:g}""")
+        control.append(f"""{HELD_OP}
+echo op {temp:g} {vdd:g} $&const.iramp $&const.vth
+let tstop = {RUN_AT:g} + {STOP_CAPACITANCE:g} * const.vth / const.iramp + {STOP_MARGIN:g}""")
         if transient:
             control.append(f"""save v(ramp_run) v(cmp) v(v_ramp) v(i_thr) i(vramp_meas)
 tran 5n $&tstop 0 {COARSE_STEP:g}
@@ -132,8 +155,9 @@ meas tran q_far integ i(vramp_meas) from=$&t_run to=$&t_far
 echo pulse {temp:g} {vdd:g} $&t_run $&t_out $&v_near $&v_far $&q_near $&q_far""")
         control.append("destroy all")
     body = "\n".join(control)
+    run = f"pwl(0 0 {RUN_AT:g} 0 {RUN_AT + 100e-12:g} {{vdd}})"
     return f"""model blocks: reference, ramp and comparator
-{blocks_circuit(header, netlist, run_at)}
+{blocks_circuit(header, netlist, run)}
 .control
 {body}
 .endc
@@ -187,25 +211,56 @@ xtoggle count_q vss vss vdd vdd count_d sky130_fd_sc_hd__inv_1
 """
 
 
-def noise_deck(header, netlist):
-    """Thermal noise before the ramp: the threshold node, and i_ramp into a noiseless load."""
-    circuit = blocks_circuit(header, netlist, 0.0, run_source=False)
-    circuit = circuit.replace("vramp_meas i_ramp v_ramp 0",
-                              f"vramp_meas i_ramp v_ramp 0\nrload v_ramp vss {NOISE_LOAD:g} noisy=0")
-    circuit = circuit.replace("xramp v_ramp ramp_reset vss ramp\n", "")
-    circuit = circuit.replace("cw_ramp_reset ramp_reset vss 3f\n", "")
-    circuit = circuit.replace("xinv_reset ramp_run_in vss vss vdd vdd ramp_reset sky130_fd_sc_hd__inv_2\n", "")
-    return f"""model noise: threshold node and ramp current
-{circuit}
+def settle_deck(header, netlist, temp, vdd):
+    """ramp_run raised with the ramp held at ground, for a state of every node before the trip."""
+    run = f"pwl(0 0 {SETTLE_RUN_AT:g} 0 {SETTLE_RUN_AT + 10e-9:g} {{vdd}})"
+    return f"""model noise: state before the trip
+{blocks_circuit(header, netlist, run, ramp=False, hold_load=NOISE_LOAD)}
+.control
+set num_threads=1
+set filetype=ascii
+{set_point(temp, vdd)}save all
+tran 1n {SETTLE_STOP:g} {SETTLE_STOP * 0.99:g}
+write settle.raw
+.endc
+.end
+"""
+
+
+def noise_deck(header, netlist, temp, vdd, nodeset):
+    """Noise with ramp_run high and the ramp held just below the level at which the held comparator trips.
+
+    Held still, the comparator lacks the current that the moving ramp injects through the sense
+    gate's overlap, and trips about 20 mV below the threshold (doc/failures.rst). The held level is
+    found by a sweep from the settled state and the run fails if its operating point has tripped.
+    """
+    return f"""model noise: reference, ramp current and comparator at the trip
+{blocks_circuit(header, netlist, "dc {vdd}", ramp=False, hold_load=NOISE_LOAD)}
+{nodeset}
 .control
 set num_threads=1
 set wr_singlescale
+let vth = 0
+let from = 0
+let vhold = 0
+{set_point(temp, vdd)}op
+let const.vth = v(i_thr)
+let const.from = const.vth - {SEARCH_BELOW:g}
+dc vhold $&const.from $&const.vth {SEARCH_STEP:g}
+meas dc v_trip when v(cmp)={vdd / 2:g} rise=1
+let const.vhold = v_trip - {NOISE_MARGIN:g}
+alter vhold dc = $&const.vhold
 op
-noise v(i_thr) vsupply dec 10 {NOISE_START:g} {NOISE_STOP:g}
-let vrms = onoise_total
-echo threshold_noise $&vrms
-noise v(v_ramp) vsupply dec 10 {NOISE_START:g} {NOISE_STOP:g}
-setplot noise3
+let vramp = v(v_ramp)
+let vcmp = v(cmp)
+let iramp = i(vramp_meas)
+echo noise_point $&const.vth $&vramp $&vcmp $&iramp
+* the spectra are in the plot before the integrated one
+noise v(i_load) vhold dec 10 {NOISE_START:g} {NOISE_STOP:g}
+setplot previous
+wrdata cmp_noise.txt onoise_spectrum inoise_spectrum
+noise v(v_ramp) vhold dec 10 {NOISE_START:g} {NOISE_STOP:g}
+setplot previous
 wrdata ramp_noise.txt onoise_spectrum
 .endc
 .end
@@ -220,7 +275,8 @@ def run_ngspice(deck, directory, name):
     return ngspice_batch.run(deck, directory, name, BenchError, FAILURES)
 
 
-FIELDS = {"op": 2, "pulse": 6, "ring": 1, "threshold_noise": 1}
+FIELDS = {"op": 2, "pulse": 6, "ring": 1, "noise_point": 4}
+UNKEYED = ("noise_point",)
 
 
 def read_lines(log, tag):
@@ -230,7 +286,7 @@ def read_lines(log, tag):
         words = line.split()
         if not words or words[0] != tag:
             continue
-        keyed = tag != "threshold_noise"
+        keyed = tag not in UNKEYED
         expected = FIELDS[tag] + (2 if keyed else 0)
         if len(words) != 1 + expected:
             raise BenchError(f"garbled {tag} line: {line}")
@@ -262,36 +318,21 @@ def crossing(v_threshold, t_run, t_out, v_near, v_far, q_near, q_far):
     return t_run, t_cross, t_out, q_far + share * (q_near - q_far)
 
 
+def ramp_point(key, v_threshold, values):
+    """BlockPoint of one ramp transient, with the mean current from reset to the crossing."""
+    t_run, t_cross, t_out, charge = crossing(v_threshold, *values)
+    if not (t_run < t_cross and t_run < t_out):
+        raise BenchError(f"ramp edges out of order at {key}: {t_run}, {t_cross}, {t_out}")
+    return tm.BlockPoint(key[0], key[1], charge / (t_cross - t_run), v_threshold, charge / v_threshold,
+                         t_out - t_cross)
+
+
 def block_points(operating, pulses, keys):
-    """BlockPoint at every key; a point without its own ramp takes the supply shift of C_ramp and
-    t_cmp interpolated in temperature between the two ends."""
     require(operating, keys, "op")
-    measured = {}
-    for key, values in pulses.items():
-        i_ramp, v_threshold = operating[key]
-        t_run, t_cross, t_out, q_trip = crossing(v_threshold, *values)
-        if not (t_run < t_cross and t_run < t_out):
-            raise BenchError(f"ramp edges out of order at {key}: {t_run}, {t_cross}, {t_out}")
-        measured[key] = tm.BlockPoint(key[0], key[1], i_ramp, q_trip, v_threshold, t_out - t_cross)
-    points = {}
-    for key in keys:
-        temp, vdd = key
-        i_ramp, v_threshold = operating[key]
-        if key in measured:
-            points[key] = measured[key]
-            continue
-        require(measured, [(temp, MID_SUPPLY), (COLD, vdd), (COLD, MID_SUPPLY), (HOT, vdd), (HOT, MID_SUPPLY)],
-                "pulse")
-        mid = measured[(temp, MID_SUPPLY)]
-        scale = tm.interpolate(temp, COLD, HOT,
-                               tm.c_ramp(measured[(COLD, vdd)]) / tm.c_ramp(measured[(COLD, MID_SUPPLY)]),
-                               tm.c_ramp(measured[(HOT, vdd)]) / tm.c_ramp(measured[(HOT, MID_SUPPLY)]))
-        shift = tm.interpolate(temp, COLD, HOT,
-                               measured[(COLD, vdd)].t_cmp - measured[(COLD, MID_SUPPLY)].t_cmp,
-                               measured[(HOT, vdd)].t_cmp - measured[(HOT, MID_SUPPLY)].t_cmp)
-        points[key] = tm.BlockPoint(temp, vdd, i_ramp, tm.c_ramp(mid) * scale * v_threshold, v_threshold,
-                                    mid.t_cmp + shift)
-    return points
+    ramps = {key: ramp_point(key, operating[key][1], values) for key, values in pulses.items()}
+    temps = sorted({temp for temp, vdd in keys})
+    supplies = sorted({vdd for temp, vdd in keys})
+    return tm.grid_points(operating, ramps, temps, supplies, MID_SUPPLY), ramps
 
 
 RING_POINTS = ((COLD, SUPPLIES[0]), (HOT, SUPPLIES[0]), (HOT, SUPPLIES[-1]))
@@ -309,78 +350,103 @@ def stage_delays(rings, keys):
             for temp, vdd in keys}
 
 
-def evaluate(points, delays):
-    """Figures of the model from block points and stage delays over TEMPS x SUPPLIES."""
-    pulses = {key: tm.t_pulse(point) for key, point in points.items()}
-    ratio_cold = tm.ratio(pulses[(tm.TRIM_COLD, tm.TRIM_VDD)], delays[(tm.TRIM_COLD, tm.TRIM_VDD)])
-    ratio_hot = tm.ratio(pulses[(tm.TRIM_HOT, tm.TRIM_VDD)], delays[(tm.TRIM_HOT, tm.TRIM_VDD)])
-
-    rows = []
-    errors = []
-    for temp in TEMPS:
-        for vdd in SUPPLIES:
-            key = (temp, vdd)
-            phase_errors = []
-            for phase in tm.PHASES:
-                reading = tm.ratio(pulses[key], delays[key], phase)
-                linear = tm.linear_temperature(reading, ratio_cold, ratio_hot)
-                phase_errors.append(tm.corrected_temperature(linear) - temp)
-            error = tm.worst_abs(phase_errors)
-            errors.append(error)
-            rows.append((temp, vdd, pulses[key], tm.ratio(pulses[key], delays[key]), error))
-
-    mid = [pulses[(temp, MID_SUPPLY)] for temp in TEMPS]
-    linear = [tm.linear_temperature(tm.ratio(pulses[(temp, MID_SUPPLY)], delays[(temp, MID_SUPPLY)]),
-                                    ratio_cold, ratio_hot) for temp in TEMPS]
-    slopes = {temp: tm.sensitivity(TEMPS, mid, temp) for temp in TEMPS}
-    steps = [tm.resolution(delays[(temp, vdd)], pulses[(temp, vdd)], slopes[temp])
-             for temp in TEMPS for vdd in SUPPLIES]
-    supply = [tm.supply_change([pulses[(temp, vdd)] for vdd in SUPPLIES], pulses[(temp, MID_SUPPLY)]) for temp in TEMPS]
-    cmp_supply = [abs(points[(temp, SUPPLIES[-1])].t_cmp - points[(temp, SUPPLIES[0])].t_cmp)
-                  for temp in (COLD, HOT)]
-
-    figures = {
-        "error_c": abs(tm.worst_abs(errors)),
-        "resolution_c": max(steps),
-        "pulse_supply_pct": max(supply),
-        "sensitivity_cold_pct_per_k": 100 * slopes[COLD],
-        "sensitivity_hot_pct_per_k": 100 * slopes[HOT],
-        "c_ramp_cold_pf": tm.c_ramp(points[(COLD, MID_SUPPLY)]) * 1e12,
-        "c_ramp_hot_pf": tm.c_ramp(points[(HOT, MID_SUPPLY)]) * 1e12,
-        "t_cmp_supply_ns": max(cmp_supply) * 1e9,
-        "t_cmp_cold_ns": points[(COLD, MID_SUPPLY)].t_cmp * 1e9,
-        "t_cmp_hot_ns": points[(HOT, MID_SUPPLY)].t_cmp * 1e9,
-        "t_pulse_cold_us": pulses[(COLD, MID_SUPPLY)] * 1e6,
-        "t_pulse_hot_us": pulses[(HOT, MID_SUPPLY)] * 1e6,
-        "stage_delay_hot_ns": max(delays[(HOT, vdd)] for vdd in SUPPLIES) * 1e9,
-        "k2": tm.K2,
-        "k2_fit": tm.fit_k2(TEMPS, linear),
-    }
-    return figures, rows
-
-
-def noise_figures(log, directory, point, stage_delay, slope):
-    found = read_lines(log, "threshold_noise")
-    if None not in found:
-        raise BenchError("the noise run printed no threshold noise")
-    threshold_rms = found[None][0]
+def read_raw_state(path):
+    """Node voltages at the last point of an ascii raw file, inner device nodes left out."""
     try:
-        spectrum = np.loadtxt(Path(directory) / "ramp_noise.txt", ndmin=2)
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise BenchError(f"{path}: not an ascii raw file") from error
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) != 3:
+            raise BenchError(f"{path}: garbled variable line: {line}")
+        names.append((words[1], words[2]))
+    numbers = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if len(numbers) < count or len(numbers) % count:
+        raise BenchError(f"{path}: {len(numbers)} values for {count} variables")
+    try:
+        last = [float(number) for number in numbers[-count:]]
+    except ValueError as error:
+        raise BenchError(f"{path}: garbled value: {error}") from error
+    state = {}
+    for (name, kind), value in zip(names, last):
+        found = re.fullmatch(r"v\(([^#()]+)\)", name)
+        if kind == "voltage" and found:
+            state[found.group(1)] = value
+    if not state:
+        raise BenchError(f"{path}: no node voltage")
+    return state
+
+
+# nodes driven by a source, which take no nodeset
+DRIVEN = {"supply", "vdd", "vss", "hold", "ramp_run_in", "grid", "v_ramp", "i_ramp"}
+
+
+def nodeset_lines(state):
+    items = [f"v({name})={value:.6g}" for name, value in sorted(state.items()) if name not in DRIVEN]
+    if not items:
+        raise BenchError("no node to set")
+    return "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+
+
+def read_spectrum(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read the ramp noise spectrum: {error}") from error
-    if spectrum.shape[1] != 2 or spectrum.shape[0] < 10 or not np.all(np.isfinite(spectrum)):
-        raise BenchError("ramp noise spectrum garbled")
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != columns + 1 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: garbled spectrum")
+    return data
+
+
+def noise_figures(noise_point, cmp_spectrum, ramp_spectrum, point, stage_delay, slope, errors):
+    """Noise of one reading and of a trim reading, as timing jitter and in degrees (estimates)."""
+    v_threshold, v_ramp, v_cmp, _ = noise_point
+    if v_cmp > 0.5 * point.vdd:
+        raise BenchError(f"the comparator had tripped at the noise run's operating point ({v_cmp:g} V)")
+    if not v_ramp < v_threshold:
+        raise BenchError(f"the held ramp {v_ramp:g} V is not below the threshold {v_threshold:g} V")
+    frequency = cmp_spectrum[:, 0]
+    if not np.allclose(ramp_spectrum[:, 0], frequency):
+        raise BenchError("the noise runs are on different frequency grids")
+    threshold_density = cmp_spectrum[:, 2]
+    if np.any(threshold_density <= 0):
+        raise BenchError("no gain from the ramp to i_load")
+    current_density = ramp_spectrum[:, 1] / NOISE_LOAD
+
     pulse = tm.t_pulse(point)
-    ramp_slope = point.i_ramp / tm.c_ramp(point)
-    from_threshold = tm.threshold_jitter(threshold_rms, ramp_slope)
-    from_current = tm.charge_jitter(spectrum[:, 0], spectrum[:, 1] / NOISE_LOAD, pulse, point.i_ramp)
-    jitter = math.hypot(from_threshold, from_current)
+    ramp_slope = point.i_ramp / point.c_ramp
+    settling = max(abs(point.t_cmp), SETTLING_FLOOR)
+
+    def variance(readings):
+        return (tm.jitter_variance(frequency, threshold_density,
+                                   lambda f: tm.threshold_window(f, ramp_slope, settling), readings)
+                + tm.jitter_variance(frequency, current_density,
+                                     lambda f: tm.charge_window(f, pulse, point.i_ramp), readings))
+
+    reading = math.sqrt(variance(1))
+    trim = math.sqrt(variance(tm.TRIM_READINGS))
+    reading_c = tm.noise_in_degrees(reading, pulse, slope)
+    trim_c = tm.noise_in_degrees(trim, pulse, slope)
     return {
-        "threshold_noise_uv_estimate": threshold_rms * 1e6,
-        "jitter_ns_estimate": jitter * 1e9,
-        "noise_c_estimate": jitter / (pulse * slope),
-        "noise_counts_estimate": jitter / stage_delay,
+        "noise_hold_below_mv_estimate": (v_threshold - v_ramp) * 1e3,
+        "jitter_ns_estimate": reading * 1e9,
+        "noise_c_estimate": reading_c,
+        "noise_counts_estimate": reading / stage_delay,
+        "noise_trim_c_estimate": trim_c,
+        "error_with_noise_c_estimate": tm.error_with_noise(errors, reading_c, trim_c),
     }
+
+
+# the comparator's response time is taken as its delay, never below this
+SETTLING_FLOOR = 5e-9
 
 
 def environment():
@@ -398,6 +464,19 @@ def environment():
         raise BenchError(f"signoff environment incomplete: {error}") from error
 
 
+MISMATCH = re.compile(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def nominal_header(text):
+    """The header with mismatch switched off, or None where it is off already."""
+    found = MISMATCH.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the header sets MC_MM_SWITCH {len(found)} times, expected once")
+    if float(found[0][1]) == 0:
+        return None
+    return MISMATCH.sub(r"\g<1>0", text)
+
+
 def write_curves(path, corner, sample, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -407,29 +486,70 @@ def write_curves(path, corner, sample, rows):
                              f"{error:.4f}"])
 
 
+def simulate_blocks(env, keys, ramps):
+    log = run_ngspice(blocks_deck(env["header"], env["netlist"], [key + (key in ramps,) for key in keys]),
+                      env["directory"], "blocks")
+    operating = read_lines(log, "op")
+    pulses = read_lines(log, "pulse")
+    require(pulses, sorted(ramps), "pulse")
+    return operating, pulses
+
+
+def nominal_part(env, operating, points):
+    """i_ramp and v_threshold of the nominal part at mid supply, with the sample's ramp share."""
+    header = nominal_header(Path(env["header"]).read_text())
+    if header is None:
+        return None
+    path = Path(env["directory"]) / "header_nominal.spice"
+    path.write_text(header)
+    keys = [(temp, MID_SUPPLY) for temp in TEMPS]
+    log = run_ngspice(blocks_deck(path, env["netlist"], [key + (False,) for key in keys]), env["directory"], "nominal")
+    nominal = read_lines(log, "op")
+    require(nominal, keys, "nominal op")
+    return {temp: (nominal[key][0] * points[key].i_ramp / operating[key][0], nominal[key][1])
+            for temp, key in zip(TEMPS, keys)}
+
+
 def main():
     env = environment()
     directory = env["directory"]
     Path(directory, ".spiceinit").write_text(SPICEINIT)
-    Path(directory, "ramp_noise.txt").unlink(missing_ok=True)
+    for name in ("ramp_noise.txt", "cmp_noise.txt", "settle.raw"):
+        Path(directory, name).unlink(missing_ok=True)
 
     keys = [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES]
-    ramps = {(temp, MID_SUPPLY) for temp in TEMPS} | {(temp, vdd) for temp in (COLD, HOT) for vdd in SUPPLIES}
-    points = [(temp, vdd, (temp, vdd) in ramps) for temp, vdd in keys]
-    blocks_log = run_ngspice(blocks_deck(env["header"], env["netlist"], points), directory, "blocks")
+    ramps = {(temp, MID_SUPPLY) for temp in RAMP_TEMPS} | {(temp, vdd) for temp in (COLD, HOT) for vdd in SUPPLIES}
+    operating, pulses = simulate_blocks(env, keys, ramps)
     ring_log = run_ngspice(ring_deck(env["header"], env["netlist"], RING_POINTS), directory, "ring")
-
-    block = block_points(read_lines(blocks_log, "op"), read_lines(blocks_log, "pulse"), keys)
+    points, measured = block_points(operating, pulses, keys)
     delays = stage_delays(read_lines(ring_log, "ring"), keys)
-    figures, rows = evaluate(block, delays)
+    nominal = nominal_part(env, operating, points)
+    figures, rows = tm.evaluate(points, delays, nominal)
+
+    shares = [100 * (measured[key].i_ramp / operating[key][0] - 1) for key in sorted(measured)]
+    figures["ramp_current_rise_pct"] = tm.worst_abs(shares)
+    room = (27.0, MID_SUPPLY)
+    near = min(TEMPS, key=lambda temp: abs(temp - room[0]))
+    figures["i_ramp_ua"] = points[(near, MID_SUPPLY)].i_ramp * 1e6
+    if nominal is not None:
+        figures["i_ramp_shift_pct"] = 100 * (points[(near, MID_SUPPLY)].i_ramp / nominal[near][0] - 1)
+    else:
+        figures["i_ramp_shift_pct"] = 0.0
 
     # noise at the corner's own supply, at the nearest model temperature
-    nearest = min(TEMPS, key=lambda temp: abs(temp - env["temp"]))
-    supply = min(SUPPLIES, key=lambda vdd: abs(vdd - env["vdd"]))
-    noise_log = run_ngspice(set_temp_deck(noise_deck(env["header"], env["netlist"]), nearest, supply),
-                            directory, "noise")
-    slope = tm.sensitivity(TEMPS, [tm.t_pulse(block[(temp, MID_SUPPLY)]) for temp in TEMPS], nearest)
-    figures.update(noise_figures(noise_log, directory, block[(nearest, supply)], delays[(nearest, supply)], slope))
+    temp = min(TEMPS, key=lambda value: abs(value - env["temp"]))
+    vdd = min(SUPPLIES, key=lambda value: abs(value - env["vdd"]))
+    run_ngspice(settle_deck(env["header"], env["netlist"], temp, vdd), directory, "settle")
+    nodeset = nodeset_lines(read_raw_state(Path(directory) / "settle.raw"))
+    noise_log = run_ngspice(noise_deck(env["header"], env["netlist"], temp, vdd, nodeset), directory, "noise")
+    found = read_lines(noise_log, "noise_point")
+    if None not in found:
+        raise BenchError("the noise run printed no operating point")
+    mid = [tm.t_pulse(points[(value, MID_SUPPLY)]) for value in TEMPS]
+    slope = tm.sensitivity(TEMPS, mid, temp)
+    figures.update(noise_figures(found[None], read_spectrum(Path(directory) / "cmp_noise.txt", 2),
+                                 read_spectrum(Path(directory) / "ramp_noise.txt", 1), points[(temp, vdd)],
+                                 delays[(temp, vdd)], slope, {(row[0], row[1]): row[4] for row in rows}))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = usage.ru_utime + usage.ru_stime
@@ -438,10 +558,6 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"model: {seconds:.1f} CPU s in ngspice", file=sys.stderr)
     return 0
-
-
-def set_temp_deck(deck, temp, vdd):
-    return deck.replace(".control\n", f".control\n{set_point(temp, vdd)}", 1)
 
 
 if __name__ == "__main__":
