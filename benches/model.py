@@ -13,7 +13,6 @@ from benches import ngspice_batch  # noqa: E402
 from model import therm_model as tm  # noqa: E402
 
 TEMPS = (-20.0, -10.0, 0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0, 80.0, 85.0)
-RAMP_TEMPS = (-20.0, 0.0, 20.0, 50.0, 70.0, 85.0)
 SUPPLIES = (1.7, 1.8, 1.9)
 COLD, HOT = TEMPS[0], TEMPS[-1]
 MID_SUPPLY = tm.TRIM_VDD
@@ -32,12 +31,13 @@ RING_STOP = 44e-9
 NEAR = 3e-9
 FAR = 53e-9
 
-# Each ramp runs twice. The first run finds the output edge, which 2 ns steps can cross in a single
-# step and so place up to 2 ns off, and the second forces time points every GRID_STEP around it.
+# 2 ns steps can cross the output edge in a single step and so place it up to 2 ns off, so each
+# ramp forces time points every GRID_STEP around its edge.
 COARSE_STEP = 20e-9
 GRID_STEP = 0.1e-9
 GRID_BEFORE = 60e-9
-GRID_AFTER = 30e-9
+GRID_AFTER = 40e-9
+GRID_GUARD = 5e-9
 GRID_OFF = 1.0
 
 # held ramp for the operating points and the noise runs
@@ -61,7 +61,11 @@ class BenchError(Exception):
     pass
 
 
-def blocks_circuit(header, netlist, run, ramp=True, hold_load=HOLD_OFF):
+HALF_THRESHOLD = "bhold hold 0 v=v(i_thr)/2"
+SWEPT = "vhold hold 0 dc 0 ac 1"
+
+
+def blocks_circuit(header, netlist, run, ramp=True, hold_load=HOLD_OFF, hold=HALF_THRESHOLD):
     """Reference, ramp and comparator with the interface cells and loads of cells/therm.spice."""
     ramp_lines = "xramp v_ramp ramp_reset vss ramp\ncw_ramp_reset ramp_reset vss 3f" if ramp else ""
     return f""".include {header}
@@ -80,7 +84,7 @@ vramp_meas i_ramp v_ramp 0
 {ramp_lines}
 
 * a noiseless source that holds the ramp for operating points and noise runs
-vhold hold 0 dc 0 ac 1
+{hold}
 rhold hold v_ramp {hold_load:g} noisy=0
 
 * ramp_run as the logic drives it, reset through inv_2 and the blocks through buf_2
@@ -112,39 +116,49 @@ option temp={temp:g}
 """
 
 
-# the second operating point starts a new plot, so its inputs are kept in the const plot
-HELD_OP = f"""op
-let const.vth = v(i_thr)
-let const.vhalf = const.vth / 2
-alter vhold dc = $&const.vhalf
-alter rhold = {HOLD_ON:g}
+# the ramp current is read with the ramp held at half the threshold, the mean of its rise, and the
+# results are kept in the const plot because every analysis starts a new plot
+HELD_OP = f"""alter rhold = {HOLD_ON:g}
 op
+let const.vth = v(i_thr)
 let const.iramp = i(vramp_meas)
-alter rhold = {HOLD_OFF:g}
-alter vhold dc = 0"""
+alter rhold = {HOLD_OFF:g}"""
 
 
 def blocks_deck(header, netlist, points):
     """One session: the ramp current with the ramp held at half the threshold at every point, and a
-    ramp transient where the point asks for one."""
-    control = ["set num_threads=1", "option reltol=1e-4", "let vth = 0", "let vhalf = 0", "let iramp = 0"]
+    ramp transient where the point asks for one.
+
+    Only the first ramp runs coarsely to find its output edge. Every later ramp places its forced
+    time points around an edge predicted from the last one measured, scaled by the threshold over
+    the current, and the bench fails where the edge fell outside them.
+    """
+    control = ["set num_threads=1", "option reltol=1e-4", "let vth = 0", "let iramp = 0", "let tedge = 0",
+               "let scale = 0", "let tpred = 0",
+               "let from = 0", "let tfine = 0"]
+    first = True
     for temp, vdd, transient in points:
         control.append(set_point(temp, vdd, f"{GRID_OFF:g}"))
         control.append(f"""{HELD_OP}
-echo op {temp:g} {vdd:g} $&const.iramp $&const.vth
-let tstop = {RUN_AT:g} + {STOP_CAPACITANCE:g} * const.vth / const.iramp + {STOP_MARGIN:g}""")
-        if transient:
-            control.append(f"""save v(ramp_run) v(cmp) v(v_ramp) v(i_thr) i(vramp_meas)
+echo op {temp:g} {vdd:g} $&const.iramp $&const.vth""")
+        if not transient:
+            control.append("destroy all")
+            continue
+        if first:
+            control.append(f"""let tstop = {RUN_AT:g} + {STOP_CAPACITANCE:g} * const.vth / const.iramp + {STOP_MARGIN:g}
+save v(ramp_run) v(cmp) v(v_ramp) v(i_thr) i(vramp_meas)
 tran 5n $&tstop 0 {COARSE_STEP:g}
-let half = {vdd:g} / 2
-meas tran t_edge when v(cmp)=$&half rise=1
-let grid_from = t_edge - {GRID_BEFORE:g}
-let tfine = t_edge + {GRID_AFTER:g}
-{set_point(temp, vdd, "$&grid_from")}
-tran 1n $&tfine 0 2n
-let half = {vdd:g} / 2
-meas tran t_run when v(ramp_run)=$&half rise=1
-meas tran t_out when v(cmp)=$&half rise=1
+meas tran t_edge when v(cmp)={vdd / 2:g} rise=1
+let const.tedge = t_edge
+let const.scale = const.vth / const.iramp""")
+            first = False
+        control.append(f"""let const.tpred = {RUN_AT:g} + (const.tedge - {RUN_AT:g}) * const.vth / const.iramp / const.scale
+let const.from = const.tpred - {GRID_BEFORE:g}
+let const.tfine = const.tpred + {GRID_AFTER:g}
+{set_point(temp, vdd, "$&const.from")}save v(ramp_run) v(cmp) v(v_ramp) v(i_thr) i(vramp_meas)
+tran 1n $&const.tfine 0 2n
+meas tran t_run when v(ramp_run)={vdd / 2:g} rise=1
+meas tran t_out when v(cmp)={vdd / 2:g} rise=1
 * the output edge kicks the ramp back, so the crossing is found from the ramp before the edge
 let t_near = t_out - {NEAR:g}
 let t_far = t_out - {FAR:g}
@@ -152,8 +166,10 @@ meas tran v_near find v(v_ramp) at=$&t_near
 meas tran v_far find v(v_ramp) at=$&t_far
 meas tran q_near integ i(vramp_meas) from=$&t_run to=$&t_near
 meas tran q_far integ i(vramp_meas) from=$&t_run to=$&t_far
-echo pulse {temp:g} {vdd:g} $&t_run $&t_out $&v_near $&v_far $&q_near $&q_far""")
-        control.append("destroy all")
+echo pulse {temp:g} {vdd:g} $&t_run $&t_out $&v_near $&v_far $&q_near $&q_far $&const.from
+let const.tedge = t_out
+let const.scale = const.vth / const.iramp
+destroy all""")
     body = "\n".join(control)
     run = f"pwl(0 0 {RUN_AT:g} 0 {RUN_AT + 100e-12:g} {{vdd}})"
     return f"""model blocks: reference, ramp and comparator
@@ -215,7 +231,7 @@ def settle_deck(header, netlist, temp, vdd):
     """ramp_run raised with the ramp held at ground, for a state of every node before the trip."""
     run = f"pwl(0 0 {SETTLE_RUN_AT:g} 0 {SETTLE_RUN_AT + 10e-9:g} {{vdd}})"
     return f"""model noise: state before the trip
-{blocks_circuit(header, netlist, run, ramp=False, hold_load=NOISE_LOAD)}
+{blocks_circuit(header, netlist, run, ramp=False, hold_load=NOISE_LOAD, hold=SWEPT)}
 .control
 set num_threads=1
 set filetype=ascii
@@ -235,7 +251,7 @@ def noise_deck(header, netlist, temp, vdd, nodeset):
     found by a sweep from the settled state and the run fails if its operating point has tripped.
     """
     return f"""model noise: reference, ramp current and comparator at the trip
-{blocks_circuit(header, netlist, "dc {vdd}", ramp=False, hold_load=NOISE_LOAD)}
+{blocks_circuit(header, netlist, "dc {vdd}", ramp=False, hold_load=NOISE_LOAD, hold=SWEPT)}
 {nodeset}
 .control
 set num_threads=1
@@ -275,7 +291,7 @@ def run_ngspice(deck, directory, name):
     return ngspice_batch.run(deck, directory, name, BenchError, FAILURES)
 
 
-FIELDS = {"op": 2, "pulse": 6, "ring": 1, "noise_point": 4}
+FIELDS = {"op": 2, "pulse": 7, "ring": 1, "noise_point": 4}
 UNKEYED = ("noise_point",)
 
 
@@ -320,7 +336,11 @@ def crossing(v_threshold, t_run, t_out, v_near, v_far, q_near, q_far):
 
 def ramp_point(key, v_threshold, values):
     """BlockPoint of one ramp transient, with the mean current from reset to the crossing."""
+    *values, grid_from = values
     t_run, t_cross, t_out, charge = crossing(v_threshold, *values)
+    if not grid_from + GRID_GUARD <= t_out <= grid_from + GRID_BEFORE + GRID_AFTER - GRID_GUARD:
+        raise BenchError(f"the output edge at {key} fell at {t_out:g} s, outside the forced time points from "
+                         f"{grid_from:g} s")
     if not (t_run < t_cross and t_run < t_out):
         raise BenchError(f"ramp edges out of order at {key}: {t_run}, {t_cross}, {t_out}")
     return tm.BlockPoint(key[0], key[1], charge / (t_cross - t_run), v_threshold, charge / v_threshold,
@@ -518,7 +538,7 @@ def main():
         Path(directory, name).unlink(missing_ok=True)
 
     keys = [(temp, vdd) for temp in TEMPS for vdd in SUPPLIES]
-    ramps = {(temp, MID_SUPPLY) for temp in RAMP_TEMPS} | {(temp, vdd) for temp in (COLD, HOT) for vdd in SUPPLIES}
+    ramps = {(temp, MID_SUPPLY) for temp in TEMPS} | {(temp, vdd) for temp in (COLD, HOT) for vdd in SUPPLIES}
     operating, pulses = simulate_blocks(env, keys, ramps)
     ring_log = run_ngspice(ring_deck(env["header"], env["netlist"], RING_POINTS), directory, "ring")
     points, measured = block_points(operating, pulses, keys)

@@ -418,3 +418,27 @@ With the comparator's clamp in its own well, lone trtol-1 conversions (signoff s
 tt and ff agree within 0.014 %, but ss differs by 0.057 %, where the earlier comparator agreed within 0.021 %.
 count_error was the same in both settings (0, 0 and 1).
 Running the conversion decks at trtol 1 would cost about 2.4 times their CPU time, about 20 more CPU minutes on this machine's fast days, so the decks stay at trtol 7 and the miss is listed under step_control in the pending list.
+
+Noise run latched with the ramp held at the threshold
+------------------------------------------------------
+
+With ramp_run high and the ramp held at the threshold, the operating point found the tripped comparator (i_load at 1.6 mV, cmp at vdd), and a DC sweep of the held ramp from that state never left it.
+Held still, the comparator lacks the current that the moving ramp injects through the sense gate's overlap, so it trips about 25 mV below the threshold (tt, 27 C: the held ramp tripped at 0.289 V against a threshold of 0.315 V, from a sweep that started in the settled state).
+The noise deck now takes a nodeset of every node from a 2 us transient with ramp_run raised and the ramp held at ground, sweeps the held ramp up from 60 mV below the threshold to find where cmp rises, and runs .noise 2 mV below that level with ramp_run high.
+The run fails if its operating point has tripped.
+
+Comparator noise referred at its low-frequency gain
+----------------------------------------------------
+
+The first noise run referred the noise at i_load to the ramp through the gain at 1 Hz and gave 125 ns of jitter (7.8 C) at tt.
+The clamp loop holds i_load at low frequency, so the gain from the held ramp to i_load rises from 0.55 at 1 Hz to about 8 near 1 MHz, and the output noise peaks there.
+The bench now takes ngspice's input-referred spectrum at each frequency and averages it over the comparator's delay, up to the first null of that average, because above the comparator's bandwidth the input-referred noise rises only as its gain falls.
+
+Comparator noise over the noise budget
+--------------------------------------
+
+With the ramp held just below the held trip point, the comparator's input-referred noise is 0.34 uV/sqrt(Hz) to 0.38 uV/sqrt(Hz) from 100 kHz to 10 MHz and 37 uV/sqrt(Hz) at 1 Hz (tt, 30 C, model bench's noise run).
+Averaged over its delay of about 20 ns this is 12 ns to 18 ns of jitter, against about 2.9 ns from the ramp current, and one reading's noise is 0.75 C at ss and 1.22 C at ff against the 0.2 C budget (estimates, nominal samples).
+In ngspice's list of noise contributions at i_load, the regulated cascode's devices lead: xcas, xboost1, xboost2 and xpsink of cells/cmp.spice.
+The held operating point lacks the moving ramp's overlap current, so its clamp still carries current 25 mV below the threshold, and the figure may read high.
+The comparator is being redesigned, and noise_reading stays in the pending list.

@@ -9,15 +9,37 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT))
+from model import reading  # noqa: E402
 from model import therm_model as tm  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
+TEMPS = (-20.0, -10.0, 0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0, 80.0, 85.0)
+SUPPLIES = (1.7, 1.8, 1.9)
 
-def round_point(temp=27.0, vdd=1.8, q_trip=1e-12, i_ramp=0.5e-6, t_cmp=0.0):
-    return tm.BlockPoint(temp, vdd, i_ramp, q_trip, 0.3, t_cmp)
+
+def round_point(temp=27.0, vdd=1.8, c_ramp=1e-12 / 0.3, i_ramp=0.5e-6, t_cmp=0.0, v_threshold=0.3):
+    return tm.BlockPoint(temp, vdd, i_ramp, v_threshold, c_ramp, t_cmp)
+
+
+def exact_pulse(temp, ratio_cold=0.65, ratio_hot=0.38, k2=tm.K2):
+    """Pulse whose trimmed and corrected reading is exactly temp."""
+    b = 1 - tm.TRIM_HOT * k2
+    linear = (-b + math.sqrt(b * b + 4 * k2 * temp)) / (2 * k2)
+    reading = ratio_cold + (ratio_hot - ratio_cold) * linear / tm.TRIM_HOT
+    return reading * tm.WINDOW
+
+
+def exact_points(supply_shift=0.0, t_cmp=0.0):
+    """Points whose pulse reads exactly right at 1.8 V; supply_shift moves the pulse by that share a volt."""
+    points = {}
+    for temp in TEMPS:
+        for vdd in SUPPLIES:
+            pulse = exact_pulse(temp) * (1 + supply_shift * (vdd - 1.8)) - t_cmp
+            points[(temp, vdd)] = tm.BlockPoint(temp, vdd, 0.5e-6, 0.3, pulse * 0.5e-6 / 0.3, t_cmp)
+    return points
 
 
 # pulse and counts
@@ -25,16 +47,18 @@ def round_point(temp=27.0, vdd=1.8, q_trip=1e-12, i_ramp=0.5e-6, t_cmp=0.0):
 def test_pulse_known_answer():
     assert tm.t_pulse(round_point()) == pytest.approx(2e-6, rel=1e-12)
     assert tm.t_pulse(round_point(t_cmp=30e-9)) == pytest.approx(2.03e-6, rel=1e-12)
+    assert tm.t_pulse(round_point(i_ramp=1e-6)) == pytest.approx(1e-6, rel=1e-12)
 
 
-def test_effective_capacitance():
-    assert tm.c_ramp(round_point()) == pytest.approx(1e-12 / 0.3, rel=1e-12)
+def test_charge_at_trip():
+    assert tm.q_trip(round_point()) == pytest.approx(1e-12, rel=1e-12)
 
 
 def test_counts_known_answer():
     # 2 us and 4 us over 0.5 ns stages, the prime of 250 ns leaves the phase at a whole stage
     assert tm.counts(2e-6, 0.5e-9) == (4000, 8000)
     assert tm.ratio(2e-6, 0.5e-9) == pytest.approx(0.5, abs=1e-12)
+    assert tm.ideal_ratio(2e-6) == pytest.approx(0.5)
 
 
 def test_counts_carry_the_phase():
@@ -46,7 +70,6 @@ def test_counts_carry_the_phase():
 def test_window_is_128_clock_cycles():
     sense, window = tm.counts(1e-6, 1e-9)
     assert window == 4000
-    assert window != 2 * 4000 and window != 4000 // 2
 
 
 def test_counts_reject_bad_stage_delay():
@@ -60,9 +83,54 @@ def test_block_point_rejects_garbage():
     with pytest.raises(tm.ModelError):
         tm.t_pulse(round_point(i_ramp=0.0))
     with pytest.raises(tm.ModelError):
-        tm.t_pulse(round_point(q_trip=float("nan")))
+        tm.t_pulse(round_point(c_ramp=float("nan")))
     with pytest.raises(tm.ModelError):
         tm.t_pulse(round_point(t_cmp=-2e-6))
+
+
+# grid
+
+def ramp_set():
+    ramps = {}
+    for temp in (-20.0, 0.0, 20.0, 50.0, 70.0, 85.0):
+        ramps[(temp, 1.8)] = tm.BlockPoint(temp, 1.8, 0.5e-6 * 0.999, 0.3, 3.4e-12 + 1e-15 * temp, 20e-9 + 0.1e-9 * temp)
+    for temp in (-20.0, 85.0):
+        for vdd, shift in ((1.7, -1e-9), (1.9, 1e-9)):
+            ramps[(temp, vdd)] = tm.BlockPoint(temp, vdd, 0.5e-6 * 0.999, 0.3, 3.4e-12 + 1e-15 * temp,
+                                               20e-9 + 0.1e-9 * temp + shift * (2 if temp > 0 else 1))
+    return ramps
+
+
+def test_grid_points_interpolate_between_ramps():
+    operating = {(temp, vdd): (0.5e-6, 0.3) for temp in TEMPS for vdd in SUPPLIES}
+    points = tm.grid_points(operating, ramp_set(), TEMPS, SUPPLIES)
+    point = points[(30.0, 1.8)]
+    assert point.c_ramp == pytest.approx(3.43e-12)
+    assert point.t_cmp == pytest.approx(23e-9)
+    assert point.i_ramp == pytest.approx(0.5e-6 * 0.999)
+    # the supply shift of t_cmp goes from 1 ns cold to 2 ns hot
+    assert points[(30.0, 1.9)].t_cmp - point.t_cmp == pytest.approx(1e-9 * (1 + 50 / 105))
+    assert points[(30.0, 1.7)].t_cmp - point.t_cmp == pytest.approx(-1e-9 * (1 + 50 / 105))
+    assert points[(0.0, 1.8)] == ramp_set()[(0.0, 1.8)]
+
+
+def test_grid_points_take_the_held_current():
+    operating = {(temp, vdd): (0.5e-6, 0.3) for temp in TEMPS for vdd in SUPPLIES}
+    operating[(30.0, 1.8)] = (0.6e-6, 0.28)
+    point = tm.grid_points(operating, ramp_set(), TEMPS, SUPPLIES)[(30.0, 1.8)]
+    assert point.i_ramp == pytest.approx(0.6e-6 * 0.999)
+    assert point.v_threshold == 0.28
+
+
+def test_grid_points_need_trim_ramps():
+    operating = {(temp, vdd): (0.5e-6, 0.3) for temp in TEMPS for vdd in SUPPLIES}
+    ramps = ramp_set()
+    del ramps[(70.0, 1.8)]
+    with pytest.raises(tm.ModelError):
+        tm.grid_points(operating, ramps, TEMPS, SUPPLIES)
+    del operating[(10.0, 1.7)]
+    with pytest.raises(tm.ModelError):
+        tm.grid_points(operating, ramp_set(), TEMPS, SUPPLIES)
 
 
 # trim and correction
@@ -74,8 +142,8 @@ def test_trim_known_answer():
 
 
 def test_trim_catches_swapped_points():
-    assert tm.linear_temperature(0.45, 0.4, 0.6) != pytest.approx(tm.linear_temperature(0.45, 0.6, 0.4))
     assert tm.linear_temperature(0.45, 0.6, 0.4) == pytest.approx(52.5)
+    assert tm.linear_temperature(0.45, 0.4, 0.6) == pytest.approx(17.5)
 
 
 def test_trim_rejects_equal_points():
@@ -89,13 +157,33 @@ def test_correction_leaves_trim_points():
     assert tm.corrected_temperature(35.0, 1e-3) == pytest.approx(35.0 - 1e-3 * 35 * 35)
 
 
+def test_trim_reads_exact_pulses():
+    trim = tm.Trim(0.65, 0.38)
+    for temp in (-20.0, 27.0, 85.0):
+        assert trim.temperature(tm.ideal_ratio(exact_pulse(temp))) == pytest.approx(temp, abs=1e-9)
+
+
+def test_read_temperature_known_answer():
+    assert tm.read_temperature(5000, 10000, 0.6, 0.4, 0.0) == pytest.approx(35.0)
+    assert tm.read_temperature(10000, 5000, 2.0, 1.0, 0.0) == pytest.approx(0.0)
+    with pytest.raises(tm.ModelError):
+        tm.read_temperature(0, 10000, 0.6, 0.4)
+
+
 def test_fit_k2_recovers_curvature():
-    temps = np.array([-20.0, 0.0, 20.0, 45.0, 70.0, 85.0])
+    temps = np.array(TEMPS)
     k2 = 2e-3
-    # invert T = L + k2 L (L - 70) for the linear reading L
     b = 1 - 70 * k2
     linear = (-b + np.sqrt(b * b + 4 * k2 * temps)) / (2 * k2)
     assert tm.fit_k2(temps, linear) == pytest.approx(k2, rel=1e-6)
+
+
+def test_k2_drift_both_ways():
+    assert tm.k2_drift(2.57e-3 * 1.03) == pytest.approx(3.0)
+    assert tm.k2_drift(2.57e-3 * 0.97) == pytest.approx(3.0)
+    assert tm.k2_drift(2.0e-3, 1.0e-3) == pytest.approx(100.0)
+    with pytest.raises(tm.ModelError):
+        tm.k2_drift(float("nan"))
 
 
 def test_worst_abs_both_orders():
@@ -112,13 +200,65 @@ def test_worst_abs_rejects_empty_and_nan():
         tm.worst_abs([0.1, float("nan")])
 
 
+# error after trim
+
+def delays():
+    return {(temp, vdd): 0.5e-9 for temp in TEMPS for vdd in SUPPLIES}
+
+
+def test_exact_part_has_no_error():
+    split, errors = tm.error_split(exact_points(), delays())
+    for name in ("error_curvature_c", "error_reference_c", "error_comparator_c", "error_supply_c"):
+        assert split[name] == pytest.approx(0.0, abs=1e-9)
+    assert split["error_c"] < 0.1
+
+
+def test_supply_terms_stay_untrimmed():
+    # the pulse moves by 0.5 % a volt, so 0.05 % at 1.7 V and 1.9 V, which the trim at 1.8 V leaves in
+    errors = tm.ideal_errors({key: tm.t_pulse(point) for key, point in exact_points(0.005).items()})
+    trim = tm.Trim(0.65, 0.38)
+    for temp in (0.0, 85.0):
+        assert errors[(temp, 1.8)] == pytest.approx(0.0, abs=1e-9)
+        reading = tm.ideal_ratio(exact_pulse(temp) * 1.0005)
+        assert errors[(temp, 1.9)] == pytest.approx(trim.temperature(reading) - temp, rel=1e-6)
+        assert errors[(temp, 1.9)] < -0.05
+        assert errors[(temp, 1.7)] > 0.05
+    split, _ = tm.error_split(exact_points(0.005), delays())
+    assert split["error_supply_c"] == pytest.approx(abs(tm.worst_abs(errors.values())), rel=1e-6)
+
+
+def test_split_by_cause():
+    points = exact_points(t_cmp=20e-9)
+    nominal = {temp: (points[(temp, 1.8)].i_ramp, 0.3) for temp in TEMPS}
+    split, _ = tm.error_split(points, delays(), nominal)
+    # without its delay the part reads low by a constant 20 ns, a gain the trim takes out but not all
+    assert split["error_curvature_c"] > 0
+    assert split["error_reference_c"] == pytest.approx(0.0, abs=1e-9)
+
+    # a reference current 2 % high at 85 C only moves the reference's part
+    skewed = {temp: (value[0] * (1 + 0.02 * (temp == 85.0)), value[1]) for temp, value in nominal.items()}
+    moved, _ = tm.error_split(points, delays(), skewed)
+    assert moved["error_reference_c"] > 1.0
+    assert moved["error_comparator_c"] == pytest.approx(split["error_comparator_c"], abs=1e-6)
+    with pytest.raises(tm.ModelError):
+        tm.error_split(points, delays(), {0.0: (0.5e-6, 0.3)})
+
+
+def test_evaluate_prints_k2_drift():
+    figures, rows = tm.evaluate(exact_points(), delays())
+    assert figures["k2_fit"] == pytest.approx(tm.K2, rel=1e-6)
+    assert figures["k2_drift_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["ratio_trim_cold"] == pytest.approx(0.65)
+    assert figures["ratio_trim_hot"] == pytest.approx(0.38)
+    assert len(rows) == len(TEMPS) * len(SUPPLIES)
+
+
 # sensitivity, resolution and supply
 
 def test_sensitivity_known_answer():
-    temps = [-20.0, 0.0, 20.0, 45.0, 70.0, 85.0]
-    pulses = [2e-6 * math.exp(-0.008 * temp) for temp in temps]
-    assert tm.sensitivity(temps, pulses, -20.0) == pytest.approx(0.008, rel=1e-6)
-    assert tm.sensitivity(temps, pulses, 85.0) == pytest.approx(0.008, rel=1e-6)
+    pulses = [2e-6 * math.exp(-0.008 * temp) for temp in TEMPS]
+    assert tm.sensitivity(TEMPS, pulses, -20.0) == pytest.approx(0.008, rel=1e-6)
+    assert tm.sensitivity(TEMPS, pulses, 85.0) == pytest.approx(0.008, rel=1e-6)
 
 
 def test_resolution_known_answer():
@@ -129,31 +269,87 @@ def test_resolution_known_answer():
 def test_supply_change_known_answer():
     assert tm.supply_change([1.999e-6, 2e-6, 2.001e-6], 2e-6) == pytest.approx(0.1)
     assert tm.supply_change([2.001e-6, 2e-6, 1.999e-6], 2e-6) == pytest.approx(0.1)
-
-
-def test_supply_change_sees_a_dip_in_the_middle():
-    assert tm.supply_change([2.0e-6, 1.99e-6, 2.0e-6], 1.99e-6) == pytest.approx(100 * 0.01 / 1.99)
     assert tm.supply_change([1.99e-6, 2.0e-6, 1.99e-6], 2.0e-6) == pytest.approx(0.5)
-
-
-def test_supply_change_rejects_one_pulse():
     with pytest.raises(tm.ModelError):
         tm.supply_change([2e-6], 2e-6)
 
 
 # noise
 
+WHITE = np.logspace(0, 9, 91)
+
+
 def test_charge_jitter_white_noise():
     # white current noise integrates to a charge variance of S * t / 2
-    frequency = np.logspace(1, 10, 20001)
-    density = np.full_like(frequency, 1e-12)
-    jitter = tm.charge_jitter(frequency, density, 2e-6, 0.5e-6)
-    assert jitter == pytest.approx(math.sqrt(1e-24 * 2e-6 / 2) / 0.5e-6, rel=0.02)
+    variance = tm.jitter_variance(WHITE, np.full_like(WHITE, 1e-12), lambda f: tm.charge_window(f, 2e-6, 0.5e-6))
+    assert math.sqrt(variance) == pytest.approx(math.sqrt(1e-24 * 2e-6 / 2) / 0.5e-6, rel=0.02)
 
 
-def test_charge_jitter_rejects_garbled_spectrum():
+def test_threshold_jitter_white_noise():
+    # averaged over 20 ns, white noise of 1 uV/sqrt(Hz) gives about (1 uV)^2 / (2 * 20 ns), less the
+    # tail above the first null
+    variance = tm.jitter_variance(WHITE, np.full_like(WHITE, 1e-6), lambda f: tm.threshold_window(f, 0.15e6, 20e-9))
+    expected = 1e-12 / (2 * 20e-9) * 0.903 / 0.15e6 ** 2
+    assert variance == pytest.approx(expected, rel=0.02)
+
+
+def test_averaging_known_answer():
+    assert tm.averaging(np.array([0.0, 1e3, 2e3]), 16, 1e-3) == pytest.approx([1.0, 1.0, 1.0])
+    assert tm.averaging(np.array([500.0]), 16, 1e-3) == pytest.approx([0.0], abs=1e-20)
+    assert tm.averaging(np.array([500.0]), 1, 1e-3) == pytest.approx([1.0])
+
+
+def test_mean_of_readings_cuts_white_noise_by_their_number():
+    density = np.full_like(WHITE, 1e-12)
+    window = lambda f: tm.charge_window(f, 2e-6, 0.5e-6)  # noqa: E731
+    one = tm.jitter_variance(WHITE, density, window)
+    sixteen = tm.jitter_variance(WHITE, density, window, 16, 1e-3)
+    assert sixteen == pytest.approx(one / 16, rel=0.03)
+
+
+def test_mean_of_readings_keeps_shared_flicker():
+    # noise only below 10 Hz is common to readings 1 ms apart and is not averaged away
+    frequency = np.logspace(0, 6, 61)
+    density = np.where(frequency <= 10, 1e-9, 1e-20)
+    window = lambda f: tm.charge_window(f, 2e-6, 0.5e-6)  # noqa: E731
+    one = tm.jitter_variance(frequency, density, window)
+    sixteen = tm.jitter_variance(frequency, density, window, 16, 1e-3)
+    assert sixteen == pytest.approx(one, rel=0.1)
+    assert sixteen > one / 4
+
+
+def test_noise_spectrum_garbled_fails():
+    window = lambda f: tm.charge_window(f, 2e-6, 0.5e-6)  # noqa: E731
     with pytest.raises(tm.ModelError):
-        tm.charge_jitter([1e3, 1e2], [1e-12, 1e-12], 2e-6, 0.5e-6)
+        tm.jitter_variance([1e3, 1e2], [1e-12, 1e-12], window)
+    with pytest.raises(tm.ModelError):
+        tm.jitter_variance([1e2, 1e3], [1e-12, float("nan")], window)
+    with pytest.raises(tm.ModelError):
+        tm.jitter_variance([1e2, 1e3], [1e-12], window)
+
+
+def test_noise_in_degrees():
+    assert tm.noise_in_degrees(3e-9, 2e-6, 0.0075) == pytest.approx(0.2)
+    with pytest.raises(tm.ModelError):
+        tm.noise_in_degrees(3e-9, 2e-6, 0.0)
+
+
+def test_trim_gain():
+    assert tm.trim_gain(0.0) == pytest.approx(1.0)
+    assert tm.trim_gain(70.0) == pytest.approx(1.0)
+    assert tm.trim_gain(35.0) == pytest.approx(math.sqrt(0.5))
+    assert tm.trim_gain(-20.0) == pytest.approx(math.hypot(90 / 70, 20 / 70))
+
+
+def test_error_with_noise_both_orders():
+    first = {(0.0, 1.8): 0.5, (85.0, 1.8): -0.2}
+    second = {(85.0, 1.8): -0.2, (0.0, 1.8): 0.5}
+    expected = max(0.5 + 3 * math.hypot(0.1, 0.05), 0.2 + 3 * math.hypot(0.1, 0.05 * tm.trim_gain(85.0)))
+    assert tm.error_with_noise(first, 0.1, 0.05) == pytest.approx(expected)
+    assert tm.error_with_noise(second, 0.1, 0.05) == pytest.approx(expected)
+    assert tm.error_with_noise({(85.0, 1.8): -1.0, (0.0, 1.8): 0.5}, 0.1, 0.0) == pytest.approx(1.3)
+    with pytest.raises(tm.ModelError):
+        tm.error_with_noise(first, -0.1, 0.05)
 
 
 # bench parsing
@@ -171,30 +367,31 @@ def test_read_lines_garbled_fails():
         bench.read_lines((CASES / "blocks_garbled.log").read_text(), "pulse")
 
 
-def test_missing_pulse_fails():
-    log = (CASES / "blocks_good.log").read_text()
-    operating = bench.read_lines(log, "op")
-    pulses = bench.read_lines(log, "pulse")
-    del pulses[(85.0, 1.8)]
+def test_read_lines_twice_fails():
     with pytest.raises(bench.BenchError):
-        bench.block_points(operating, pulses, [(-20.0, 1.8), (85.0, 1.8)])
+        bench.read_lines("op 0 1.8 1e-7 0.3\nop 0 1.8 1e-7 0.3\n", "op")
 
 
-def test_missing_operating_point_fails():
-    log = (CASES / "blocks_good.log").read_text()
-    with pytest.raises(bench.BenchError):
-        bench.block_points({}, bench.read_lines(log, "pulse"), [(-20.0, 1.8)])
-
-
-def test_crossing_known_answer():
-    # ramp at 0.1 V/us: 0.3 V is crossed 20 ns before the output edge
-    t_out = 3e-6
+def test_ramp_point_known_answer():
+    # ramp at 0.1 V/us crosses 0.3 V 20 ns before the edge, 3 us after run
+    t_run, t_out = 20e-9, 3.02e-6
     v_near = 0.3 + 0.1e6 * 17e-9
     v_far = 0.3 - 0.1e6 * 33e-9
-    q_near, q_far = 1.0e-12, 0.95e-12
-    t_run, t_cross, _, q_trip = bench.crossing(0.3, 20e-9, t_out, v_near, v_far, q_near, q_far)
-    assert t_cross == pytest.approx(t_out - 20e-9, abs=1e-15)
-    assert q_trip == pytest.approx(0.95e-12 + 0.05e-12 * 33 / 50, rel=1e-9)
+    point = bench.ramp_point((27.0, 1.8), 0.3, (t_run, t_out, v_near, v_far, 1.001e-12, 0.95e-12, t_out - 60e-9))
+    charge = 0.95e-12 + 0.051e-12 * 33 / 50
+    assert point.t_cmp == pytest.approx(20e-9, abs=1e-15)
+    assert point.c_ramp == pytest.approx(charge / 0.3)
+    assert point.i_ramp == pytest.approx(charge / 2.98e-6)
+    assert tm.t_pulse(point) == pytest.approx(t_out - t_run)
+
+
+def test_ramp_point_needs_the_edge_on_the_forced_points():
+    values = (20e-9, 3.02e-6, 0.3017, 0.2967, 1.001e-12, 0.95e-12)
+    bench.ramp_point((27.0, 1.8), 0.3, values + (3.02e-6 - 94e-9,))
+    with pytest.raises(bench.BenchError):
+        bench.ramp_point((27.0, 1.8), 0.3, values + (3.02e-6 - 97e-9,))
+    with pytest.raises(bench.BenchError):
+        bench.ramp_point((27.0, 1.8), 0.3, values + (3.02e-6 - 3e-9,))
 
 
 def test_crossing_rejects_falling_ramp():
@@ -202,17 +399,83 @@ def test_crossing_rejects_falling_ramp():
         bench.crossing(0.3, 20e-9, 3e-6, 0.29, 0.31, 1e-12, 0.9e-12)
 
 
+def test_block_points_without_trim_ramps_fail():
+    log = (CASES / "blocks_good.log").read_text()
+    operating = bench.read_lines(log, "op")
+    with pytest.raises((bench.BenchError, tm.ModelError)):
+        bench.block_points(operating, bench.read_lines(log, "pulse"), [(-20.0, 1.8), (85.0, 1.8)])
+    with pytest.raises(bench.BenchError):
+        bench.block_points({}, bench.read_lines(log, "pulse"), [(-20.0, 1.8)])
+
+
 def test_stage_delays_plane():
     rings = {(-20.0, 1.7): [3.6e-9], (85.0, 1.7): [3.6e-9], (85.0, 1.9): [3.0e-9]}
-    delays = bench.stage_delays(rings, [(27.0, 1.7), (27.0, 1.9), (27.0, 1.8)])
-    assert delays[(27.0, 1.7)] == pytest.approx(0.6e-9)
-    assert delays[(27.0, 1.9)] == pytest.approx(0.5e-9)
-    assert 0.5e-9 < delays[(27.0, 1.8)] < 0.6e-9
+    found = bench.stage_delays(rings, [(27.0, 1.7), (27.0, 1.9), (27.0, 1.8)])
+    assert found[(27.0, 1.7)] == pytest.approx(0.6e-9)
+    assert found[(27.0, 1.9)] == pytest.approx(0.5e-9)
+    assert 0.5e-9 < found[(27.0, 1.8)] < 0.6e-9
 
 
 def test_stage_delays_missing_point_fails():
     with pytest.raises(bench.BenchError):
         bench.stage_delays({(-20.0, 1.7): [3.6e-9]}, [(27.0, 1.8)])
+
+
+def test_raw_state_known_answer():
+    state = bench.read_raw_state(CASES / "settle.raw")
+    assert state == {"cmp": pytest.approx(1e-6), "i_load": pytest.approx(0.998), "xcmp.decide": pytest.approx(0.02)}
+    lines = bench.nodeset_lines(dict(state, hold=0.0, v_ramp=0.0))
+    assert lines == ".nodeset v(cmp)=1e-06 v(i_load)=0.998 v(xcmp.decide)=0.02"
+
+
+def test_raw_state_garbled_fails(tmp_path):
+    text = (CASES / "settle.raw").read_text().splitlines()
+    (tmp_path / "short.raw").write_text("\n".join(text[:-1]) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_raw_state(tmp_path / "short.raw")
+    (tmp_path / "empty.raw").write_text("")
+    with pytest.raises(bench.BenchError):
+        bench.read_raw_state(tmp_path / "empty.raw")
+
+
+def test_nominal_header():
+    assert bench.nominal_header(".param MC_MM_SWITCH=1\n.param x=2\n") == ".param MC_MM_SWITCH=0\n.param x=2\n"
+    assert bench.nominal_header(".param MC_MM_SWITCH=0\n") is None
+    with pytest.raises(bench.BenchError):
+        bench.nominal_header(".param x=2\n")
+
+
+def spectra(threshold, current):
+    frequency = np.logspace(0, 9, 91)
+    cmp = np.column_stack([frequency, np.full_like(frequency, 1e-3), np.full_like(frequency, threshold)])
+    ramp = np.column_stack([frequency, np.full_like(frequency, current * bench.NOISE_LOAD)])
+    return cmp, ramp
+
+
+def test_noise_figures_known_answer():
+    point = round_point(t_cmp=20e-9)
+    cmp, ramp = spectra(1e-12, 1e-12)
+    errors = {(27.0, 1.8): 0.3}
+    figures = bench.noise_figures((0.3, 0.28, 1e-6, 0.5e-6), cmp, ramp, point, 0.5e-9, 0.008, errors)
+    jitter = math.sqrt(1e-24 * 2.02e-6 / 2) / 0.5e-6
+    assert figures["jitter_ns_estimate"] == pytest.approx(jitter * 1e9, rel=0.02)
+    assert figures["noise_c_estimate"] == pytest.approx(jitter / (2.02e-6 * 0.008), rel=0.02)
+    assert figures["noise_trim_c_estimate"] == pytest.approx(figures["noise_c_estimate"] / 4, rel=0.05)
+    assert figures["noise_hold_below_mv_estimate"] == pytest.approx(20.0)
+
+
+def test_noise_figures_fail_on_a_tripped_comparator():
+    cmp, ramp = spectra(1e-9, 1e-12)
+    with pytest.raises(bench.BenchError):
+        bench.noise_figures((0.3, 0.28, 1.8, 0.5e-6), cmp, ramp, round_point(), 0.5e-9, 0.008, {(27.0, 1.8): 0.3})
+    with pytest.raises(bench.BenchError):
+        bench.noise_figures((0.3, 0.31, 1e-6, 0.5e-6), cmp, ramp, round_point(), 0.5e-9, 0.008, {(27.0, 1.8): 0.3})
+
+
+def test_read_spectrum_garbled_fails(tmp_path):
+    (tmp_path / "bad.txt").write_text("1 2 3\n4 5\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_spectrum(tmp_path / "bad.txt", 2)
 
 
 def test_curves_header(tmp_path):
@@ -221,6 +484,22 @@ def test_curves_header(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0] == "corner,sample,temp_c,vdd,t_pulse_us,ratio,error_c"
     assert lines[1] == "tt,0,-20,1.8,3.000000,0.750000,0.1000"
+
+
+# reading of a conversion
+
+def test_trim_figures_known_answer():
+    log = "error_c = 0.3\nratio_trim_cold = 0.65\nratio_trim_hot = 0.38\nk2 = 0.00257\n"
+    assert reading.trim_figures(log) == {"ratio_trim_cold": 0.65, "ratio_trim_hot": 0.38, "k2": 0.00257}
+
+
+def test_trim_figures_missing_or_garbled_fails():
+    with pytest.raises(tm.ModelError):
+        reading.trim_figures("ratio_trim_cold = 0.65\nk2 = 0.00257\n")
+    with pytest.raises(ValueError):
+        reading.trim_figures("ratio_trim_cold = 0.6x5\nratio_trim_hot = 0.38\nk2 = 0.00257\n")
+    with pytest.raises(tm.ModelError):
+        reading.trim_figures("ratio_trim_cold = nan\nratio_trim_hot = 0.38\nk2 = 0.00257\n")
 
 
 # agree bench

@@ -135,13 +135,16 @@ The project needs `signoff`, the sign-off command installed on the design machin
 `signoff` judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off.
 A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
-One conversion at tt, 4 to 13 CPU minutes with the machine's speed:
+One conversion at tt on transistors, 5 to 14 CPU minutes with the machine's speed:
 
-    make cosim
-    signoff sim signoff/therm.toml conv --corner tt
+    make conversion
+
+It builds the co-simulation and gro_core's GDS, runs the conv bench and the model bench at tt, and prints count_sense, count_window, their ratio and the temperature that the model's trim of the typical part reads from them.
+The counts come from a run at trtol 7, where the ring runs about 1.5 % slow, so the raw counts are low by about that much while their ratio holds.
 
 The tests, with the whole sign-off run (the command that CI runs through .ci/run):
 
     make check
 
+`make agree-temps` runs the agree bench at -20 C and 85 C at tt, outside CI.
 The datasheet's plots are made outside CI by `make datasheet`, which needs matplotlib for Python 3, runs the model bench and reads the last `make signoff`.
