@@ -436,18 +436,18 @@ def noise_figures(noise_point, cmp_spectrum, ramp_spectrum, point, stage_delay, 
     frequency = cmp_spectrum[:, 0]
     if not np.allclose(ramp_spectrum[:, 0], frequency):
         raise BenchError("the noise runs are on different frequency grids")
-    threshold_density = cmp_spectrum[:, 2]
+    output, threshold_density = cmp_spectrum[:, 1], cmp_spectrum[:, 2]
     if np.any(threshold_density <= 0):
         raise BenchError("no gain from the ramp to i_load")
+    band = tm.bandwidth(frequency, output / threshold_density)
     current_density = ramp_spectrum[:, 1] / NOISE_LOAD
 
     pulse = tm.t_pulse(point)
     ramp_slope = point.i_ramp / point.c_ramp
-    settling = max(abs(point.t_cmp), SETTLING_FLOOR)
 
     def variance(readings):
         return (tm.jitter_variance(frequency, threshold_density,
-                                   lambda f: tm.threshold_window(f, ramp_slope, settling), readings)
+                                   lambda f: tm.threshold_window(f, ramp_slope, band), readings)
                 + tm.jitter_variance(frequency, current_density,
                                      lambda f: tm.charge_window(f, pulse, point.i_ramp), readings))
 
@@ -457,16 +457,13 @@ def noise_figures(noise_point, cmp_spectrum, ramp_spectrum, point, stage_delay, 
     trim_c = tm.noise_in_degrees(trim, pulse, slope)
     return {
         "noise_hold_below_mv_estimate": (v_threshold - v_ramp) * 1e3,
+        "noise_band_mhz_estimate": band * 1e-6,
         "jitter_ns_estimate": reading * 1e9,
         "noise_c_estimate": reading_c,
         "noise_counts_estimate": reading / stage_delay,
         "noise_trim_c_estimate": trim_c,
         "error_with_noise_c_estimate": tm.error_with_noise(errors, reading_c, trim_c),
     }
-
-
-# the comparator's response time is taken as its delay, never below this
-SETTLING_FLOOR = 5e-9
 
 
 def environment():

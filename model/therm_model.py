@@ -365,14 +365,30 @@ def charge_window(frequency, pulse, current):
     return (np.sin(math.pi * frequency * pulse) / (math.pi * frequency * current)) ** 2
 
 
-def threshold_window(frequency, slope, settling):
-    """Squared transfer from input-referred voltage noise to timing, averaged over the comparator's delay.
+def threshold_window(frequency, slope, bandwidth):
+    """Squared transfer from input-referred voltage noise to timing, within the comparator's band.
 
-    It stops at the first null of the average, 1 / settling, because the input-referred noise
-    rises above the comparator's bandwidth only as its gain falls.
+    Above its band the input-referred noise rises only because the comparator's gain falls, so it
+    is left out there.
     """
     frequency = np.asarray(frequency, dtype=float)
-    return np.where(frequency < 1 / settling, (np.sinc(frequency * settling) / slope) ** 2, 0.0)
+    return np.where(frequency <= bandwidth, 1 / slope ** 2, 0.0)
+
+
+def bandwidth(frequency, gain):
+    """Frequency above the gain's peak where it falls to its lowest-frequency value over sqrt(2)."""
+    frequency, gain = spectrum(frequency, np.abs(np.asarray(gain, dtype=float)))
+    if not gain[0] > 0:
+        raise ModelError("no gain at the lowest frequency")
+    level = gain[0] / math.sqrt(2)
+    peak = int(np.argmax(gain))
+    below = np.nonzero(gain[peak:] < level)[0]
+    if len(below) == 0:
+        raise ModelError("the gain never falls out of its band")
+    index = peak + below[0]
+    share = (math.log(level) - math.log(gain[index - 1])) / (math.log(gain[index]) - math.log(gain[index - 1]))
+    return float(math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) -
+                                                                     math.log(frequency[index - 1]))))
 
 
 def averaging(frequency, readings, spacing):

@@ -286,11 +286,29 @@ def test_charge_jitter_white_noise():
 
 
 def test_threshold_jitter_white_noise():
-    # averaged over 20 ns, white noise of 1 uV/sqrt(Hz) gives about (1 uV)^2 / (2 * 20 ns), less the
-    # tail above the first null
-    variance = tm.jitter_variance(WHITE, np.full_like(WHITE, 1e-6), lambda f: tm.threshold_window(f, 0.15e6, 20e-9))
-    expected = 1e-12 / (2 * 20e-9) * 0.903 / 0.15e6 ** 2
-    assert variance == pytest.approx(expected, rel=0.02)
+    # 1 uV/sqrt(Hz) over a 10 MHz band is 3.16 mV, or 21 ns on a ramp of 0.15 V/us
+    variance = tm.jitter_variance(WHITE, np.full_like(WHITE, 1e-6), lambda f: tm.threshold_window(f, 0.15e6, 1e7))
+    assert math.sqrt(variance) == pytest.approx(math.sqrt(1e-12 * 1e7) / 0.15e6, rel=0.03)
+
+
+def test_bandwidth_of_a_first_order_roll_off():
+    gain = 0.5 / np.sqrt(1 + (WHITE / 2e7) ** 2)
+    assert tm.bandwidth(WHITE, gain) == pytest.approx(2e7, rel=0.05)
+    assert tm.bandwidth(WHITE, 0.5 / np.sqrt(1 + (WHITE / 2e5) ** 2)) == pytest.approx(2e5, rel=0.05)
+
+
+def test_bandwidth_counts_from_above_the_peak():
+    # a loop that lets the gain dip near 100 Hz and rise eightfold near 1 MHz before it falls
+    shape = (1 - 0.6 * np.exp(-np.log(WHITE / 1e2) ** 2)) * (1 + 15 * np.exp(-np.log(WHITE / 1e6) ** 2))
+    peaking = 0.5 * shape / np.sqrt(1 + (WHITE / 3e7) ** 2)
+    assert tm.bandwidth(WHITE, peaking) == pytest.approx(3e7, rel=0.05)
+
+
+def test_bandwidth_without_a_roll_off_fails():
+    with pytest.raises(tm.ModelError):
+        tm.bandwidth(WHITE, np.full_like(WHITE, 0.5))
+    with pytest.raises(tm.ModelError):
+        tm.bandwidth(WHITE[::-1], np.full_like(WHITE, 0.5))
 
 
 def test_averaging_known_answer():
@@ -447,7 +465,8 @@ def test_nominal_header():
 
 def spectra(threshold, current):
     frequency = np.logspace(0, 9, 91)
-    cmp = np.column_stack([frequency, np.full_like(frequency, 1e-3), np.full_like(frequency, threshold)])
+    gain = 0.5 / np.sqrt(1 + (frequency / 1e7) ** 2)
+    cmp = np.column_stack([frequency, threshold * gain, np.full_like(frequency, threshold)])
     ramp = np.column_stack([frequency, np.full_like(frequency, current * bench.NOISE_LOAD)])
     return cmp, ramp
 
@@ -462,6 +481,15 @@ def test_noise_figures_known_answer():
     assert figures["noise_c_estimate"] == pytest.approx(jitter / (2.02e-6 * 0.008), rel=0.02)
     assert figures["noise_trim_c_estimate"] == pytest.approx(figures["noise_c_estimate"] / 4, rel=0.05)
     assert figures["noise_hold_below_mv_estimate"] == pytest.approx(20.0)
+    assert figures["noise_band_mhz_estimate"] == pytest.approx(10.0, rel=0.05)
+
+
+def test_noise_figures_add_the_comparator():
+    # 10 nV/sqrt(Hz) over 10 MHz is 31.6 uV, 105 ns on the 0.3 V/us ramp of round_point
+    cmp, ramp = spectra(1e-8, 1e-16)
+    figures = bench.noise_figures((0.3, 0.28, 1e-6, 0.5e-6), cmp, ramp, round_point(), 0.5e-9, 0.008,
+                                  {(27.0, 1.8): 0.3})
+    assert figures["jitter_ns_estimate"] == pytest.approx(math.sqrt(1e-16 * 1e7) / 0.15e6 * 1e9, rel=0.05)
 
 
 def test_noise_figures_fail_on_a_tripped_comparator():
