@@ -66,7 +66,7 @@ def model_ratio(env):
     rings = bench.read_lines(ring_log, "ring")
     bench.require(rings, [key], "ring")
     point = bench.ramp_point(key, operating[key][1], pulses[key])
-    t_run, _, t_out, _ = bench.crossing(point.v_threshold, *pulses[key])
+    t_run, t_out = pulses[key][:2]
     pulse = tm.t_pulse(point)
     return tm.ratio(pulse, rings[key][0] / 6), pulse, t_out - t_run, 100 * (point.i_ramp / operating[key][0] - 1)
 

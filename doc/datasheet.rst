@@ -175,7 +175,116 @@ One fixed second-order correction is then applied, with the same constant k2 for
 
 Temperatures are in degrees Celsius.
 k2 is 2.57e-3 per degree, the least-squares fit of the correction to the model's typical corner at its nominal sample.
+The model bench prints the fit of the present circuits beside it, and the project's row k2_drift holds the two within 2 % (0.33 % at tt, nominal sample, lone run of the model bench), so that a change of the circuits cannot leave k2 stale.
+At ss and ff the fit of each corner's own nominal part lies 4.8 % and 3.5 % from k2, which the fixed correction leaves as error.
+Each of the two trim readings is the mean of 16 conversions taken 1 ms apart (see Noise).
 The model uses this calculation for the temperature_error and resolution rows.
+
+Error model
+-----------
+
+The temperature_error, resolution and pulse_supply rows come from the Python model (model/therm_model.py), whose parameters the model bench (benches/model.py) takes from block simulations at the same corner.
+For each temperature and supply the model forms the pulse as
+
+.. math::
+
+   t_{pulse} = \frac{C_{ramp} \cdot V_{th}}{I_{ramp}} + t_{cmp}
+
+V_th is the threshold device's voltage and I_ramp is the mean ramp current from the release of the ramp to its crossing of V_th.
+C_ramp is the charge at the crossing over V_th, which counts the MIM capacitor and the comparator's sense gate, and t_cmp runs from the crossing to the comparator's output edge, so it holds the comparator's delay and offset.
+The grid runs from -20 C to 80 C in steps of 10 C and includes 85 C, at 1.7 V, 1.8 V and 1.9 V.
+A ramp transient is run at every temperature at 1.8 V and at -20 C and 85 C at 1.7 V and 1.9 V.
+At the other supplies, C_ramp, t_cmp and the ramp current are moved by their change with the supply, interpolated in temperature between -20 C and 85 C, and V_th and the ramp current come from an operating point with the ramp held at half of V_th.
+That operating point reads the ramp current 0.11 % above its mean during the rise at every corner.
+The counts are quantized with the ring's phase carried through one conversion, and the worst of four starting phases is taken.
+The trim takes the ratios at 0 C and 70 C at 1.8 V without quantization, because each trim reading is a mean of 16 conversions, and the supply's effect at 1.7 V and 1.9 V stays untrimmed.
+
+The model bench splits the worst error by cause.
+Each part is the change of the worst error when its cause is added, in the order below, to a part that is trimmed on its own.
+
+.. list-table:: Error by cause, worst over -20 C to 85 C (model, lone runs of the model bench)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Cause
+     - tt
+     - tt, 8 samples
+     - ss
+     - ff
+   * - curvature that the fixed correction leaves, nominal reference and threshold, no comparator delay
+     - 0.81 C
+     - 0.67 C to 0.86 C
+     - 0.75 C
+     - 0.84 C
+   * - the reference's mismatch, its ramp current in place of the nominal one
+     - 0
+     - 0.13 C to 1.02 C
+     - 0
+     - 0
+   * - the comparator's delay and offset, with the threshold voltage
+     - 0.76 C
+     - 0.81 C to 1.00 C
+     - 0.83 C
+     - 1.09 C
+   * - supply, 1.7 V and 1.9 V untrimmed
+     - 0.024 C
+     - 0.020 C to 0.029 C
+     - 0.019 C
+     - 0.034 C
+   * - quantization of both counts
+     - 0.038 C
+     - 0.040 C to 0.058 C
+     - 0.042 C
+     - 0.043 C
+   * - temperature_error, all causes
+     - 0.34 C
+     - 0.52 C to 1.62 C
+     - 0.69 C
+     - 0.66 C
+
+The parts can have opposite signs, so they do not add up to the whole.
+At the nominal parts the comparator's delay, which falls from 25 ns at -20 C to 18 ns at 85 C at tt and is not monotonic in between, takes out most of the curvature.
+The reference's part follows its current: over the eight samples at tt the ramp current at 30 C lies between 12.7 % below and 10.7 % above the nominal part's (7.8 % one sigma), and the sample 12.7 % low has the largest reference part (1.02 C) and the worst error (1.62 C).
+A part's nominal reference and threshold come from operating points of the same netlist with the kit's mismatch switched off.
+
+Noise
+-----
+
+The noise figures are estimates.
+ngspice has no periodic noise analysis, so the comparator and the reference are run in .noise at one operating point, from 1 Hz to 1 GHz so that flicker is counted, at the corner's temperature on the model's grid (30 C at tt) with ramp_run high.
+The ramp is held 2 mV below the level at which the held comparator trips, 21 mV to 28 mV below the threshold, because a held comparator lacks the current that the moving ramp injects through the sense gate and latches at the threshold itself.
+The ramp current's noise is integrated over the pulse, and the comparator's input-referred noise is taken over its band, where its gain to i_load has fallen to its low-frequency value over the square root of 2 (26 MHz at tt).
+Both are converted to timing on the ramp's slope and to degrees on the pulse's sensitivity, and they are added as if independent, which overstates the reference core's part slightly, because its noise moves i_ramp and the threshold in opposite senses.
+The mean of 16 conversions 1 ms apart is taken with the noise that they share, so flicker below about 60 Hz is not averaged away.
+
+.. list-table:: Noise (model and .noise, estimates, nominal samples, lone runs of the model bench)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - timing jitter of one reading
+     - 15.6 ns
+     - 24.7 ns
+     - 11.1 ns
+   * - noise of one reading, the noise-limited resolution
+     - 0.98 C rms
+     - 0.99 C rms
+     - 1.19 C rms
+   * - noise of a trim reading, the mean of 16 conversions 1 ms apart
+     - 0.25 C rms
+     - 0.25 C rms
+     - 0.30 C rms
+   * - worst trimmed error plus three times the noise of a reading, with the trim readings' noise
+     - 3.33 C
+     - 3.71 C
+     - 4.30 C
+
+At tt the comparator gives 15.4 ns of the jitter and the ramp current 2.9 ns (0.18 C).
+The noise budget is 0.2 C rms a reading, and it is not met.
+A single reading resolves about 1 C rms, against a quantization step of 0.053 C, so a controller must average readings, and the mean of n conversions lowers the white part of the noise by the square root of n but not the flicker that they share.
+Over the eight samples at tt one reading's noise lies between 0.90 C and 1.32 C, and the worst error with noise is 5.07 C.
 
 Results
 -------
@@ -398,7 +507,7 @@ While it runs, the extracted ring draws 223 uA at tt and -20 C (ring bench), abo
 
 The model bench gives a sensitivity of the pulse of 0.682 %/K at -20 C and 0.867 %/K at 85 C at tt.
 The comparator's delay changes by 0.91 ns over 1.7 V to 1.9 V at tt, and temperature_error includes that supply term.
-The comparator's and the reference's thermal noise, estimated from .noise, give 3.0 ns of timing jitter at the trip at tt, or 0.18 C.
+The comparator's and the reference's noise, estimated from .noise, are given under Noise.
 The comparator's phase margin is not met at any corner, and signoff/pending gives its reasons with every other open item.
 
 Plots

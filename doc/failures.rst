@@ -432,13 +432,15 @@ Comparator noise referred at its low-frequency gain
 
 The first noise run referred the noise at i_load to the ramp through the gain at 1 Hz and gave 125 ns of jitter (7.8 C) at tt.
 The clamp loop holds i_load at low frequency, so the gain from the held ramp to i_load rises from 0.55 at 1 Hz to about 8 near 1 MHz, and the output noise peaks there.
-The bench now takes ngspice's input-referred spectrum at each frequency and averages it over the comparator's delay, up to the first null of that average, because above the comparator's bandwidth the input-referred noise rises only as its gain falls.
+The next version took ngspice's input-referred spectrum at each frequency and averaged it over the comparator's delay t_cmp, but t_cmp includes the comparator's offset, which is near zero or negative in some mismatch draws, and one draw read 6.8 C (tt, sample 8).
+The bench now integrates the input-referred spectrum up to the comparator's band, where the gain from the held ramp to i_load has fallen from its peak to its 1 Hz value over the square root of 2 (26 MHz at tt).
+Above that band the input-referred noise rises only because the gain falls.
 
 Comparator noise over the noise budget
 --------------------------------------
 
 With the ramp held just below the held trip point, the comparator's input-referred noise is 0.34 uV/sqrt(Hz) to 0.38 uV/sqrt(Hz) from 100 kHz to 10 MHz and 37 uV/sqrt(Hz) at 1 Hz (tt, 30 C, model bench's noise run).
-Averaged over its delay of about 20 ns this is 12 ns to 18 ns of jitter, against about 2.9 ns from the ramp current, and one reading's noise is 0.75 C at ss and 1.22 C at ff against the 0.2 C budget (estimates, nominal samples).
+Over its 26 MHz band this is 15.4 ns of jitter, against 2.9 ns from the ramp current, and one reading's noise is 0.98 C, 0.99 C and 1.19 C at tt, ss and ff against the 0.2 C budget (estimates, nominal samples, lone runs of the model bench).
 In ngspice's list of noise contributions at i_load, the regulated cascode's devices lead: xcas, xboost1, xboost2 and xpsink of cells/cmp.spice.
-The held operating point lacks the moving ramp's overlap current, so its clamp still carries current 25 mV below the threshold, and the figure may read high.
-The comparator is being redesigned, and noise_reading stays in the pending list.
+The held operating point lacks the moving ramp's overlap current, so its clamp still carries current 21 mV to 28 mV below the threshold, and the figure may read high.
+The cure lies in the comparator, and noise_reading stays in the pending list.

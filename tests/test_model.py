@@ -560,3 +560,18 @@ def test_conversion_deck_without_include_fails():
     deck = (ROOT / "benches" / "conv.sp").read_text().replace(".include benches/logic_cosim.spice\n", "")
     with pytest.raises(agree.AgreeError):
         agree.conversion_deck("HEADER.spice", "CELLS.spice", deck)
+
+
+def test_model_ratio_from_block_runs(monkeypatch):
+    key = (27.0, 1.8)
+    values = [20e-9, 3.02e-6, 0.3017, 0.2967, 1.001e-12, 0.95e-12, 2.96e-6]
+    monkeypatch.setattr(agree.bench, "simulate_blocks", lambda env, keys, ramps: ({key: [0.5e-6, 0.3]}, {key: values}))
+    monkeypatch.setattr(agree.bench, "run_ngspice", lambda deck, directory, name: "ring 27 1.8 3e-09\n")
+    env = {"temp": 27.0, "vdd": 1.8, "header": "HEADER", "netlist": "CELLS", "directory": "."}
+    ratio, pulse, block_pulse, shift = agree.model_ratio(env)
+    assert block_pulse == pytest.approx(3e-6)
+    assert pulse == pytest.approx(3e-6)
+    assert ratio == tm.ratio(pulse, 0.5e-9)
+    assert 0.749 < ratio < 0.751
+    charge = 0.95e-12 + 0.051e-12 * 33 / 50
+    assert shift == pytest.approx(100 * (charge / 2.98e-6 / 0.5e-6 - 1))
