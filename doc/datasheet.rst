@@ -193,7 +193,7 @@ For each temperature and supply the model forms the pulse as
 V_th is the threshold device's voltage and I_ramp is the mean ramp current from the release of the ramp to its crossing of V_th.
 C_ramp is the charge at the crossing over V_th, which counts the MIM capacitor and the comparator's sense gate, and t_cmp runs from the crossing to the comparator's output edge, so it holds the comparator's delay and offset.
 The grid runs from -20 C to 80 C in steps of 10 C and includes 85 C, at 1.7 V, 1.8 V and 1.9 V.
-A ramp transient is run at every temperature at 1.8 V and at -20 C and 85 C at 1.7 V and 1.9 V.
+A ramp transient is run at every temperature at 1.8 V and at -20 C and 85 C at 1.7 V and 1.9 V, with time points forced every 0.1 ns around the output edge.
 At the other supplies, C_ramp, t_cmp and the ramp current are moved by their change with the supply, interpolated in temperature between -20 C and 85 C, and V_th and the ramp current come from an operating point with the ramp held at half of V_th.
 That operating point reads the ramp current 0.11 % above its mean during the rise at every corner.
 The counts are quantized with the ring's phase carried through one conversion, and the worst of four starting phases is taken.

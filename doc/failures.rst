@@ -444,3 +444,13 @@ Over its 26 MHz band this is 15.4 ns of jitter, against 2.9 ns from the ramp cur
 In ngspice's list of noise contributions at i_load, the regulated cascode's devices lead: xcas, xboost1, xboost2 and xpsink of cells/cmp.spice.
 The held operating point lacks the moving ramp's overlap current, so its clamp still carries current 21 mV to 28 mV below the threshold, and the figure may read high.
 The cure lies in the comparator, and noise_reading stays in the pending list.
+
+Model's pulse between its ramp temperatures
+-------------------------------------------
+
+A first version of the 10 C grid ran ramps at six temperatures only (-20 C, 0 C, 20 C, 50 C, 70 C and 85 C) and interpolated C_ramp, t_cmp and the ramp current's share between them.
+Against a run with a ramp at every grid temperature, its pulses were off by up to 0.124 % (60 C) and its errors by up to 0.18 C (tt, nominal sample), because t_cmp is not monotonic in temperature: 25.5 ns, 25.9 ns, 23.3 ns, 21.2 ns, 23.0 ns, 28.1 ns, 33.7 ns, 36.3 ns, 33.9 ns, 26.8 ns, 19.7 ns and 17.9 ns from -20 C to 85 C.
+The bench now runs a ramp at every grid temperature at 1.8 V.
+To hold its CPU time, only the first ramp runs coarsely to find its output edge, and each later one places its forced time points from the edge before it, scaled by the threshold over the current.
+Those edges fell 4 ns before to 12 ns after the prediction inside the 100 ns of forced points, and the pulses agreed within 0.0007 % with a run that found every edge with its own coarse run (tt, nominal sample).
+The bench takes about 75 CPU s a run at tt alone, against 42 s before.

@@ -94,39 +94,36 @@ def grid_points(operating, ramps, temps, supplies, mid_supply=TRIM_VDD):
     supply is interpolated between the two ends.
     """
     cold, hot = min(temps), max(temps)
-    mid = sorted(temp for temp, vdd in ramps if vdd == mid_supply)
-    needed = [(cold, vdd) for vdd in supplies] + [(hot, vdd) for vdd in supplies]
-    missing = [key for key in needed + [(temp, mid_supply) for temp in (cold, hot, TRIM_COLD, TRIM_HOT)]
-               if key not in ramps]
+    needed = [(temp, mid_supply) for temp in (cold, hot, TRIM_COLD, TRIM_HOT)]
+    needed += [(end, vdd) for end in (cold, hot) for vdd in supplies]
+    missing = [key for key in needed if key not in ramps]
     if missing:
         raise ModelError(f"no ramp at {missing}")
-    for key in list(ramps) + [(temp, vdd) for temp in temps for vdd in supplies]:
-        if key not in operating:
-            raise ModelError(f"no operating point at {key}")
+    missing = [key for key in list(ramps) + [(temp, vdd) for temp in temps for vdd in supplies] if key not in operating]
+    if missing:
+        raise ModelError(f"no operating point at {missing}")
 
-    def share(key):
-        return ramps[key].i_ramp / operating[key][0]
+    # the ramp's share of the held current, its capacitance and t_cmp
+    def measured(key):
+        ramp = ramps[key]
+        return np.array([ramp.i_ramp / operating[key][0], ramp.c_ramp, ramp.t_cmp])
 
-    def along(name, temp, vdd):
-        values = [share((t, mid_supply)) if name == "share" else getattr(ramps[(t, mid_supply)], name) for t in mid]
-        at_mid = float(np.interp(temp, mid, values))
-        ends = []
-        for end in (cold, hot):
-            if name == "share":
-                ends.append(share((end, vdd)) - share((end, mid_supply)))
-            else:
-                ends.append(getattr(ramps[(end, vdd)], name) - getattr(ramps[(end, mid_supply)], name))
-        return at_mid + interpolate(temp, cold, hot, *ends)
+    mid_temps = sorted(temp for temp, vdd in ramps if vdd == mid_supply)
+    mid_values = np.array([measured((temp, mid_supply)) for temp in mid_temps])
 
     points = {}
     for temp in temps:
+        at_mid = np.array([np.interp(temp, mid_temps, column) for column in mid_values.T])
         for vdd in supplies:
-            i_operating, v_threshold = operating[(temp, vdd)]
-            if (temp, vdd) in ramps:
-                points[(temp, vdd)] = ramps[(temp, vdd)].check()
+            key = (temp, vdd)
+            if key in ramps:
+                points[key] = ramps[key].check()
                 continue
-            points[(temp, vdd)] = BlockPoint(temp, vdd, i_operating * along("share", temp, vdd), v_threshold,
-                                             along("c_ramp", temp, vdd), along("t_cmp", temp, vdd)).check()
+            shift = interpolate(temp, cold, hot, measured((cold, vdd)) - measured((cold, mid_supply)),
+                                measured((hot, vdd)) - measured((hot, mid_supply)))
+            share, capacitance, delay = at_mid + shift
+            i_held, v_threshold = operating[key]
+            points[key] = BlockPoint(temp, vdd, i_held * share, v_threshold, capacitance, delay).check()
     return points
 
 
