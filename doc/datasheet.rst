@@ -199,6 +199,9 @@ That operating point reads the ramp current 0.11 % above its mean during the ris
 The counts are quantized with the ring's phase carried through one conversion, and the worst of four starting phases is taken.
 The trim takes the ratios at 0 C and 70 C at 1.8 V without quantization, because each trim reading is a mean of 16 conversions, and the supply's effect at 1.7 V and 1.9 V stays untrimmed.
 
+The model's count ratio agrees with a whole conversion on transistors, with the extracted gro_core and the logic in co-simulation, within 0.017 % at -20 C and 0.0084 % at 85 C at tt (``make agree-temps``, agree bench, nominal sample, one run at each temperature), against 0.3 % allowed at the corners.
+Both conversions had a count_error of 1.
+
 The model bench splits the worst error by cause.
 Each part is the change of the worst error when its cause is added, in the order below, to a part that is trimmed on its own.
 
