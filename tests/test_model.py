@@ -440,14 +440,14 @@ def test_stage_delays_missing_point_fails():
 
 
 def test_raw_state_known_answer():
-    state = bench.read_raw_state(CASES / "settle.raw")
+    state = bench.read_raw_state(CASES / "settle_raw.txt")
     assert state == {"cmp": pytest.approx(1e-6), "i_load": pytest.approx(0.998), "xcmp.decide": pytest.approx(0.02)}
     lines = bench.nodeset_lines(dict(state, hold=0.0, v_ramp=0.0))
     assert lines == ".nodeset v(cmp)=1e-06 v(i_load)=0.998 v(xcmp.decide)=0.02"
 
 
 def test_raw_state_garbled_fails(tmp_path):
-    text = (CASES / "settle.raw").read_text().splitlines()
+    text = (CASES / "settle_raw.txt").read_text().splitlines()
     (tmp_path / "short.raw").write_text("\n".join(text[:-1]) + "\n")
     with pytest.raises(bench.BenchError):
         bench.read_raw_state(tmp_path / "short.raw")
