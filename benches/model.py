@@ -44,13 +44,15 @@ GRID_OFF = 1.0
 HOLD_OFF = 1e15
 HOLD_ON = 1.0
 NOISE_LOAD = 10e3
+HOLD_TOLERANCE = 1e-3
 NOISE_START = 1.0
 NOISE_STOP = 1e9
 SETTLE_RUN_AT = 0.2e-6
 SETTLE_STOP = 2e-6
-SEARCH_BELOW = 0.06
-SEARCH_STEP = 1e-3
-NOISE_MARGIN = 2e-3
+OVERLAP_HIGH = 0.4e-6
+OVERLAP_LOW = -0.2e-6
+OVERLAP_STEP = 2e-9
+OVERLAP_MARGIN = 5e-9
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -67,7 +69,10 @@ SWEPT = "vhold hold 0 dc 0 ac 1"
 
 def blocks_circuit(header, netlist, run, ramp=True, hold_load=HOLD_OFF, hold=HALF_THRESHOLD):
     """Reference, ramp and comparator with the interface cells and loads of cells/therm.spice."""
-    ramp_lines = "xramp v_ramp ramp_reset vss ramp\ncw_ramp_reset ramp_reset vss 3f" if ramp else ""
+    ramp_lines = "xramp v_ramp ramp_reset vss ramp\ncw_ramp_reset ramp_reset vss 3f"
+    if not ramp:
+        # a held ramp injects no current through the sense gate's overlap, so the same current is put into i_load
+        ramp_lines = f"iov 0 i_load dc {OVERLAP_HIGH:g}"
     return f""".include {header}
 .include {netlist}
 
@@ -244,11 +249,13 @@ write settle.raw
 
 
 def noise_deck(header, netlist, temp, vdd, nodeset):
-    """Noise with ramp_run high and the ramp held just below the level at which the held comparator trips.
+    """Noise with ramp_run high and the ramp held at the threshold.
 
-    Held still, the comparator lacks the current that the moving ramp injects through the sense
-    gate's overlap, and trips about 20 mV below the threshold (doc/failures.rst). The held level is
-    found by a sweep from the settled state and the run fails if its operating point has tripped.
+    A held comparator lacks the current that the moving ramp injects through the sense gate's
+    overlap and latches at the threshold (doc/failures.rst). That current enters the sense drain
+    and leaves through the clamp, so a current into i_load stands in for it. The least current that
+    keeps the held comparator open is found by a sweep from the settled state, and the noise is
+    run a little above it. The run fails if its operating point has tripped.
     """
     return f"""model noise: reference, ramp current and comparator at the trip
 {blocks_circuit(header, netlist, "dc {vdd}", ramp=False, hold_load=NOISE_LOAD, hold=SWEPT)}
@@ -257,20 +264,21 @@ def noise_deck(header, netlist, temp, vdd, nodeset):
 set num_threads=1
 set wr_singlescale
 let vth = 0
-let from = 0
 let vhold = 0
+let iov = 0
 {set_point(temp, vdd)}op
 let const.vth = v(i_thr)
-let const.from = const.vth - {SEARCH_BELOW:g}
-dc vhold $&const.from $&const.vth {SEARCH_STEP:g}
-meas dc v_trip when v(cmp)={vdd / 2:g} rise=1
-let const.vhold = v_trip - {NOISE_MARGIN:g}
+let const.vhold = const.vth - v(v_ramp) + v(hold)
 alter vhold dc = $&const.vhold
+dc iov {OVERLAP_HIGH:g} {OVERLAP_LOW:g} {-OVERLAP_STEP:g}
+meas dc i_trip when v(cmp)={vdd / 2:g} rise=1
+let const.iov = i_trip + {OVERLAP_MARGIN:g}
+alter iov dc = $&const.iov
 op
 let vramp = v(v_ramp)
 let vcmp = v(cmp)
 let iramp = i(vramp_meas)
-echo noise_point $&const.vth $&vramp $&vcmp $&iramp
+echo noise_point $&const.vth $&vramp $&vcmp $&iramp $&const.iov
 * the spectra are in the plot before the integrated one
 noise v(i_load) vhold dec 10 {NOISE_START:g} {NOISE_STOP:g}
 setplot previous
@@ -291,7 +299,7 @@ def run_ngspice(deck, directory, name):
     return ngspice_batch.run(deck, directory, name, BenchError, FAILURES)
 
 
-FIELDS = {"op": 2, "pulse": 7, "ring": 1, "noise_point": 4}
+FIELDS = {"op": 2, "pulse": 7, "ring": 1, "noise_point": 5}
 UNKEYED = ("noise_point",)
 
 
@@ -428,11 +436,11 @@ def read_spectrum(path, columns):
 
 def noise_figures(noise_point, cmp_spectrum, ramp_spectrum, point, stage_delay, slope, errors):
     """Noise of one reading and of a trim reading, as timing jitter and in degrees (estimates)."""
-    v_threshold, v_ramp, v_cmp, _ = noise_point
+    v_threshold, v_ramp, v_cmp, _, overlap = noise_point
     if v_cmp > 0.5 * point.vdd:
         raise BenchError(f"the comparator had tripped at the noise run's operating point ({v_cmp:g} V)")
-    if not v_ramp < v_threshold:
-        raise BenchError(f"the held ramp {v_ramp:g} V is not below the threshold {v_threshold:g} V")
+    if not abs(v_ramp - v_threshold) < HOLD_TOLERANCE:
+        raise BenchError(f"the held ramp {v_ramp:g} V is not at the threshold {v_threshold:g} V")
     frequency = cmp_spectrum[:, 0]
     if not np.allclose(ramp_spectrum[:, 0], frequency):
         raise BenchError("the noise runs are on different frequency grids")
@@ -456,7 +464,7 @@ def noise_figures(noise_point, cmp_spectrum, ramp_spectrum, point, stage_delay, 
     reading_c = tm.noise_in_degrees(reading, pulse, slope)
     trim_c = tm.noise_in_degrees(trim, pulse, slope)
     return {
-        "noise_hold_below_mv_estimate": (v_threshold - v_ramp) * 1e3,
+        "noise_overlap_na_estimate": overlap * 1e9,
         "noise_band_mhz_estimate": band * 1e-6,
         "jitter_ns_estimate": reading * 1e9,
         "noise_c_estimate": reading_c,

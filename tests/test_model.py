@@ -475,19 +475,19 @@ def test_noise_figures_known_answer():
     point = round_point(t_cmp=20e-9)
     cmp, ramp = spectra(1e-12, 1e-12)
     errors = {(27.0, 1.8): 0.3}
-    figures = bench.noise_figures((0.3, 0.28, 1e-6, 0.5e-6), cmp, ramp, point, 0.5e-9, 0.008, errors)
+    figures = bench.noise_figures((0.3, 0.3002, 1e-6, 0.5e-6, 1.3e-7), cmp, ramp, point, 0.5e-9, 0.008, errors)
     jitter = math.sqrt(1e-24 * 2.02e-6 / 2) / 0.5e-6
     assert figures["jitter_ns_estimate"] == pytest.approx(jitter * 1e9, rel=0.02)
     assert figures["noise_c_estimate"] == pytest.approx(jitter / (2.02e-6 * 0.008), rel=0.02)
     assert figures["noise_trim_c_estimate"] == pytest.approx(figures["noise_c_estimate"] / 4, rel=0.05)
-    assert figures["noise_hold_below_mv_estimate"] == pytest.approx(20.0)
+    assert figures["noise_overlap_na_estimate"] == pytest.approx(130.0)
     assert figures["noise_band_mhz_estimate"] == pytest.approx(10.0, rel=0.05)
 
 
 def test_noise_figures_add_the_comparator():
     # 10 nV/sqrt(Hz) over 10 MHz is 31.6 uV, 105 ns on the 0.3 V/us ramp of round_point
     cmp, ramp = spectra(1e-8, 1e-16)
-    figures = bench.noise_figures((0.3, 0.28, 1e-6, 0.5e-6), cmp, ramp, round_point(), 0.5e-9, 0.008,
+    figures = bench.noise_figures((0.3, 0.3, 1e-6, 0.5e-6, 1.3e-7), cmp, ramp, round_point(), 0.5e-9, 0.008,
                                   {(27.0, 1.8): 0.3})
     assert figures["jitter_ns_estimate"] == pytest.approx(math.sqrt(1e-16 * 1e7) / 0.15e6 * 1e9, rel=0.05)
 
@@ -495,9 +495,12 @@ def test_noise_figures_add_the_comparator():
 def test_noise_figures_fail_on_a_tripped_comparator():
     cmp, ramp = spectra(1e-9, 1e-12)
     with pytest.raises(bench.BenchError):
-        bench.noise_figures((0.3, 0.28, 1.8, 0.5e-6), cmp, ramp, round_point(), 0.5e-9, 0.008, {(27.0, 1.8): 0.3})
-    with pytest.raises(bench.BenchError):
-        bench.noise_figures((0.3, 0.31, 1e-6, 0.5e-6), cmp, ramp, round_point(), 0.5e-9, 0.008, {(27.0, 1.8): 0.3})
+        bench.noise_figures((0.3, 0.3, 1.8, 0.5e-6, 1.3e-7), cmp, ramp, round_point(), 0.5e-9, 0.008,
+                            {(27.0, 1.8): 0.3})
+    for held in (0.28, 0.302):
+        with pytest.raises(bench.BenchError):
+            bench.noise_figures((0.3, held, 1e-6, 0.5e-6, 1.3e-7), cmp, ramp, round_point(), 0.5e-9, 0.008,
+                                {(27.0, 1.8): 0.3})
 
 
 def test_read_spectrum_garbled_fails(tmp_path):
