@@ -254,9 +254,9 @@ Noise
 -----
 
 The noise figures are estimates.
-ngspice has no periodic noise analysis, so the comparator and the reference are run in .noise at one operating point, from 1 Hz to 1 GHz so that flicker is counted, at the corner's temperature on the model's grid (30 C at tt) with ramp_run high.
-The ramp is held 2 mV below the level at which the held comparator trips, 21 mV to 28 mV below the threshold, because a held comparator lacks the current that the moving ramp injects through the sense gate and latches at the threshold itself.
-The ramp current's noise is integrated over the pulse, and the comparator's input-referred noise is taken over its band, where its gain to i_load has fallen to its low-frequency value over the square root of 2 (26 MHz at tt).
+ngspice has no periodic noise analysis, so the comparator and the reference are run in .noise at one operating point, from 1 Hz to 1 GHz so that flicker is counted, at the corner's temperature on the model's grid (30 C at tt) with ramp_run high and the ramp held at the threshold.
+Held still, the comparator lacks the current that the moving ramp injects through the sense gate's overlap and would latch, so the least current into i_load that keeps it open stands in for that current (136 nA at tt with its 5 nA of margin).
+The ramp current's noise is integrated over the pulse, and the comparator's input-referred noise is taken over its band, where its gain to i_load has fallen to its low-frequency value over the square root of 2 (18 MHz at tt).
 Both are converted to timing on the ramp's slope and to degrees on the pulse's sensitivity, and they are added as if independent, which overstates the reference core's part slightly, because its noise moves i_ramp and the threshold in opposite senses.
 The mean of 16 conversions 1 ms apart is taken with the noise that they share, so flicker below about 60 Hz is not averaged away.
 
@@ -268,26 +268,26 @@ The mean of 16 conversions 1 ms apart is taken with the noise that they share, s
      - ss
      - ff
    * - timing jitter of one reading
-     - 15.6 ns
-     - 24.7 ns
-     - 11.1 ns
+     - 9.3 ns
+     - 12.5 ns
+     - 6.6 ns
    * - noise of one reading, the noise-limited resolution
-     - 0.98 C rms
-     - 0.99 C rms
-     - 1.19 C rms
+     - 0.58 C rms
+     - 0.50 C rms
+     - 0.71 C rms
    * - noise of a trim reading, the mean of 16 conversions 1 ms apart
-     - 0.25 C rms
-     - 0.25 C rms
-     - 0.30 C rms
+     - 0.15 C rms
+     - 0.13 C rms
+     - 0.18 C rms
    * - worst trimmed error plus three times the noise of a reading, with the trim readings' noise
-     - 3.33 C
-     - 3.71 C
-     - 4.30 C
+     - 2.11 C
+     - 2.22 C
+     - 2.84 C
 
-At tt the comparator gives 15.4 ns of the jitter and the ramp current 2.9 ns (0.18 C).
+At tt the comparator gives 8.8 ns of the jitter, mostly from the bias and booster of its sense drain's cascode, and the ramp current 2.9 ns (0.18 C).
 The noise budget is 0.2 C rms a reading, and it is not met.
-A single reading resolves about 1 C rms, against a quantization step of 0.053 C, so a controller must average readings, and the mean of n conversions lowers the white part of the noise by the square root of n but not the flicker that they share.
-Over the eight samples at tt one reading's noise lies between 0.90 C and 1.32 C, and the worst error with noise is 5.07 C.
+A single reading resolves about 0.6 C rms, against a quantization step of 0.053 C, so a controller must average readings, and the mean of n conversions lowers the white part of the noise by the square root of n but not the flicker that they share.
+Over the eight samples at tt one reading's noise lies between 0.57 C and 0.65 C, and the worst error with noise is 3.50 C (sample 2).
 
 Results
 -------

@@ -423,9 +423,12 @@ Noise run latched with the ramp held at the threshold
 ------------------------------------------------------
 
 With ramp_run high and the ramp held at the threshold, the operating point found the tripped comparator (i_load at 1.6 mV, cmp at vdd), and a DC sweep of the held ramp from that state never left it.
-Held still, the comparator lacks the current that the moving ramp injects through the sense gate's overlap, so it trips about 25 mV below the threshold (tt, 27 C: the held ramp tripped at 0.289 V against a threshold of 0.315 V, from a sweep that started in the settled state).
-The noise deck now takes a nodeset of every node from a 2 us transient with ramp_run raised and the ramp held at ground, sweeps the held ramp up from 60 mV below the threshold to find where cmp rises, and runs .noise 2 mV below that level with ramp_run high.
-The run fails if its operating point has tripped.
+From a settled state the held comparator tripped about 25 mV below the threshold (tt, 27 C: at 0.289 V against a threshold of 0.315 V), because it lacks the current that the moving ramp injects through the sense gate's overlap.
+A first fix ran .noise with the ramp held 2 mV below that level, 21 mV to 28 mV below the threshold, where the sense pair carries less than half its current at the trip.
+The current that the moving ramp injects into the sense drain leaves through the clamp, as a current into i_load does, and 0.1 uA into i_load moved the held trip to about the threshold.
+The noise deck now takes a nodeset of every node from a 2 us transient with ramp_run raised, holds the ramp at the threshold, and sweeps a current into i_load down from 0.4 uA to find the least one that keeps the held comparator open (131 nA at tt, 103 nA at ss, nominal samples).
+That is the order of the overlap current of the moving ramp (about 0.7 pF at 0.15 V/us).
+.noise runs with 5 nA more, and the run fails if its operating point has tripped or the ramp is not within 1 mV of the threshold.
 
 Comparator noise referred at its low-frequency gain
 ----------------------------------------------------
@@ -433,16 +436,15 @@ Comparator noise referred at its low-frequency gain
 The first noise run referred the noise at i_load to the ramp through the gain at 1 Hz and gave 125 ns of jitter (7.8 C) at tt.
 The clamp loop holds i_load at low frequency, so the gain from the held ramp to i_load rises from 0.55 at 1 Hz to about 8 near 1 MHz, and the output noise peaks there.
 The next version took ngspice's input-referred spectrum at each frequency and averaged it over the comparator's delay t_cmp, but t_cmp includes the comparator's offset, which is near zero or negative in some mismatch draws, and one draw read 6.8 C (tt, sample 8).
-The bench now integrates the input-referred spectrum up to the comparator's band, where the gain from the held ramp to i_load has fallen from its peak to its 1 Hz value over the square root of 2 (26 MHz at tt).
+The bench now integrates the input-referred spectrum up to the comparator's band, where the gain from the held ramp to i_load has fallen from its peak to its 1 Hz value over the square root of 2 (18 MHz at tt).
 Above that band the input-referred noise rises only because the gain falls.
 
 Comparator noise over the noise budget
 --------------------------------------
 
-With the ramp held just below the held trip point, the comparator's input-referred noise is 0.34 uV/sqrt(Hz) to 0.38 uV/sqrt(Hz) from 100 kHz to 10 MHz and 37 uV/sqrt(Hz) at 1 Hz (tt, 30 C, model bench's noise run).
-Over its 26 MHz band this is 15.4 ns of jitter, against 2.9 ns from the ramp current, and one reading's noise is 0.98 C, 0.99 C and 1.19 C at tt, ss and ff against the 0.2 C budget (estimates, nominal samples, lone runs of the model bench).
-In ngspice's list of noise contributions at i_load, the regulated cascode's devices lead: xcas, xboost1, xboost2 and xpsink of cells/cmp.spice.
-The held operating point lacks the moving ramp's overlap current, so its clamp still carries current 21 mV to 28 mV below the threshold, and the figure may read high.
+With the ramp held at the threshold, the comparator's input-referred noise is 0.16 uV/sqrt(Hz) to 0.30 uV/sqrt(Hz) from 100 kHz to 10 MHz and 14 uV/sqrt(Hz) at 1 Hz (tt, 30 C, model bench's noise run).
+Over its 18 MHz band this is 8.8 ns of jitter, against 2.9 ns from the ramp current, and one reading's noise is 0.58 C at tt and 0.50 C at ss against the 0.2 C budget (estimates, nominal samples, lone runs of the model bench).
+Of the noise at i_load up to 18 MHz, the regulated cascode's booster and its bias carry most: xpsink 28 %, xboost1 and xboost2 31 %, xpd 12 %, xcas 8 % and xbl1 and xbl2 8 % of cells/cmp.spice, while the sense pair and the threshold device are not among the leaders.
 The cure lies in the comparator, and noise_reading stays in the pending list.
 
 Model's pulse between its ramp temperatures
