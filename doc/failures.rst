@@ -418,3 +418,41 @@ With the comparator's clamp in its own well, lone trtol-1 conversions (signoff s
 tt and ff agree within 0.014 %, but ss differs by 0.057 %, where the earlier comparator agreed within 0.021 %.
 count_error was the same in both settings (0, 0 and 1).
 Running the conversion decks at trtol 1 would cost about 2.4 times their CPU time, about 20 more CPU minutes on this machine's fast days, so the decks stay at trtol 7 and the miss is listed under step_control in the pending list.
+
+Noise run latched with the ramp held at the threshold
+------------------------------------------------------
+
+With ramp_run high and the ramp held at the threshold, the operating point found the tripped comparator (i_load at 1.6 mV, cmp at vdd), and a DC sweep of the held ramp from that state never left it.
+From a settled state the held comparator tripped about 25 mV below the threshold (tt, 27 C: at 0.289 V against a threshold of 0.315 V), because it lacks the current that the moving ramp injects through the sense gate's overlap.
+A first fix ran .noise with the ramp held 2 mV below that level, 21 mV to 28 mV below the threshold, where the sense pair carries less than half its current at the trip.
+The current that the moving ramp injects into the sense drain leaves through the clamp, as a current into i_load does, and 0.1 uA into i_load moved the held trip to about the threshold.
+The noise deck now takes a nodeset of every node from a 2 us transient with ramp_run raised, holds the ramp at the threshold, and sweeps a current into i_load down from 0.4 uA to find the least one that keeps the held comparator open (131 nA at tt, 103 nA at ss, nominal samples).
+That is the order of the overlap current of the moving ramp (about 0.7 pF at 0.15 V/us).
+.noise runs with 5 nA more, and the run fails if its operating point has tripped or the ramp is not within 1 mV of the threshold.
+
+Comparator noise referred at its low-frequency gain
+----------------------------------------------------
+
+The first noise run referred the noise at i_load to the ramp through the gain at 1 Hz and gave 125 ns of jitter (7.8 C) at tt.
+The clamp loop holds i_load at low frequency, so the gain from the held ramp to i_load rises from 0.55 at 1 Hz to about 8 near 1 MHz, and the output noise peaks there.
+The next version took ngspice's input-referred spectrum at each frequency and averaged it over the comparator's delay t_cmp, but t_cmp includes the comparator's offset, which is near zero or negative in some mismatch draws, and one draw read 6.8 C (tt, sample 8).
+The bench now integrates the input-referred spectrum up to the comparator's band, where the gain from the held ramp to i_load has fallen from its peak to its 1 Hz value over the square root of 2 (18 MHz at tt).
+Above that band the input-referred noise rises only because the gain falls.
+
+Comparator noise over the noise budget
+--------------------------------------
+
+With the ramp held at the threshold, the comparator's input-referred noise is 0.16 uV/sqrt(Hz) to 0.30 uV/sqrt(Hz) from 100 kHz to 10 MHz and 14 uV/sqrt(Hz) at 1 Hz (tt, 30 C, model bench's noise run).
+Over its 18 MHz band this is 8.8 ns of jitter, against 2.9 ns from the ramp current, and one reading's noise is 0.58 C at tt and 0.50 C at ss against the 0.2 C budget (estimates, nominal samples, lone runs of the model bench).
+Of the noise at i_load up to 18 MHz, the regulated cascode's booster and its bias carry most: xpsink 28 %, xboost1 and xboost2 31 %, xpd 12 %, xcas 8 % and xbl1 and xbl2 8 % of cells/cmp.spice, while the sense pair and the threshold device are not among the leaders.
+The cure lies in the comparator, and noise_reading stays in the pending list.
+
+Model's pulse between its ramp temperatures
+-------------------------------------------
+
+A first version of the 10 C grid ran ramps at six temperatures only (-20 C, 0 C, 20 C, 50 C, 70 C and 85 C) and interpolated C_ramp, t_cmp and the ramp current's share between them.
+Against a run with a ramp at every grid temperature, its pulses were off by up to 0.124 % (60 C) and its errors by up to 0.18 C (tt, nominal sample), because t_cmp is not monotonic in temperature: 25.5 ns, 25.9 ns, 23.3 ns, 21.2 ns, 23.0 ns, 28.1 ns, 33.7 ns, 36.3 ns, 33.9 ns, 26.8 ns, 19.7 ns and 17.9 ns from -20 C to 85 C.
+The bench now runs a ramp at every grid temperature at 1.8 V.
+To hold its CPU time, only the first ramp runs coarsely to find its output edge, and each later one places its forced time points from the edge before it, scaled by the threshold over the current.
+Those edges fell 4 ns before to 12 ns after the prediction inside the 100 ns of forced points, and the pulses agreed within 0.0007 % with a run that found every edge with its own coarse run (tt, nominal sample).
+The bench takes about 75 CPU s a run at tt alone, against 42 s before.
