@@ -9,12 +9,12 @@ abridge_in [rst_n_pin start_pin test_mode_pin test_gate_pin cmp_out qa_out qb_ou
 + [rst_n_d start_d test_mode_d test_gate_d cmp_d qa_d qb_d qc_d] to_logic
 
 alogic [rst_n_d start_d test_mode_d test_gate_d cmp_d qa_d qb_d qc_d]
-+ [ramp_run_d window_en_d test_sel_d ring_hold_d done_d busy_d timeout_d phase_error_d overflow_d
++ [ramp_run_d window_en_d test_sel_d test_window_d ring_hold_d done_d busy_d timeout_d phase_error_d overflow_d
 +  cs15 cs14 cs13 cs12 cs11 cs10 cs9 cs8 cs7 cs6 cs5 cs4 cs3 cs2 cs1 cs0
 +  cw15 cw14 cw13 cw12 cw11 cw10 cw9 cw8 cw7 cw6 cw5 cw4 cw3 cw2 cw1 cw0] logic_core
 
-abridge_out [ramp_run_d window_en_d test_sel_d ring_hold_d done_d busy_d timeout_d phase_error_d overflow_d]
-+ [ramp_run_in window_en_in test_sel_in ring_hold_in done busy timeout phase_error overflow] to_analog
+abridge_out [ramp_run_d window_en_d test_sel_d test_window_d ring_hold_d done_d busy_d timeout_d phase_error_d overflow_d]
++ [ramp_run_in window_en_in test_sel_in test_window_in ring_hold_in done busy timeout phase_error overflow] to_analog
 
 abridge_counts [cs15 cs14 cs13 cs12 cs11 cs10 cs9 cs8 cs7 cs6 cs5 cs4 cs3 cs2 cs1 cs0
 +  cw15 cw14 cw13 cw12 cw11 cw10 cw9 cw8 cw7 cw6 cw5 cw4 cw3 cw2 cw1 cw0]

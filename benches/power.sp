@@ -12,7 +12,7 @@ set xtrtol=7
 
 .include benches/whole_chip.spice
 
-xtherm vdd vss ramp_run_in window_en_in test_sel_in test_gate_pin ring_hold_in cmp_out qa_out qb_out qc_out therm
+xtherm vdd vss ramp_run_in window_en_in test_sel_in test_window_in ring_hold_in cmp_out qa_out qb_out qc_out therm
 
 * one conversion after the hold-off, then the clock keeps running with its gate closed
 vstart start_src 0 pwl(0 0 65.02u 0 65.0202u {vdd} 65.051u {vdd} 65.0512u 0)

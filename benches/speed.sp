@@ -6,13 +6,13 @@ test-mode count of a 4 us tester window straight after the hold-off
 
 * ring and its interface without the reference, ramp and comparator, which are idle in test mode
 * and would double the cost of every time point; the comparator's output is held low
-.subckt tester_view vdd vss ramp_run_in window_en_in test_sel_in test_gate_in ring_hold_in cmp_out qa_out qb_out qc_out
-xring vdd vss ramp_run_in window_en_in test_sel_in test_gate_in ring_hold_in cmp ramp_run qa_out qb_out qc_out therm_ring
+.subckt tester_view vdd vss ramp_run_in window_en_in test_sel_in test_window_in ring_hold_in cmp_out qa_out qb_out qc_out
+xring vdd vss ramp_run_in window_en_in test_sel_in test_window_in ring_hold_in cmp ramp_run qa_out qb_out qc_out therm_ring
 xidle vss vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 xbuf_cmp cmp vss vss vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 .ends
 
-xtherm vdd vss ramp_run_in window_en_in test_sel_in test_gate_pin ring_hold_in cmp_out qa_out qb_out qc_out tester_view
+xtherm vdd vss ramp_run_in window_en_in test_sel_in test_window_in ring_hold_in cmp_out qa_out qb_out qc_out tester_view
 
 * test mode once the hold-off has ended, then the tester's 4 us window
 vstart start_src 0 0

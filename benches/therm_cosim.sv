@@ -4,13 +4,13 @@
 // icarus shim passes at most 32 bits a port, so the outputs are split in two
 module therm_cosim (
   input  logic [7:0]  in,
-  output logic [8:0]  flags,
+  output logic [9:0]  flags,
   output logic [31:0] counts
 );
 
   logic clk = 1'b0;
   logic rst_n, start, test_mode, test_gate, cmp, qa, qb, qc;
-  logic ramp_run, window_en, test_sel, ring_hold, done, busy, timeout, phase_error, overflow;
+  logic ramp_run, window_en, test_sel, test_window, ring_hold, done, busy, timeout, phase_error, overflow;
   logic [15:0] count_sense, count_window;
 
   // 32 MHz reference clock, rising at 15.625 ns + k * 31.25 ns. It is made here rather than
@@ -19,7 +19,7 @@ module therm_cosim (
   always #15.625 clk = !clk;
 
   assign {rst_n, start, test_mode, test_gate, cmp, qa, qb, qc} = in;
-  assign flags  = {ramp_run, window_en, test_sel, ring_hold, done, busy, timeout, phase_error, overflow};
+  assign flags  = {ramp_run, window_en, test_sel, test_window, ring_hold, done, busy, timeout, phase_error, overflow};
   assign counts = {count_sense, count_window};
 
   therm_digital digital (.*);

@@ -17,12 +17,12 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
 
 # repair both corners: the ss Liberty at 1.60 V and -40 C bounds the project's ss corner (1.7 V,
-# -20 C), and the ff Liberty at 1.95 V and 100 C is the one nearest the ff corner (1.9 V, 85 C), at
-# which the ring's 2.0 ns period holds
+# -20 C), and the ff Liberty at 1.95 V and -40 C is the fastest of the kit's views near the ff corner
+# (1.9 V), so hold is repaired where the flops are quickest
 export KIT_LIB    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS    = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 

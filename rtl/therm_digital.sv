@@ -13,6 +13,7 @@ module therm_digital (
   output logic        ramp_run,
   output logic        window_en,
   output logic        test_sel,
+  output logic        test_window,
   output logic        ring_hold,
   output logic [15:0] count_sense,
   output logic [15:0] count_window,
@@ -29,7 +30,7 @@ module therm_digital (
 
   therm_logic logic_core (
     .clk, .rst_n, .start, .test_mode, .test_gate, .cmp, .qa, .qb, .qc, .cycles,
-    .ramp_run, .window_en, .test_sel, .ring_hold, .count_sense, .count_window,
+    .ramp_run, .window_en, .test_sel, .test_window, .ring_hold, .count_sense, .count_window,
     .done, .busy, .timeout, .phase_error, .overflow
   );
 

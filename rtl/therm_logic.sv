@@ -3,7 +3,7 @@
 module therm_logic #(
   parameter int HOLDOFF_CYCLES = 2048,
   parameter int PRIME_CYCLES   = 8,
-  parameter int ARM_CYCLES     = 2,
+  parameter int ARM_CYCLES     = 3,
   parameter int SENSE_LIMIT    = 256,
   parameter int SETTLE_CYCLES  = 3,
   parameter int WINDOW_CYCLES  = 128,
@@ -22,6 +22,7 @@ module therm_logic #(
   output logic        ramp_run,
   output logic        window_en,
   output logic        test_sel,
+  output logic        test_window,
   output logic        ring_hold,
   output logic [15:0] count_sense,
   output logic [15:0] count_window,
@@ -33,7 +34,7 @@ module therm_logic #(
 );
 
   typedef enum logic [3:0] {
-    IDLE, PRIME, ARM, SENSE, SETTLE_SENSE, WINDOW, SETTLE_WINDOW, FINISH,
+    IDLE, PRIME, ARM, SENSE, SETTLE_SENSE, WINDOW, SETTLE_WINDOW,
     TEST_PRIME, TEST_ARM, TEST_WAIT, TEST_WINDOW, TEST_SETTLE
   } state_t;
 
@@ -47,6 +48,7 @@ module therm_logic #(
   logic [8:0]  timer;
   logic [9:0]  test_timer;
   logic        holdoff_active;
+  logic        start_held;
   logic        rst_meta, rst_sync_n;
   logic        mode_meta, mode_sync;
   logic        cmp_meta, cmp_sync;
@@ -72,7 +74,7 @@ module therm_logic #(
   // asynchronous edge may cut is harmless, because in IDLE only the synchronisers' inputs differ
   // from their outputs.
   assign holdoff_active = holdoff != 12'(HOLDOFF_CYCLES);
-  assign gate_enable = start || holdoff_active || test_mode || mode_sync || state != IDLE;
+  assign gate_enable = start || done || holdoff_active || test_mode || mode_sync || state != IDLE;
   assign busy = holdoff_active || (state >= PRIME && state <= SETTLE_WINDOW) ||
                 state == TEST_PRIME || state == TEST_ARM;
 
@@ -123,9 +125,11 @@ module therm_logic #(
       holdoff           <= '0;
       timer             <= '0;
       test_timer        <= '0;
+      start_held        <= 1'b0;
       ramp_run          <= 1'b0;
       window_en         <= 1'b0;
       test_sel          <= 1'b0;
+      test_window       <= 1'b0;
       ring_hold         <= 1'b1;
       p0                <= '0;
       p1                <= '0;
@@ -138,24 +142,42 @@ module therm_logic #(
       overflow          <= 1'b0;
       sense_timeout     <= 1'b0;
       sense_phase_error <= 1'b0;
-      test_phase_error   <= 1'b0;
+      test_phase_error  <= 1'b0;
     end else begin
-      done     <= 1'b0;
-      test_sel <= mode_sync && state >= TEST_ARM;
+      done <= 1'b0;
       if (holdoff_active)
         holdoff <= holdoff + 12'd1;
 
-      // test mode stops the sequencer wherever it is, then primes the ring as a conversion does
+      // test mode stops the sequencer wherever it is, then primes the ring through the test gate
       if (mode_sync && state < TEST_PRIME) begin
-        state     <= TEST_PRIME;
-        ramp_run  <= 1'b0;
-        window_en <= 1'b1;
-        ring_hold <= 1'b0;
-        timer     <= '0;
+        state       <= TEST_PRIME;
+        ramp_run    <= 1'b0;
+        window_en   <= 1'b0;
+        test_sel    <= 1'b1;
+        test_window <= 1'b1;
+        ring_hold   <= 1'b0;
+        timer       <= '0;
+        start_held  <= start && !busy;
+
+      // a start seen in test mode, or in the two cycles that its synchroniser lags, runs on leaving it
       end else if (!mode_sync && state >= TEST_PRIME) begin
-        state     <= IDLE;
-        window_en <= 1'b0;
+        test_sel    <= 1'b0;
+        test_window <= 1'b0;
+        start_held  <= 1'b0;
+        if ((start && !busy) || start_held) begin
+          state             <= PRIME;
+          window_en         <= 1'b1;
+          sense_timeout     <= 1'b0;
+          sense_phase_error <= 1'b0;
+        end else begin
+          state <= IDLE;
+        end
+        timer <= '0;
+
       end else begin
+        if (state >= TEST_PRIME && start && !busy)
+          start_held <= 1'b1;
+
         case (state)
           IDLE:
             if (start && !holdoff_active) begin
@@ -167,23 +189,27 @@ module therm_logic #(
               sense_phase_error <= 1'b0;
             end
 
-          PRIME, TEST_PRIME: begin
+          PRIME: begin
             timer <= timer + 9'd1;
             if (timer == 9'(PRIME_CYCLES - 1)) begin
-              state     <= state_t'(state == PRIME ? ARM : TEST_ARM);
+              state     <= ARM;
               window_en <= 1'b0;
               timer     <= '0;
             end
           end
 
+          // every snapshot is taken on the second edge after the gate closed and one edge before the
+          // next opens, so the ring, its latches and the counter have settled and stay still
           ARM: begin
             timer <= timer + 9'd1;
-            if (timer == 9'(ARM_CYCLES - 1)) begin
-              state             <= SENSE;
+            if (timer == 9'd1) begin
               p0                <= now;
               sense_phase_error <= !phase_valid;
-              ramp_run          <= 1'b1;
-              timer             <= '0;
+            end
+            if (timer == 9'(ARM_CYCLES - 1)) begin
+              state    <= SENSE;
+              ramp_run <= 1'b1;
+              timer    <= '0;
             end
           end
 
@@ -199,12 +225,14 @@ module therm_logic #(
 
           SETTLE_SENSE: begin
             timer <= timer + 9'd1;
-            if (timer == 9'(SETTLE_CYCLES - 1)) begin
-              state             <= WINDOW;
+            if (timer == 9'd1) begin
               p1                <= now;
               sense_phase_error <= sense_phase_error || !phase_valid;
-              window_en         <= 1'b1;
-              timer             <= '0;
+            end
+            if (timer == 9'(SETTLE_CYCLES - 1)) begin
+              state     <= WINDOW;
+              window_en <= 1'b1;
+              timer     <= '0;
             end
           end
 
@@ -217,14 +245,15 @@ module therm_logic #(
             end
           end
 
+          // done leaves the sequencer idle, so a start in the cycle of done is taken
           SETTLE_WINDOW: begin
             timer <= timer + 9'd1;
-            if (timer == 9'(SETTLE_CYCLES - 2)) begin
+            if (timer == 9'd1) begin
               p2                <= now;
               sense_phase_error <= sense_phase_error || !phase_valid;
             end
             if (timer == 9'(SETTLE_CYCLES - 1)) begin
-              state        <= FINISH;
+              state        <= IDLE;
               count_sense  <= saturate(delta_sense);
               count_window <= saturate(delta_window);
               timeout      <= sense_timeout;
@@ -235,49 +264,61 @@ module therm_logic #(
             end
           end
 
-          FINISH:
-            state <= IDLE;
-
-          // P0 is taken once the tester's gate has been low for two cycles
-          TEST_ARM: begin
-            timer <= gate_sync ? 9'd0 : timer + 9'd1;
-            if (!gate_sync && timer == 9'd1) begin
-              state      <= TEST_WAIT;
-              p0         <= now;
-              test_timer <= '0;
-              test_phase_error <= !phase_valid;
-              timer      <= '0;
+          TEST_PRIME: begin
+            timer <= timer + 9'd1;
+            if (timer == 9'(PRIME_CYCLES - 1)) begin
+              state       <= TEST_ARM;
+              test_window <= 1'b0;
+              timer       <= '0;
             end
           end
 
-          TEST_WAIT:
-            if (gate_sync) begin
-              state      <= TEST_WINDOW;
-              test_timer <= 10'd1;
-            end
-
-          TEST_WINDOW:
-            if (gate_sync) begin
-              if (test_timer != 10'h3ff)
-                test_timer <= test_timer + 10'd1;
-            end else begin
-              state            <= TEST_SETTLE;
-              p2               <= now;
-              test_phase_error <= test_phase_error || !phase_valid;
+          TEST_ARM: begin
+            timer <= timer + 9'd1;
+            if (timer == 9'd1) begin
+              state            <= TEST_WAIT;
+              p0               <= now;
+              test_phase_error <= !phase_valid;
               timer            <= '0;
             end
+          end
+
+          // the ring follows the synchronised test_gate one edge later, and never on a snapshot edge
+          TEST_WAIT:
+            if (gate_sync) begin
+              state       <= TEST_WINDOW;
+              test_window <= 1'b1;
+              test_timer  <= '0;
+            end
+
+          TEST_WINDOW: begin
+            if (test_timer != 10'h3ff)
+              test_timer <= test_timer + 10'd1;
+            if (!gate_sync) begin
+              state       <= TEST_SETTLE;
+              test_window <= 1'b0;
+              timer       <= '0;
+            end
+          end
 
           // a second window starts from this one's end, so counts never add up across windows
           TEST_SETTLE: begin
-            state        <= TEST_WAIT;
-            p0           <= p2;
-            count_sense  <= saturate(delta_test);
-            timeout      <= 1'b0;
-            phase_error  <= test_phase_error;
-            overflow     <= delta_test[16] || test_timer > 10'(TEST_LIMIT);
-            done         <= 1'b1;
-            test_timer   <= '0;
-            test_phase_error <= 1'b0;
+            timer <= timer + 9'd1;
+            if (timer == 9'd1) begin
+              p2               <= now;
+              test_phase_error <= test_phase_error || !phase_valid;
+            end
+            if (timer == 9'(SETTLE_CYCLES - 1)) begin
+              state            <= TEST_WAIT;
+              p0               <= p2;
+              count_sense      <= saturate(delta_test);
+              timeout          <= 1'b0;
+              phase_error      <= test_phase_error;
+              overflow         <= delta_test[16] || test_timer > 10'(TEST_LIMIT);
+              done             <= 1'b1;
+              test_phase_error <= 1'b0;
+              timer            <= '0;
+            end
           end
 
           default:

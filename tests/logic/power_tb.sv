@@ -9,7 +9,7 @@ module power_tb;
 
   logic clk = 1'b0, rst_n = 1'b1, start = 1'b0;
   logic cmp;
-  logic ramp_run, window_en, test_sel, ring_hold, done, busy, timeout, phase_error, overflow;
+  logic ramp_run, window_en, test_sel, test_window, ring_hold, done, busy, timeout, phase_error, overflow;
   logic [15:0] count_sense, count_window;
 
   int failures = 0;
@@ -31,7 +31,7 @@ module power_tb;
   therm_digital dut (
     .clk, .rst_n, .start, .test_mode(1'b0), .test_gate(1'b0), .cmp,
     .qa(nodes[2]), .qb(nodes[1]), .qc(nodes[0]),
-    .ramp_run, .window_en, .test_sel, .ring_hold, .count_sense, .count_window,
+    .ramp_run, .window_en, .test_sel, .test_window, .ring_hold, .count_sense, .count_window,
     .done, .busy, .timeout, .phase_error, .overflow
   );
 
