@@ -222,12 +222,15 @@ def add_logic(analog, logic):
     """The whole supply current, the analog part and the routed logic's part at one conversion a millisecond."""
     if not logic.get("iavg_logic_ua", 0) > 0:
         raise MeasureError("no logic current")
+    if not 0 < logic.get("iavg_logic_port_nets_ua", 0) < logic["iavg_logic_ua"]:
+        raise MeasureError("no current for the nets driven from the logic's ports")
     if abs(logic["logic_count_window"] - analog["count_window"]) > 0.05 * analog["count_window"]:
         raise MeasureError(f"the gate-level run counted {logic['logic_count_window']} in the window against "
                            f"{analog['count_window']} in the whole circuit")
     figures = {"iavg_ua": analog["iavg_analog_ua"] + logic["iavg_logic_ua"]}
     figures.update(analog)
     figures["iavg_logic_ua"] = logic["iavg_logic_ua"]
+    figures["iavg_logic_port_nets_ua"] = logic["iavg_logic_port_nets_ua"]
     figures["logic_ring_running_us"] = logic["logic_ring_running_us"]
     return figures
 

@@ -13,10 +13,12 @@ LOGS = os.path.join(WORK, "logs", "sky130hd", "therm", "base")
 SDC = os.path.join(ROOT, "flow", "therm.sdc")
 LIBERTY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
 
-# Liberty and ring period of each corner; the ring's slow period is the ss figure of the extracted core
+# Liberty and ring period of each corner: qc at the shortest period of the extracted core at ss, and at
+# the 2.0 ns floor at ff, whose cold view holds the quickest flops for the hold check
 CORNERS = {
-    "slow": ("sky130_fd_sc_hd__ss_n40C_1v60.lib", 4.607),
+    "slow": ("sky130_fd_sc_hd__ss_n40C_1v60.lib", 4.554),
     "fast": ("sky130_fd_sc_hd__ff_100C_1v95.lib", 2.0),
+    "fast_cold": ("sky130_fd_sc_hd__ff_n40C_1v95.lib", 2.0),
 }
 
 END_MARK = "timing report complete"
@@ -26,9 +28,9 @@ read_liberty {liberty}
 read_verilog {netlist}
 link_design therm_digital
 read_spef {spef}
+set ::clock_tree_built 1
 set ::qc_period {period}
 read_sdc {sdc}
-set_propagated_clock [all_clocks]
 report_checks -path_delay max -group_path_count 1 -fields {{slew cap}} -digits 3
 report_checks -path_delay min -group_path_count 1 -fields {{slew cap}} -digits 3
 foreach kind {{max min}} {{
@@ -36,9 +38,21 @@ foreach kind {{max min}} {{
     puts "slack $kind [get_property $path slack] [get_full_name [get_property $path endpoint]]"
   }}
 }}
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "count slew [sta::max_slew_violation_count]"
+puts "count capacitance [sta::max_capacitance_violation_count]"
+puts "count fanout [sta::max_fanout_violation_count]"
+report_parasitic_annotation -report_unannotated
+foreach pin [get_pins -hierarchical *] {{
+  if {{[get_property $pin direction] == "output" && [catch {{get_full_name [get_nets -of_objects $pin]}}]}} {{
+    puts "floating [get_full_name $pin]"
+  }}
+}}
+puts "setup check begin"
+check_setup -verbose
+puts "setup check end"
 puts "{end}"
 """
-
 
 class FlowError(Exception):
     pass
@@ -71,6 +85,53 @@ def parse_slacks(text):
         if slack is None:
             raise FlowError(f"no {'setup' if kind == 'max' else 'hold'} path was timed")
     return worst["max"], worst["min"]
+
+
+def parse_checks(text):
+    """Design-rule violations, unannotated drivers and unconstrained items from one corner's timer output."""
+    counts = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if fields[:1] == ["count"]:
+            if len(fields) != 3 or not fields[2].isdigit():
+                raise FlowError(f"line {number}: unparsed count: {line!r}")
+            counts[fields[1]] = int(fields[2])
+    for kind in ("slew", "capacitance", "fanout"):
+        if kind not in counts:
+            raise FlowError(f"no {kind} violation count")
+
+    # an output left open, such as the unused half of a tie cell, has no net to annotate
+    lines = text.splitlines()
+    floating = {line.split()[1] for line in lines if line.startswith("floating ") and len(line.split()) == 2}
+    heads = [number for number, line in enumerate(lines) if line.startswith("Found ") and "unannotated drivers" in line]
+    if len(heads) != 2:
+        raise FlowError(f"{len(heads)} lines of the parasitic annotation report, expected two")
+    counts["unannotated"] = 0
+    for head in heads:
+        fields = lines[head].split()
+        if not fields[1].isdigit():
+            raise FlowError(f"unparsed annotation line: {lines[head]!r}")
+        listed = []
+        for line in lines[head + 1:]:
+            if not line.startswith(" "):
+                break
+            listed.append(line.strip())
+        if len(listed) != int(fields[1]):
+            raise FlowError(f"{lines[head]!r} lists {len(listed)} drivers")
+        counts["unannotated"] += len([pin for pin in listed if pin not in floating])
+
+    lines = text.splitlines()
+    if lines.count("setup check begin") != 1 or lines.count("setup check end") != 1:
+        raise FlowError("the timer printed no setup check")
+    section = lines[lines.index("setup check begin") + 1:lines.index("setup check end")]
+    counts["unconstrained"] = 0
+    for line in section:
+        if line.startswith("Warning: There"):
+            fields = line.split()
+            if len(fields) < 4 or not fields[3].isdigit():
+                raise FlowError(f"unparsed setup check: {line!r}")
+            counts["unconstrained"] += int(fields[3])
+    return counts
 
 
 def count_route_violations(text):
@@ -120,7 +181,7 @@ def route_violations():
     return count
 
 
-def corner_slacks(corner):
+def corner_timing(corner):
     library, period = CORNERS[corner]
     files = {"liberty": os.path.join(LIBERTY, library), "netlist": os.path.join(RESULTS, "6_final.v"),
              "spef": os.path.join(RESULTS, "6_final.spef"), "sdc": SDC}
@@ -140,17 +201,31 @@ def corner_slacks(corner):
         raise FlowError(f"the timer failed at the {corner} corner (exit {run.returncode})")
     if "Error" in run.stdout or "Error" in run.stderr:
         raise FlowError(f"the timer reported an error at the {corner} corner")
-    return parse_slacks(run.stdout)
+    return parse_slacks(run.stdout), parse_checks(run.stdout)
+
+
+def figures_of(timing):
+    """The rows' figures from each corner's slacks and checks: setup and hold at slow and fast, the fast
+    hold the worse of the hot and cold views, and every violation summed over the corners."""
+    figures = {}
+    for corner, ((setup, hold), _) in timing.items():
+        figures[f"setup_slack_{corner}_ns"] = setup
+        figures[f"hold_slack_{corner}_ns"] = hold
+    figures["hold_slack_fast_ns"] = min(figures["hold_slack_fast_ns"], figures.pop("hold_slack_fast_cold_ns"))
+    figures["setup_slack_fast_cold_ns"] = figures.pop("setup_slack_fast_cold_ns")
+    for kind in ("slew", "capacitance", "fanout", "unannotated", "unconstrained"):
+        figures[f"{kind}_violations"] = sum(checks[kind] for _, checks in timing.values())
+    return figures
+
+
+# violations that fail the bench once its figures are printed
+BLOCKING = ("slew_violations", "capacitance_violations", "unannotated_violations", "unconstrained_violations")
 
 
 def main():
     try:
         cpu, wall = flow_run_time()
-        figures = {}
-        for corner in CORNERS:
-            setup, hold = corner_slacks(corner)
-            figures[f"setup_slack_{corner}_ns"] = setup
-            figures[f"hold_slack_{corner}_ns"] = hold
+        figures = figures_of({corner: corner_timing(corner) for corner in CORNERS})
         figures["drc_violations"] = route_violations()
     except (FlowError, OSError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -158,6 +233,11 @@ def main():
     print(f"flow: {cpu:.0f} CPU s, {wall:.0f} s wall", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    failed = [name for name in BLOCKING if figures[name] != 0]
+    if failed:
+        print(f"error: {', '.join(failed)} not zero, see {os.path.relpath(os.path.join(WORK, 'sta'), ROOT)}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -44,13 +44,13 @@ The logic pins swing between vss and vdd.
      - Asynchronous reset, active low, released on clk. It is normally driven by the chip's power-on reset.
    * - start
      - input
-     - Conversion request, one clk cycle wide and synchronous to clk. A start while busy is high is ignored.
+     - Conversion request, one clk cycle wide and synchronous to clk. A start while busy is high is ignored, and a start while busy is low is always taken (see Modes).
    * - test_mode
      - input
-     - Static mode select, synchronised by two flops. When high, the sequencer is stopped and the ring is gated by test_gate.
+     - Static mode select, synchronised by two flops. When high, the sequencer is stopped and the ring is gated by a clk-domain copy of test_gate.
    * - test_gate
      - input
-     - The tester's window in test mode, asynchronous to clk, at most 640 clk cycles (20 us).
+     - The tester's window in test mode, asynchronous to clk, at most 640 clk cycles (20 us). It is synchronised, and the ring runs for the whole clk cycles in which it is sampled high.
    * - count_sense[15:0]
      - output
      - Stage delays counted during the sensor pulse, or during the tester's window in test mode.
@@ -59,7 +59,7 @@ The logic pins swing between vss and vdd.
      - Stage delays counted during the window of 128 clk cycles.
    * - done
      - output
-     - Strobe of one clk cycle. The counts and flags are valid from done until the next done.
+     - Strobe of one clk cycle. The counts and flags are valid from done until the next done. A start in the cycle of done begins the next conversion.
    * - busy
      - output
      - High through the reset hold-off, through a conversion, and while test mode primes the ring.
@@ -91,6 +91,8 @@ Operating conditions
      - 1 kS/s, at which the supply current is specified
    * - Tester's window in test mode
      - at most 640 clk cycles (20 us)
+   * - Gap between tester's windows
+     - at least 4 clk cycles
 
 The window count is taken over 128 clk periods, so the ratio scales with the clk period.
 The trim holds only at the clk frequency that was used when the part was trimmed.
@@ -103,20 +105,37 @@ Conversion
 
 After rst_n is released, busy stays high for a hold-off of 2048 clk cycles (64 us) while the reference settles, and a start in that time is ignored.
 A start then runs one conversion, and done is strobed at its end.
+The sequencer is idle again in the cycle of done, so a start in that cycle is taken and conversions can run back to back.
 Between conversions the clock is gated inside the macro and the ring is frozen.
+
+A start while busy is low is never lost.
+In test mode, where busy is low while the tester's windows run, a start is held and its conversion begins when test mode ends, including a start in the two cycles in which the synchronised test_mode still lags the pin.
+Raising test_mode abandons a conversion in progress, which then gives no done.
 
 Test mode
 ~~~~~~~~~
 
 Raising test_mode stops the sequencer and primes the ring as a conversion does, with busy high.
+busy falls within 14 clk cycles of test_mode rising.
 The tester must hold test_gate low until busy has fallen, then hold it high for its window.
-count_sense is the ring's count over the window, and it is valid with done three clk cycles after test_gate falls.
+
+test_gate passes through a two-flop synchroniser into a clk-domain flop that opens and closes the ring (test_window), so the ring never runs while a snapshot is taken.
+The ring opens on the third clk edge after test_gate rises and closes on the third edge after it falls.
+The window therefore lasts a whole number N of clk cycles, where N is the number of rising clk edges at which test_gate was sampled high, and differs from the tester's own width by less than one cycle.
+count_sense is the ring's count over those N cycles, and it is valid with done three clk cycles after the ring closes.
+
 Further windows may follow without leaving test mode, and each is counted from the end of the one before.
+test_gate must stay low for at least 4 clk cycles between windows.
+After a shorter gap the next window opens late and is shorter by the difference, although its count still matches the ring's window.
 A window longer than 640 clk cycles (20 us) sets overflow, because beyond it the internal 14-bit cycle difference can wrap at the fastest ring period.
 count_window is not updated in test mode.
 
 Conversion sequence
 -------------------
+
+The ring's position (P0, P1 and P2, each 6 times the cycle count plus the decoded phase) is taken from the phase latches and the ripple counter only while the ring is frozen.
+Each snapshot is taken on the second clk edge after the edge that closes a gate, and at least one edge before the edge that opens the next gate.
+By then the latches and the counter's carry have settled, and they stay still until the snapshot has been taken.
 
 .. list-table:: Conversion sequence
    :header-rows: 1
@@ -129,25 +148,25 @@ Conversion sequence
      - 8
      - The ring runs briefly and freezes, so that its drift during the idle never enters a count.
    * - arm
-     - 2
-     - The ring's position P0 is taken with the ring frozen.
+     - 3
+     - P0 is taken on the second edge after the prime closes, and the sense gate opens on the third.
    * - sense
      - t_pulse, at most 256
      - The ramp is released and the ring is enabled on the same edge. The comparator ends the gate inside gro_core.
    * - settle
      - 3
-     - The comparator output is synchronised, the ramp is reset and P1 is taken.
+     - The comparator output is synchronised and ramp_run falls, which resets the ramp. P1 is taken on the second edge after ramp_run falls, and the window opens on the third.
    * - window
      - 128
-     - The ring is enabled for exactly 128 clk cycles.
+     - window_en is high for exactly 128 clk periods.
    * - settle
      - 3
-     - P2 is taken. count_sense = P1 - P0 and count_window = P2 - P1.
+     - P2 is taken on the second edge after the window closes. count_sense = P1 - P0 and count_window = P2 - P1.
    * - done
      - 1
-     - done is strobed and the clock gate closes until the next start.
+     - done is strobed. The clock gate closes after it unless a start arrives in the same cycle.
 
-A conversion takes at most 410 clk cycles (12.8 us).
+A conversion takes at most 402 clk cycles (12.6 us) from the edge that takes start to the end of done.
 At 1 kS/s the macro is idle for 99 % of the time.
 
 Temperature

@@ -30,14 +30,18 @@ export SETUP_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(THERM_ROOT)/flow/post_cts.tcl
 
-# trees on the gated clock and on qc only, of small buffers and with no dummy loads. qc also feeds the
-# phase decoder as data, and the tree builder gave each of the decoder's and the span adders' nets a tree
-# of its own. On the free 32 MHz clock, which drives only the clock gate and needs no tree, the builder's buffers and the
-# delay buffers that matched it to the gated tree drew about 20 uA.
-export CTS_ARGS = -clk_nets {logic_core.gclk qc} \
+# A tree on the gated clock only, of small buffers and with no dummy loads. qc clocks one flop, the
+# ripple counter's first bit, and also feeds the phase decoder as data, where a tree of its own drew
+# about 0.3 uA while the ring ran. On the free 32 MHz clock, which drives only the clock gate and needs
+# no tree, the builder's buffers and the delay buffers that matched it to the gated tree drew about 20 uA.
+export CTS_ARGS = -clk_nets {logic_core.gclk} \
                   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
                   -root_buf sky130_fd_sc_hd__clkbuf_4 \
                   -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
+# the ring's qa, qb and qc toggle at the ring's rate, and a buffer on each of them drew more than
+# the few femtofarads of wire that it saved
+export BUFFER_PORTS_ARGS = -outputs
 
 export PRE_DETAIL_PLACE_TCL = $(THERM_ROOT)/flow/padding.tcl
 export PRE_CTS_TCL          = $(THERM_ROOT)/flow/padding.tcl

@@ -59,6 +59,8 @@ module therm_logic #(
   snapshot_t   p0, p1, p2, now;
   logic        sense_timeout, sense_phase_error, test_phase_error;
   logic [16:0] delta_sense, delta_window, delta_test;
+  logic        sequencing, take_p0, take_p1, take_p2, finish_sense, finish_test;
+  logic [3:0]  group_enable, group_latched, group_clock;
 
   // reset: asserted at once, released on the gated clock, which the hold-off keeps open
   always_ff @(posedge gclk or negedge rst_n)
@@ -119,6 +121,61 @@ module therm_logic #(
   assign delta_window = span(p1, p2);
   assign delta_test   = span(p0, p2);
 
+  // Snapshots and results are written a few times a conversion, so each group has a clock gate of its
+  // own on gclk and stays still through the other cycles. The enables come from gclk-domain flops, so
+  // they settle while gclk is low.
+  assign sequencing   = mode_sync == (state >= TEST_PRIME);
+  assign take_p0      = sequencing && timer == 9'd1 && (state == ARM || state == TEST_ARM);
+  assign take_p1      = sequencing && timer == 9'd1 && state == SETTLE_SENSE;
+  assign take_p2      = sequencing && timer == 9'd1 && (state == SETTLE_WINDOW || state == TEST_SETTLE);
+  assign finish_sense = sequencing && timer == 9'(SETTLE_CYCLES - 1) && state == SETTLE_WINDOW;
+  assign finish_test  = sequencing && timer == 9'(SETTLE_CYCLES - 1) && state == TEST_SETTLE;
+  assign group_enable = {finish_sense || finish_test, take_p2, take_p1, take_p0 || finish_test};
+
+  always_latch
+    if (!gclk) group_latched = group_enable;
+
+  assign group_clock = {4{gclk}} & group_latched;
+
+  // a second tester window starts from the end of the one before, so counts never add up across windows
+  always_ff @(posedge group_clock[0] or negedge rst_sync_n)
+    if (!rst_sync_n)
+      p0 <= '0;
+    else
+      p0 <= state == TEST_SETTLE ? p2 : now;
+
+  always_ff @(posedge group_clock[1] or negedge rst_sync_n)
+    if (!rst_sync_n)
+      p1 <= '0;
+    else
+      p1 <= now;
+
+  always_ff @(posedge group_clock[2] or negedge rst_sync_n)
+    if (!rst_sync_n)
+      p2 <= '0;
+    else
+      p2 <= now;
+
+  always_ff @(posedge group_clock[3] or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      count_sense  <= '0;
+      count_window <= '0;
+      timeout      <= 1'b0;
+      phase_error  <= 1'b0;
+      overflow     <= 1'b0;
+    end else if (state == TEST_SETTLE) begin
+      count_sense <= saturate(delta_test);
+      timeout     <= 1'b0;
+      phase_error <= test_phase_error;
+      overflow    <= delta_test[16] || test_timer > 10'(TEST_LIMIT);
+    end else begin
+      count_sense  <= saturate(delta_sense);
+      count_window <= saturate(delta_window);
+      timeout      <= sense_timeout;
+      phase_error  <= sense_phase_error;
+      overflow     <= delta_sense[16] || delta_window[16];
+    end
+
   always_ff @(posedge gclk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       state             <= IDLE;
@@ -131,15 +188,7 @@ module therm_logic #(
       test_sel          <= 1'b0;
       test_window       <= 1'b0;
       ring_hold         <= 1'b1;
-      p0                <= '0;
-      p1                <= '0;
-      p2                <= '0;
-      count_sense       <= '0;
-      count_window      <= '0;
       done              <= 1'b0;
-      timeout           <= 1'b0;
-      phase_error       <= 1'b0;
-      overflow          <= 1'b0;
       sense_timeout     <= 1'b0;
       sense_phase_error <= 1'b0;
       test_phase_error  <= 1'b0;
@@ -202,10 +251,8 @@ module therm_logic #(
           // next opens, so the ring, its latches and the counter have settled and stay still
           ARM: begin
             timer <= timer + 9'd1;
-            if (timer == 9'd1) begin
-              p0                <= now;
+            if (timer == 9'd1)
               sense_phase_error <= !phase_valid;
-            end
             if (timer == 9'(ARM_CYCLES - 1)) begin
               state    <= SENSE;
               ramp_run <= 1'b1;
@@ -225,10 +272,8 @@ module therm_logic #(
 
           SETTLE_SENSE: begin
             timer <= timer + 9'd1;
-            if (timer == 9'd1) begin
-              p1                <= now;
+            if (timer == 9'd1)
               sense_phase_error <= sense_phase_error || !phase_valid;
-            end
             if (timer == 9'(SETTLE_CYCLES - 1)) begin
               state     <= WINDOW;
               window_en <= 1'b1;
@@ -248,19 +293,12 @@ module therm_logic #(
           // done leaves the sequencer idle, so a start in the cycle of done is taken
           SETTLE_WINDOW: begin
             timer <= timer + 9'd1;
-            if (timer == 9'd1) begin
-              p2                <= now;
+            if (timer == 9'd1)
               sense_phase_error <= sense_phase_error || !phase_valid;
-            end
             if (timer == 9'(SETTLE_CYCLES - 1)) begin
-              state        <= IDLE;
-              count_sense  <= saturate(delta_sense);
-              count_window <= saturate(delta_window);
-              timeout      <= sense_timeout;
-              phase_error  <= sense_phase_error;
-              overflow     <= delta_sense[16] || delta_window[16];
-              done         <= 1'b1;
-              timer        <= '0;
+              state <= IDLE;
+              done  <= 1'b1;
+              timer <= '0;
             end
           end
 
@@ -277,7 +315,6 @@ module therm_logic #(
             timer <= timer + 9'd1;
             if (timer == 9'd1) begin
               state            <= TEST_WAIT;
-              p0               <= now;
               test_phase_error <= !phase_valid;
               timer            <= '0;
             end
@@ -301,20 +338,12 @@ module therm_logic #(
             end
           end
 
-          // a second window starts from this one's end, so counts never add up across windows
           TEST_SETTLE: begin
             timer <= timer + 9'd1;
-            if (timer == 9'd1) begin
-              p2               <= now;
+            if (timer == 9'd1)
               test_phase_error <= test_phase_error || !phase_valid;
-            end
             if (timer == 9'(SETTLE_CYCLES - 1)) begin
               state            <= TEST_WAIT;
-              p0               <= p2;
-              count_sense      <= saturate(delta_test);
-              timeout          <= 1'b0;
-              phase_error      <= test_phase_error;
-              overflow         <= delta_test[16] || test_timer > 10'(TEST_LIMIT);
               done             <= 1'b1;
               test_phase_error <= 1'b0;
               timer            <= '0;

@@ -105,8 +105,9 @@ def test_power_known_answer():
     assert "iavg_ua" not in figures
 
 
-def logic(current=1.25, count_window=8000):
-    return {"iavg_logic_ua": current, "logic_ring_running_us": 6.39, "logic_count_window": count_window}
+def logic(current=1.25, count_window=8000, ports=0.5):
+    return {"iavg_logic_ua": current, "iavg_logic_port_nets_ua": ports, "logic_ring_running_us": 6.39,
+            "logic_count_window": count_window}
 
 
 def test_logic_is_added():
@@ -115,7 +116,15 @@ def test_logic_is_added():
     figures = measure.add_logic(analog, logic())
     assert figures["iavg_ua"] == pytest.approx(analog["iavg_analog_ua"] + 1.25, rel=1e-9)
     assert figures["iavg_logic_ua"] == 1.25
+    assert figures["iavg_logic_port_nets_ua"] == 0.5
     assert figures["iavg_analog_ua"] == analog["iavg_analog_ua"]
+
+
+@pytest.mark.parametrize("ports", [0.0, 2.0])
+def test_logic_without_its_port_nets_fails(ports):
+    analog = {"iavg_analog_ua": 3.5, "count_window": 8000}
+    with pytest.raises(measure.MeasureError, match="ports"):
+        measure.add_logic(analog, logic(ports=ports))
 
 
 @pytest.mark.parametrize("current", [0.0, -1.0])

@@ -98,3 +98,75 @@ def test_route_report_against_metrics(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "LOGS", str(tmp_path))
     with pytest.raises(flow.FlowError, match="metrics"):
         flow.route_violations()
+
+
+CHECKS = """count slew 0
+count capacitance 2
+count fanout 1
+Found 3 unannotated drivers.
+ a/X
+ b/Y
+ tie/LO
+Found 1 partially unannotated drivers.
+ c/X
+floating tie/LO
+setup check begin
+Warning: There are 13 unclocked register/latch pins.
+  counter.cycles[1]$_DFF_NN0_/CLK_N
+Warning: There is 1 unconstrained endpoint.
+  done
+setup check end
+"""
+
+
+def test_checks_known_answer():
+    assert flow.parse_checks(CHECKS) == {"slew": 0, "capacitance": 2, "fanout": 1, "unannotated": 3,
+                                         "unconstrained": 14}
+
+
+def test_open_output_is_not_unannotated():
+    assert flow.parse_checks(CHECKS.replace("floating tie/LO", "floating other/LO"))["unannotated"] == 4
+
+
+def test_short_driver_list_fails():
+    with pytest.raises(flow.FlowError, match="lists"):
+        flow.parse_checks(CHECKS.replace(" b/Y\n", ""))
+
+
+def test_clean_checks_count_zero():
+    text = "count slew 0\ncount capacitance 0\ncount fanout 0\nFound 0 unannotated drivers.\n" \
+           "Found 0 partially unannotated drivers.\nsetup check begin\nsetup check end\n"
+    assert set(flow.parse_checks(text).values()) == {0}
+
+
+@pytest.mark.parametrize("cut", ["count slew 0\n", "Found 1 partially unannotated drivers.\n c/X\n", "setup check end\n"])
+def test_missing_check_fails(cut):
+    with pytest.raises(flow.FlowError):
+        flow.parse_checks(CHECKS.replace(cut, ""))
+
+
+@pytest.mark.parametrize("old, new", [("count capacitance 2", "count capacitance two"),
+                                      ("There are 13 unclocked", "There are many unclocked")])
+def test_garbled_check_fails(old, new):
+    with pytest.raises(flow.FlowError, match="unparsed"):
+        flow.parse_checks(CHECKS.replace(old, new))
+
+
+def corner(setup, hold, slew=0, unannotated=0):
+    return (setup, hold), {"slew": slew, "capacitance": 0, "fanout": 0, "unannotated": unannotated,
+                           "unconstrained": 0}
+
+
+@pytest.mark.parametrize("hot, cold", [(0.30, 0.12), (0.12, 0.30)])
+def test_fast_hold_is_the_worse_view(hot, cold):
+    figures = flow.figures_of({"slow": corner(0.5, 0.2), "fast": corner(0.7, hot), "fast_cold": corner(0.9, cold)})
+    assert figures["hold_slack_fast_ns"] == 0.12
+    assert figures["setup_slack_fast_ns"] == 0.7
+    assert figures["setup_slack_slow_ns"] == 0.5 and figures["hold_slack_slow_ns"] == 0.2
+
+
+def test_violations_add_over_corners():
+    figures = flow.figures_of({"slow": corner(0.5, 0.2, slew=2), "fast": corner(0.7, 0.1, unannotated=1),
+                               "fast_cold": corner(0.9, 0.1, slew=1)})
+    assert figures["slew_violations"] == 3
+    assert figures["unannotated_violations"] == 1

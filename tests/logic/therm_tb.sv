@@ -143,12 +143,20 @@ module therm_tb;
 
   always @(negedge clk) poison = edge_index + 1 != allowed_edge;
 
-  // the ring model never stops in 000 or 111, so a phase error is a snapshot on a poisoned edge
+  // The ring model never stops in 000 or 111, so a phase error, or a count a few stages off the ring's,
+  // is a snapshot on a poisoned edge. A wrong gate length shows as a whole clk cycle of stages instead.
   always @(posedge done) #1
     if (phase_error) begin
       spacing_misses++;
       $display("FAIL snapshot spacing: phase_error with done at %0t", $time);
     end
+
+  task automatic check_poison(int count, int ring_count);
+    if (count != ring_count && count - ring_count <= 5 && ring_count - count <= 5) begin
+      spacing_misses++;
+      $display("FAIL snapshot spacing: count %0d against %0d ring transitions at %0t", count, ring_count, $time);
+    end
+  endtask
 
   // ring transitions in each gate, and the length of each window
   int open_mark = 0, last_interval = 0;
@@ -220,6 +228,8 @@ module therm_tb;
     window = last_interval;
     check({name, ": count_sense"}, count_sense == sense);
     check({name, ": count_window"}, count_window == window);
+    check_poison(count_sense, sense);
+    check_poison(count_window, window);
     check({name, ": flags"}, !timeout && !phase_error && !overflow);
     check({name, ": window of 128 clk periods"}, window_length > 128 * CLK_PERIOD - 0.01 &&
                                                   window_length < 128 * CLK_PERIOD + 0.01);
@@ -254,8 +264,10 @@ module therm_tb;
   task automatic check_window(string name, int expect_overflow);
     real periods;
     periods = test_length / CLK_PERIOD;
-    if (!expect_overflow)
+    if (!expect_overflow) begin
       check({name, ": count_sense"}, count_sense == last_interval);
+      check_poison(count_sense, last_interval);
+    end
     check({name, ": overflow"}, overflow == expect_overflow);
     check({name, ": phase_error"}, phase_error === 1'b0);
     check({name, ": whole clk cycles"}, periods - $floor(periods + 0.5) < 1e-4 && $floor(periods + 0.5) - periods < 1e-4);
