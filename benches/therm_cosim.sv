@@ -18,9 +18,18 @@ module therm_cosim (
   // reaches nothing but the logic.
   always #15.625 clk = !clk;
 
+  // Until the deck's power-on reset pulse arrives the flops are unknown, and the shim passes an
+  // unknown as a high level, which opened the ring for 4 ns at 17 ns. The analog side sees the flops'
+  // reset values until then, as it would from a reset held from power-up.
+  logic reset_seen = 1'b0;
+
+  always @(negedge rst_n) reset_seen = 1'b1;
+
   assign {rst_n, start, test_mode, test_gate, cmp, qa, qb, qc} = in;
-  assign flags  = {ramp_run, window_en, test_sel, test_window, ring_hold, done, busy, timeout, phase_error, overflow};
-  assign counts = {count_sense, count_window};
+  assign flags  = reset_seen ? {ramp_run, window_en, test_sel, test_window, ring_hold, done, busy, timeout,
+                                phase_error, overflow}
+                             : 10'b00001_01000;
+  assign counts = reset_seen ? {count_sense, count_window} : '0;
 
   therm_digital digital (.*);
 

@@ -418,3 +418,45 @@ With the comparator's clamp in its own well, lone trtol-1 conversions (signoff s
 tt and ff agree within 0.014 %, but ss differs by 0.057 %, where the earlier comparator agreed within 0.021 %.
 count_error was the same in both settings (0, 0 and 1).
 Running the conversion decks at trtol 1 would cost about 2.4 times their CPU time, about 20 more CPU minutes on this machine's fast days, so the decks stay at trtol 7 and the miss is listed under step_control in the pending list.
+
+Start lost in the cycle of done
+-------------------------------
+
+A controller that started the next conversion from done waited for a done that never came.
+In the cycle of done the sequencer sat in a finishing state with busy low and went back to idle without looking at start, and the two cycles after test_mode fell dropped a start in the same way, because the synchronised mode still held the sequencer in test mode.
+done now leaves the sequencer idle, so a start in its cycle is taken, and a start while busy is low in test mode is held and runs when test mode ends.
+The logic bench runs six conversions back to back from done and starts one as test_mode falls.
+
+Snapshot taken on the edge that opens the next gate
+---------------------------------------------------
+
+P0 and P1 were taken on the same clk edge that raised ramp_run or window_en, so their hold margin ran through the interface cells and the ring's first stage, and the SDC's asynchronous clock groups hid that path.
+Arm and the settle after the sense gate are now three cycles, with each snapshot on the second edge after the gate closes and the gate opening on the third.
+The logic bench drives qa and qb to an invalid code on every clk edge except the permitted one, so a snapshot anywhere else shows as a phase error or a count a few stages off.
+
+Tester's window restarting the ring on a snapshot edge
+------------------------------------------------------
+
+In test mode the ring was gated by the tester's test_gate pin directly, so a window raised just before P0 was taken, or a gap of under three cycles between two windows, restarted the ring while the counter was captured.
+The ring's test gate is now test_window, a clk-domain flop that follows the synchronised test_gate, so the ring runs a whole number of clk cycles and never on a snapshot edge.
+cells/therm.spice takes gro_core's test_gate from the logic, and the tester's pin reaches only the logic.
+
+Generated clocks on the ripple counter stopped the timer
+--------------------------------------------------------
+
+With a generated clock on the output of each ripple counter bit, OpenSTA's report_clock_properties and check_setup ran for more than 100 s without an answer, even with one generated clock, because the divider's output loops back to its own toggle input.
+Each bit now gets a clock of its own at the clock pin of the bit above, 2^k ring periods long, so the one path that each bit clocks, from its output back to its input, is timed without a loop.
+
+Tie cell's open output counted as an unannotated net
+----------------------------------------------------
+
+The flow bench's first run reported one unannotated driver at every corner, the LO output of the conb_1 that ties the reset synchroniser's input high.
+That output has no net, so there is no parasitic to annotate.
+The bench now lists the outputs without a net and leaves them out of the count.
+
+Clock gate moved away from the clk pin
+--------------------------------------
+
+The logic's power run gave 1.78 uA for the free 32 MHz clk net alone (31 fF, of which 27.8 fF wire), 0.5 uA more than its whole budget.
+The global placer had put the clock gate's latch and AND beside the clk pin, but the tree builder moved the AND to the middle of the gated clock's sinks, so clk crossed the block to reach it.
+Both cells are now moved back beside the pin once the tree is built.

@@ -8,6 +8,9 @@ export VERILOG_FILES = $(THERM_ROOT)/rtl/gro_counter.sv \
                        $(THERM_ROOT)/rtl/therm_logic.sv \
                        $(THERM_ROOT)/rtl/therm_digital.sv
 export SDC_FILE   = $(THERM_ROOT)/flow/therm.sdc
+
+# OPENROAD_CLKGATE maps to the kit's dlclkp only with this define
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export THERM_SDC  = $(SDC_FILE)
 
 # the kit's adder map makes the counter's increment a ripple of half adders, 1.4 ns too slow at ss
@@ -30,11 +33,12 @@ export SETUP_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(THERM_ROOT)/flow/post_cts.tcl
 
-# A tree on the gated clock only, of small buffers and with no dummy loads. qc clocks one flop, the
-# ripple counter's first bit, and also feeds the phase decoder as data, where a tree of its own drew
-# about 0.3 uA while the ring ran. On the free 32 MHz clock, which drives only the clock gate and needs
-# no tree, the builder's buffers and the delay buffers that matched it to the gated tree drew about 20 uA.
-export CTS_ARGS = -clk_nets {logic_core.gclk} \
+# Trees on the gated clock and the four clocks gated from it, of small buffers and with no dummy
+# loads. qc clocks one flop, the ripple counter's first bit, and also feeds the phase decoder as data,
+# where a tree of its own drew about 0.4 uA while the ring ran. On the free 32 MHz clock, which drives
+# only the clock gate and needs no tree, the builder's buffers and the delay buffers that matched it to
+# the gated tree drew about 20 uA.
+export CTS_ARGS = -clk_nets {logic_core.gclk logic_core.p0_clock logic_core.p1_clock logic_core.p2_clock logic_core.result_clock} \
                   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
                   -root_buf sky130_fd_sc_hd__clkbuf_4 \
                   -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load

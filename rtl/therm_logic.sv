@@ -60,7 +60,7 @@ module therm_logic #(
   logic        sense_timeout, sense_phase_error, test_phase_error;
   logic [16:0] delta_sense, delta_window, delta_test;
   logic        sequencing, take_p0, take_p1, take_p2, finish_sense, finish_test;
-  logic [3:0]  group_enable, group_latched, group_clock;
+  logic        p0_clock, p1_clock, p2_clock, result_clock;
 
   // reset: asserted at once, released on the gated clock, which the hold-off keeps open
   always_ff @(posedge gclk or negedge rst_n)
@@ -130,33 +130,42 @@ module therm_logic #(
   assign take_p2      = sequencing && timer == 9'd1 && (state == SETTLE_WINDOW || state == TEST_SETTLE);
   assign finish_sense = sequencing && timer == 9'(SETTLE_CYCLES - 1) && state == SETTLE_WINDOW;
   assign finish_test  = sequencing && timer == 9'(SETTLE_CYCLES - 1) && state == TEST_SETTLE;
-  assign group_enable = {finish_sense || finish_test, take_p2, take_p1, take_p0 || finish_test};
+
+  // the kit's clock gate keeps synthesis from folding gclk's own gate into each group's
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE p0_gate (.CK(gclk), .E(take_p0 || finish_test), .GCK(p0_clock));
+  OPENROAD_CLKGATE p1_gate (.CK(gclk), .E(take_p1), .GCK(p1_clock));
+  OPENROAD_CLKGATE p2_gate (.CK(gclk), .E(take_p2), .GCK(p2_clock));
+  OPENROAD_CLKGATE result_gate (.CK(gclk), .E(finish_sense || finish_test), .GCK(result_clock));
+`else
+  logic [3:0] group_latched;
 
   always_latch
-    if (!gclk) group_latched = group_enable;
+    if (!gclk) group_latched = {finish_sense || finish_test, take_p2, take_p1, take_p0 || finish_test};
 
-  assign group_clock = {4{gclk}} & group_latched;
+  assign {result_clock, p2_clock, p1_clock, p0_clock} = {4{gclk}} & group_latched;
+`endif
 
   // a second tester window starts from the end of the one before, so counts never add up across windows
-  always_ff @(posedge group_clock[0] or negedge rst_sync_n)
+  always_ff @(posedge p0_clock or negedge rst_sync_n)
     if (!rst_sync_n)
       p0 <= '0;
     else
       p0 <= state == TEST_SETTLE ? p2 : now;
 
-  always_ff @(posedge group_clock[1] or negedge rst_sync_n)
+  always_ff @(posedge p1_clock or negedge rst_sync_n)
     if (!rst_sync_n)
       p1 <= '0;
     else
       p1 <= now;
 
-  always_ff @(posedge group_clock[2] or negedge rst_sync_n)
+  always_ff @(posedge p2_clock or negedge rst_sync_n)
     if (!rst_sync_n)
       p2 <= '0;
     else
       p2 <= now;
 
-  always_ff @(posedge group_clock[3] or negedge rst_sync_n)
+  always_ff @(posedge result_clock or negedge rst_sync_n)
     if (!rst_sync_n) begin
       count_sense  <= '0;
       count_window <= '0;
