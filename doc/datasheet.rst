@@ -203,7 +203,7 @@ Every row of the specification's limits and of the project's own configuration i
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low), except where a row sets its own temperature or supply.
 The benches of the whole circuit simulate the extracted gro_core with the other blocks as schematics.
 signoff labels these rows "schematic", because most of their cells are.
-Every figure comes from the CI run of commit cd7ea85 on a clean clone, which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro.
+Every figure comes from the CI run of commit cd7ea85 on a clean clone, which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro, except the logic, flow and supply_current rows, which come from lone runs on the present logic, given below the table.
 
 .. list-table:: Results
    :header-rows: 1
@@ -281,7 +281,7 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
      - offset bench
    * - supply_current
      - at most 10 uA, tt only
-     - 7.47 uA
+     - 5.83 uA
      -
      -
      - extracted core and routed logic
@@ -386,14 +386,14 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
      - logic bench
    * - flow_setup_slack_slow, flow_hold_slack_slow
      - at least 0 ns
-     - 0.320 ns, 0.089 ns
+     - 3.236 ns, 0.216 ns
      -
      -
      - routed logic
      - flow bench
    * - flow_setup_slack_fast, flow_hold_slack_fast
      - at least 0 ns
-     - 0.673 ns, 0.124 ns
+     - 1.598 ns, 0.100 ns
      -
      -
      - routed logic
@@ -408,11 +408,21 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
 
 The ring_period figure at each corner is the shorter period of -20 C and 85 C.
 startup_time and temperature_error give the worst of eight mismatch samples at each corner, and cmp_offset the range of the eight samples.
-The flow's slow corner is the kit's ss_n40C_1v60 Liberty with qc at 4.607 ns, and its fast corner ff_100C_1v95 with qc at 2.0 ns, each with a 5 % derate.
+The logic changed after that CI run, so the logic and flow rows, supply_current, and the conv and speed rows at tt, were run again alone on the present logic and routed netlist (make logic, make flow with benches/flow.py, and signoff sim of the conv, speed and power benches at tt).
+The conversion at tt gave a ratio of 0.53351, count_error 0 and escape_periods 0.215, and the speed bench at tt gave 7436 counts with count_error 0, on the extracted core with the other blocks as schematics.
+The speed bench was not rerun at ss and ff, nor the conv bench.
 
-The supply current is a sum of two parts.
+The flow's slow corner is the kit's ss_n40C_1v60 Liberty with qc at 4.554 ns, the shortest ring period of the extracted core at ss.
+Its fast corner is ff_100C_1v95 with qc at 2.0 ns, and hold is also checked with the cold ff_n40C_1v95 view, which gives the fast hold figure (0.100 ns, against 0.121 ns hot).
+Each corner has a 5 % derate.
+The routed logic has no slew, capacitance or fanout violation, no unannotated net and no unconstrained path at any of the three views.
+The ripple counter's bits each have a clock of their own, and the paths from the ring's clocks into the clk domain and from rst_n into the ring's clocks are cut one by one in flow/therm.sdc, each with its reason.
+
+The supply current is a sum of two parts, both from a lone run of the power bench at tt on the present logic.
 The analog blocks, the extracted core and the interface cells draw 3.50 uA on transistors, of which 1.99 uA while idle and 1.52 nC a conversion.
-The logic draws 3.98 uA, from OpenSTA's power analysis of the routed netlist at tt with the switching activity of a gate-level run of one conversion and the rest of 1 ms.
+The logic draws 2.33 uA, from OpenSTA's power analysis of the routed netlist at tt with the switching activity of a gate-level run of one conversion and the rest of 1 ms.
+Of that, 0.45 uA charges the nets driven from the logic's ports, the free clk net among them, from their routed capacitance and the toggles of the same run, because OpenSTA gives such nets no switching power.
+The clock gate's latch, which sees every edge of the free clk, draws 0.50 uA of the rest.
 While it runs, the extracted ring draws 223 uA at tt and -20 C (ring bench), about 1.4 uA averaged at 1 kS/s over the 6.39 us that it runs in a conversion at tt.
 
 The model bench gives a sensitivity of the pulse of 0.682 %/K at -20 C and 0.867 %/K at 85 C at tt.

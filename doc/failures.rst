@@ -460,3 +460,23 @@ Clock gate moved away from the clk pin
 The logic's power run gave 1.78 uA for the free 32 MHz clk net alone (31 fF, of which 27.8 fF wire), 0.5 uA more than its whole budget.
 The global placer had put the clock gate's latch and AND beside the clk pin, but the tree builder moved the AND to the middle of the gated clock's sinks, so clk crossed the block to reach it.
 Both cells are now moved back beside the pin once the tree is built.
+
+Register clock gates folded into the free clock
+-----------------------------------------------
+
+The first clock gates for the snapshot and result registers were a latch and an AND each on gclk, and synthesis folded gclk's own AND into each of them, so clk drove four more three-input ANDs.
+A (* keep *) on gclk did not stop it.
+They are now the kit's dlclkp through the platform's OPENROAD_CLKGATE, which synthesis cannot merge, and clk again drives only the main gate's latch and AND.
+
+Register clocks without a tree
+------------------------------
+
+With the tree builder told about gclk alone, the four gated register clocks each drove 17 to 35 flops straight from a dlclkp_1, and the flow bench reported 126 slew and 2 capacitance violations (2.58 ns against 1.0 ns at ss).
+The four nets are now listed for the tree builder beside gclk.
+
+Unknown logic outputs opened the ring before reset
+--------------------------------------------------
+
+The first conversion with the logic's test_window driving gro_core's test gate found four ring gates before done.
+Between time zero and the deck's power-on reset pulse at 20 ns the logic's flops are unknown, the Icarus shim passed them to the bridges as high, and with test_sel and test_window both high the ring ran for 4 ns at 17 ns.
+The d_cosim wrapper now gives the analog side the flops' reset values until the first reset, as a reset held from power-up would.
