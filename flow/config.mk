@@ -43,8 +43,8 @@ export CTS_ARGS = -clk_nets {logic_core.gclk logic_core.p0_clock logic_core.p1_c
                   -root_buf sky130_fd_sc_hd__clkbuf_4 \
                   -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
-# the ring's qa, qb and qc toggle at the ring's rate, and a buffer on each of them drew more than
-# the few femtofarads of wire that it saved
+# qa, qb and qc toggle at the ring's rate, and the input buffers that the flow put on qa and qb drew
+# 0.2 uA, about twice what the unbuffered nets add
 export BUFFER_PORTS_ARGS = -outputs
 
 export PRE_DETAIL_PLACE_TCL = $(THERM_ROOT)/flow/padding.tcl
