@@ -44,13 +44,13 @@ The logic pins swing between vss and vdd.
      - Asynchronous reset, active low, released on clk. It is normally driven by the chip's power-on reset.
    * - start
      - input
-     - Conversion request, one clk cycle wide and synchronous to clk. A start while busy is high is ignored.
+     - Conversion request, one clk cycle wide and synchronous to clk. A start while busy is high is ignored, and a start while busy is low is always taken (see Modes).
    * - test_mode
      - input
-     - Static mode select, synchronised by two flops. When high, the sequencer is stopped and the ring is gated by test_gate.
+     - Static mode select, synchronised by two flops. When high, the sequencer is stopped and the ring is gated by a clk-domain copy of test_gate.
    * - test_gate
      - input
-     - The tester's window in test mode, asynchronous to clk, at most 640 clk cycles (20 us).
+     - The tester's window in test mode, asynchronous to clk, at most 640 clk cycles (20 us). It is synchronised, and the ring runs for the whole clk cycles in which it is sampled high.
    * - count_sense[15:0]
      - output
      - Stage delays counted during the sensor pulse, or during the tester's window in test mode.
@@ -59,7 +59,7 @@ The logic pins swing between vss and vdd.
      - Stage delays counted during the window of 128 clk cycles.
    * - done
      - output
-     - Strobe of one clk cycle. The counts and flags are valid from done until the next done.
+     - Strobe of one clk cycle. The counts and flags are valid from done until the next done. A start in the cycle of done begins the next conversion.
    * - busy
      - output
      - High through the reset hold-off, through a conversion, and while test mode primes the ring.
@@ -91,6 +91,8 @@ Operating conditions
      - 1 kS/s, at which the supply current is specified
    * - Tester's window in test mode
      - at most 640 clk cycles (20 us)
+   * - Gap between tester's windows
+     - at least 4 clk cycles
 
 The window count is taken over 128 clk periods, so the ratio scales with the clk period.
 The trim holds only at the clk frequency that was used when the part was trimmed.
@@ -103,20 +105,37 @@ Conversion
 
 After rst_n is released, busy stays high for a hold-off of 2048 clk cycles (64 us) while the reference settles, and a start in that time is ignored.
 A start then runs one conversion, and done is strobed at its end.
+The sequencer is idle again in the cycle of done, so a start in that cycle is taken and conversions can run back to back.
 Between conversions the clock is gated inside the macro and the ring is frozen.
+
+A start while busy is low is never lost.
+In test mode, where busy is low while the tester's windows run, a start is held and its conversion begins when test mode ends, including a start in the two cycles in which the synchronised test_mode still lags the pin.
+Raising test_mode abandons a conversion in progress, which then gives no done.
 
 Test mode
 ~~~~~~~~~
 
 Raising test_mode stops the sequencer and primes the ring as a conversion does, with busy high.
+busy falls within 14 clk cycles of test_mode rising.
 The tester must hold test_gate low until busy has fallen, then hold it high for its window.
-count_sense is the ring's count over the window, and it is valid with done three clk cycles after test_gate falls.
+
+test_gate passes through a two-flop synchroniser into a clk-domain flop that opens and closes the ring (test_window), so the ring never runs while a snapshot is taken.
+The ring opens on the third clk edge after test_gate rises and closes on the third edge after it falls.
+The window therefore lasts a whole number N of clk cycles, where N is the number of rising clk edges at which test_gate was sampled high, and differs from the tester's own width by less than one cycle.
+count_sense is the ring's count over those N cycles, and it is valid with done three clk cycles after the ring closes.
+
 Further windows may follow without leaving test mode, and each is counted from the end of the one before.
+test_gate must stay low for at least 4 clk cycles between windows.
+After a shorter gap the next window opens late and is shorter by the difference, although its count still matches the ring's window.
 A window longer than 640 clk cycles (20 us) sets overflow, because beyond it the internal 14-bit cycle difference can wrap at the fastest ring period.
 count_window is not updated in test mode.
 
 Conversion sequence
 -------------------
+
+The ring's position (P0, P1 and P2, each 6 times the cycle count plus the decoded phase) is taken from the phase latches and the ripple counter only while the ring is frozen.
+Each snapshot is taken on the second clk edge after the edge that closes a gate, and at least one edge before the edge that opens the next gate.
+By then the latches and the counter's carry have settled, and they stay still until the snapshot has been taken.
 
 .. list-table:: Conversion sequence
    :header-rows: 1
@@ -129,25 +148,25 @@ Conversion sequence
      - 8
      - The ring runs briefly and freezes, so that its drift during the idle never enters a count.
    * - arm
-     - 2
-     - The ring's position P0 is taken with the ring frozen.
+     - 3
+     - P0 is taken on the second edge after the prime closes, and the sense gate opens on the third.
    * - sense
      - t_pulse, at most 256
      - The ramp is released and the ring is enabled on the same edge. The comparator ends the gate inside gro_core.
    * - settle
      - 3
-     - The comparator output is synchronised, the ramp is reset and P1 is taken.
+     - The comparator output is synchronised and ramp_run falls, which resets the ramp. P1 is taken on the second edge after ramp_run falls, and the window opens on the third.
    * - window
      - 128
-     - The ring is enabled for exactly 128 clk cycles.
+     - window_en is high for exactly 128 clk periods.
    * - settle
      - 3
-     - P2 is taken. count_sense = P1 - P0 and count_window = P2 - P1.
+     - P2 is taken on the second edge after the window closes. count_sense = P1 - P0 and count_window = P2 - P1.
    * - done
      - 1
-     - done is strobed and the clock gate closes until the next start.
+     - done is strobed. The clock gate closes after it unless a start arrives in the same cycle.
 
-A conversion takes at most 410 clk cycles (12.8 us).
+A conversion takes at most 402 clk cycles (12.6 us) from the edge that takes start to the end of done.
 At 1 kS/s the macro is idle for 99 % of the time.
 
 Temperature
@@ -296,7 +315,7 @@ Every row of the specification's limits and of the project's own configuration i
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low), except where a row sets its own temperature or supply.
 The benches of the whole circuit simulate the extracted gro_core with the other blocks as schematics.
 signoff labels these rows "schematic", because most of their cells are.
-Every figure comes from the CI run of commit cd7ea85 on a clean clone, which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro.
+Every figure comes from the CI run of commit cd7ea85 on a clean clone, which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro, except the logic, flow and supply_current rows, which come from lone runs on the present logic, given below the table.
 
 .. list-table:: Results
    :header-rows: 1
@@ -374,7 +393,7 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
      - offset bench
    * - supply_current
      - at most 10 uA, tt only
-     - 7.47 uA
+     - 5.83 uA
      -
      -
      - extracted core and routed logic
@@ -479,14 +498,14 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
      - logic bench
    * - flow_setup_slack_slow, flow_hold_slack_slow
      - at least 0 ns
-     - 0.320 ns, 0.089 ns
+     - 3.236 ns, 0.216 ns
      -
      -
      - routed logic
      - flow bench
    * - flow_setup_slack_fast, flow_hold_slack_fast
      - at least 0 ns
-     - 0.673 ns, 0.124 ns
+     - 1.598 ns, 0.100 ns
      -
      -
      - routed logic
@@ -501,11 +520,21 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
 
 The ring_period figure at each corner is the shorter period of -20 C and 85 C.
 startup_time and temperature_error give the worst of eight mismatch samples at each corner, and cmp_offset the range of the eight samples.
-The flow's slow corner is the kit's ss_n40C_1v60 Liberty with qc at 4.607 ns, and its fast corner ff_100C_1v95 with qc at 2.0 ns, each with a 5 % derate.
+The logic changed after that CI run, so the logic and flow rows, supply_current, and the conv and speed rows at tt, were run again alone on the present logic and routed netlist (make logic, make flow with benches/flow.py, and signoff sim of the conv, speed and power benches at tt).
+The conversion at tt gave a ratio of 0.53351, count_error 0 and escape_periods 0.215, and the speed bench at tt gave 7436 counts with count_error 0, on the extracted core with the other blocks as schematics.
+The speed bench was not rerun at ss and ff, nor the conv bench.
 
-The supply current is a sum of two parts.
+The flow's slow corner is the kit's ss_n40C_1v60 Liberty with qc at 4.554 ns, the shortest ring period of the extracted core at ss.
+Its fast corner is ff_100C_1v95 with qc at 2.0 ns, and hold is also checked with the cold ff_n40C_1v95 view, which gives the fast hold figure (0.100 ns, against 0.121 ns hot).
+Each corner has a 5 % derate.
+The routed logic has no slew, capacitance or fanout violation, no unannotated net and no unconstrained path at any of the three views.
+The ripple counter's bits each have a clock of their own, and the paths from the ring's clocks into the clk domain and from rst_n into the ring's clocks are cut one by one in flow/therm.sdc, each with its reason.
+
+The supply current is a sum of two parts, both from a lone run of the power bench at tt on the present logic.
 The analog blocks, the extracted core and the interface cells draw 3.50 uA on transistors, of which 1.99 uA while idle and 1.52 nC a conversion.
-The logic draws 3.98 uA, from OpenSTA's power analysis of the routed netlist at tt with the switching activity of a gate-level run of one conversion and the rest of 1 ms.
+The logic draws 2.33 uA, from OpenSTA's power analysis of the routed netlist at tt with the switching activity of a gate-level run of one conversion and the rest of 1 ms.
+Of that, 0.45 uA charges the nets driven from the logic's ports, the free clk net among them, from their routed capacitance and the toggles of the same run, because OpenSTA gives such nets no switching power.
+The clock gate's latch, which sees every edge of the free clk, draws 0.50 uA of the rest.
 While it runs, the extracted ring draws 223 uA at tt and -20 C (ring bench), about 1.4 uA averaged at 1 kS/s over the 6.39 us that it runs in a conversion at tt.
 
 The model bench gives a sensitivity of the pulse of 0.682 %/K at -20 C and 0.867 %/K at 85 C at tt.

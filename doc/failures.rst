@@ -456,3 +456,65 @@ The bench now runs a ramp at every grid temperature at 1.8 V.
 To hold its CPU time, only the first ramp runs coarsely to find its output edge, and each later one places its forced time points from the edge before it, scaled by the threshold over the current.
 Those edges fell 4 ns before to 12 ns after the prediction inside the 100 ns of forced points, and the pulses agreed within 0.0007 % with a run that found every edge with its own coarse run (tt, nominal sample).
 The bench takes about 75 CPU s a run at tt alone, against 42 s before.
+
+Start lost in the cycle of done
+-------------------------------
+
+A controller that started the next conversion from done waited for a done that never came.
+In the cycle of done the sequencer sat in a finishing state with busy low and went back to idle without looking at start, and the two cycles after test_mode fell dropped a start in the same way, because the synchronised mode still held the sequencer in test mode.
+done now leaves the sequencer idle, so a start in its cycle is taken, and a start while busy is low in test mode is held and runs when test mode ends.
+The logic bench runs six conversions back to back from done and starts one as test_mode falls.
+
+Snapshot taken on the edge that opens the next gate
+---------------------------------------------------
+
+P0 and P1 were taken on the same clk edge that raised ramp_run or window_en, so their hold margin ran through the interface cells and the ring's first stage, and the SDC's asynchronous clock groups hid that path.
+Arm and the settle after the sense gate are now three cycles, with each snapshot on the second edge after the gate closes and the gate opening on the third.
+The logic bench drives qa and qb to an invalid code on every clk edge except the permitted one, so a snapshot anywhere else shows as a phase error or a count a few stages off.
+
+Tester's window restarting the ring on a snapshot edge
+------------------------------------------------------
+
+In test mode the ring was gated by the tester's test_gate pin directly, so a window raised just before P0 was taken, or a gap of under three cycles between two windows, restarted the ring while the counter was captured.
+The ring's test gate is now test_window, a clk-domain flop that follows the synchronised test_gate, so the ring runs a whole number of clk cycles and never on a snapshot edge.
+cells/therm.spice takes gro_core's test_gate from the logic, and the tester's pin reaches only the logic.
+
+Generated clocks on the ripple counter stopped the timer
+--------------------------------------------------------
+
+With a generated clock on the output of each ripple counter bit, OpenSTA's report_clock_properties and check_setup ran for more than 100 s without an answer, even with one generated clock, because the divider's output loops back to its own toggle input.
+Each bit now gets a clock of its own at the clock pin of the bit above, 2^k ring periods long, so the one path that each bit clocks, from its output back to its input, is timed without a loop.
+
+Tie cell's open output counted as an unannotated net
+----------------------------------------------------
+
+The flow bench's first run reported one unannotated driver at every corner, the LO output of the conb_1 that ties the reset synchroniser's input high.
+That output has no net, so there is no parasitic to annotate.
+The bench now lists the outputs without a net and leaves them out of the count.
+
+Clock gate moved away from the clk pin
+--------------------------------------
+
+The logic's power run gave 1.78 uA for the free 32 MHz clk net alone (31 fF, of which 27.8 fF wire), 0.5 uA more than its whole budget.
+The global placer had put the clock gate's latch and AND beside the clk pin, but the tree builder moved the AND to the middle of the gated clock's sinks, so clk crossed the block to reach it.
+Both cells are now moved back beside the pin once the tree is built.
+
+Register clock gates folded into the free clock
+-----------------------------------------------
+
+The first clock gates for the snapshot and result registers were a latch and an AND each on gclk, and synthesis folded gclk's own AND into each of them, so clk drove four more three-input ANDs.
+A (* keep *) on gclk did not stop it.
+They are now the kit's dlclkp through the platform's OPENROAD_CLKGATE, which synthesis cannot merge, and clk again drives only the main gate's latch and AND.
+
+Register clocks without a tree
+------------------------------
+
+With the tree builder told about gclk alone, the four gated register clocks each drove 17 to 35 flops straight from a dlclkp_1, and the flow bench reported 126 slew and 2 capacitance violations (2.58 ns against 1.0 ns at ss).
+The four nets are now listed for the tree builder beside gclk.
+
+Unknown logic outputs opened the ring before reset
+--------------------------------------------------
+
+The first conversion with the logic's test_window driving gro_core's test gate found four ring gates before done.
+Between time zero and the deck's power-on reset pulse at 20 ns the logic's flops are unknown, the Icarus shim passed them to the bridges as high, and with test_sel and test_window both high the ring ran for 4 ns at 17 ns.
+The d_cosim wrapper now gives the analog side the flops' reset values until the first reset, as a reset held from power-up would.

@@ -3,7 +3,7 @@
 module therm_logic #(
   parameter int HOLDOFF_CYCLES = 2048,
   parameter int PRIME_CYCLES   = 8,
-  parameter int ARM_CYCLES     = 2,
+  parameter int ARM_CYCLES     = 3,
   parameter int SENSE_LIMIT    = 256,
   parameter int SETTLE_CYCLES  = 3,
   parameter int WINDOW_CYCLES  = 128,
@@ -22,6 +22,7 @@ module therm_logic #(
   output logic        ramp_run,
   output logic        window_en,
   output logic        test_sel,
+  output logic        test_window,
   output logic        ring_hold,
   output logic [15:0] count_sense,
   output logic [15:0] count_window,
@@ -33,7 +34,7 @@ module therm_logic #(
 );
 
   typedef enum logic [3:0] {
-    IDLE, PRIME, ARM, SENSE, SETTLE_SENSE, WINDOW, SETTLE_WINDOW, FINISH,
+    IDLE, PRIME, ARM, SENSE, SETTLE_SENSE, WINDOW, SETTLE_WINDOW,
     TEST_PRIME, TEST_ARM, TEST_WAIT, TEST_WINDOW, TEST_SETTLE
   } state_t;
 
@@ -47,6 +48,7 @@ module therm_logic #(
   logic [8:0]  timer;
   logic [9:0]  test_timer;
   logic        holdoff_active;
+  logic        start_held;
   logic        rst_meta, rst_sync_n;
   logic        mode_meta, mode_sync;
   logic        cmp_meta, cmp_sync;
@@ -57,6 +59,8 @@ module therm_logic #(
   snapshot_t   p0, p1, p2, now;
   logic        sense_timeout, sense_phase_error, test_phase_error;
   logic [16:0] delta_sense, delta_window, delta_test;
+  logic        sequencing, take_p0, take_p1, take_p2, finish_sense, finish_test;
+  logic        p0_clock, p1_clock, p2_clock, result_clock;
 
   // reset: asserted at once, released on the gated clock, which the hold-off keeps open
   always_ff @(posedge gclk or negedge rst_n)
@@ -72,7 +76,7 @@ module therm_logic #(
   // asynchronous edge may cut is harmless, because in IDLE only the synchronisers' inputs differ
   // from their outputs.
   assign holdoff_active = holdoff != 12'(HOLDOFF_CYCLES);
-  assign gate_enable = start || holdoff_active || test_mode || mode_sync || state != IDLE;
+  assign gate_enable = start || done || holdoff_active || test_mode || mode_sync || state != IDLE;
   assign busy = holdoff_active || (state >= PRIME && state <= SETTLE_WINDOW) ||
                 state == TEST_PRIME || state == TEST_ARM;
 
@@ -117,45 +121,121 @@ module therm_logic #(
   assign delta_window = span(p1, p2);
   assign delta_test   = span(p0, p2);
 
+  // Snapshots and results are written a few times a conversion, so each group has a clock gate of its
+  // own on gclk and stays still through the other cycles. The enables come from gclk-domain flops, so
+  // they settle while gclk is low.
+  assign sequencing   = mode_sync == (state >= TEST_PRIME);
+  assign take_p0      = sequencing && timer == 9'd1 && (state == ARM || state == TEST_ARM);
+  assign take_p1      = sequencing && timer == 9'd1 && state == SETTLE_SENSE;
+  assign take_p2      = sequencing && timer == 9'd1 && (state == SETTLE_WINDOW || state == TEST_SETTLE);
+  assign finish_sense = sequencing && timer == 9'(SETTLE_CYCLES - 1) && state == SETTLE_WINDOW;
+  assign finish_test  = sequencing && timer == 9'(SETTLE_CYCLES - 1) && state == TEST_SETTLE;
+
+  // the kit's clock gate keeps synthesis from folding gclk's own gate into each group's
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE p0_gate (.CK(gclk), .E(take_p0 || finish_test), .GCK(p0_clock));
+  OPENROAD_CLKGATE p1_gate (.CK(gclk), .E(take_p1), .GCK(p1_clock));
+  OPENROAD_CLKGATE p2_gate (.CK(gclk), .E(take_p2), .GCK(p2_clock));
+  OPENROAD_CLKGATE result_gate (.CK(gclk), .E(finish_sense || finish_test), .GCK(result_clock));
+`else
+  logic [3:0] group_latched;
+
+  always_latch
+    if (!gclk) group_latched = {finish_sense || finish_test, take_p2, take_p1, take_p0 || finish_test};
+
+  assign {result_clock, p2_clock, p1_clock, p0_clock} = {4{gclk}} & group_latched;
+`endif
+
+  // a second tester window starts from the end of the one before, so counts never add up across windows
+  always_ff @(posedge p0_clock or negedge rst_sync_n)
+    if (!rst_sync_n)
+      p0 <= '0;
+    else
+      p0 <= state == TEST_SETTLE ? p2 : now;
+
+  always_ff @(posedge p1_clock or negedge rst_sync_n)
+    if (!rst_sync_n)
+      p1 <= '0;
+    else
+      p1 <= now;
+
+  always_ff @(posedge p2_clock or negedge rst_sync_n)
+    if (!rst_sync_n)
+      p2 <= '0;
+    else
+      p2 <= now;
+
+  always_ff @(posedge result_clock or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      count_sense  <= '0;
+      count_window <= '0;
+      timeout      <= 1'b0;
+      phase_error  <= 1'b0;
+      overflow     <= 1'b0;
+    end else if (state == TEST_SETTLE) begin
+      count_sense <= saturate(delta_test);
+      timeout     <= 1'b0;
+      phase_error <= test_phase_error;
+      overflow    <= delta_test[16] || test_timer > 10'(TEST_LIMIT);
+    end else begin
+      count_sense  <= saturate(delta_sense);
+      count_window <= saturate(delta_window);
+      timeout      <= sense_timeout;
+      phase_error  <= sense_phase_error;
+      overflow     <= delta_sense[16] || delta_window[16];
+    end
+
   always_ff @(posedge gclk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       state             <= IDLE;
       holdoff           <= '0;
       timer             <= '0;
       test_timer        <= '0;
+      start_held        <= 1'b0;
       ramp_run          <= 1'b0;
       window_en         <= 1'b0;
       test_sel          <= 1'b0;
+      test_window       <= 1'b0;
       ring_hold         <= 1'b1;
-      p0                <= '0;
-      p1                <= '0;
-      p2                <= '0;
-      count_sense       <= '0;
-      count_window      <= '0;
       done              <= 1'b0;
-      timeout           <= 1'b0;
-      phase_error       <= 1'b0;
-      overflow          <= 1'b0;
       sense_timeout     <= 1'b0;
       sense_phase_error <= 1'b0;
-      test_phase_error   <= 1'b0;
+      test_phase_error  <= 1'b0;
     end else begin
-      done     <= 1'b0;
-      test_sel <= mode_sync && state >= TEST_ARM;
+      done <= 1'b0;
       if (holdoff_active)
         holdoff <= holdoff + 12'd1;
 
-      // test mode stops the sequencer wherever it is, then primes the ring as a conversion does
+      // test mode stops the sequencer wherever it is, then primes the ring through the test gate
       if (mode_sync && state < TEST_PRIME) begin
-        state     <= TEST_PRIME;
-        ramp_run  <= 1'b0;
-        window_en <= 1'b1;
-        ring_hold <= 1'b0;
-        timer     <= '0;
+        state       <= TEST_PRIME;
+        ramp_run    <= 1'b0;
+        window_en   <= 1'b0;
+        test_sel    <= 1'b1;
+        test_window <= 1'b1;
+        ring_hold   <= 1'b0;
+        timer       <= '0;
+        start_held  <= start && !busy;
+
+      // a start seen in test mode, or in the two cycles that its synchroniser lags, runs on leaving it
       end else if (!mode_sync && state >= TEST_PRIME) begin
-        state     <= IDLE;
-        window_en <= 1'b0;
+        test_sel    <= 1'b0;
+        test_window <= 1'b0;
+        start_held  <= 1'b0;
+        if ((start && !busy) || start_held) begin
+          state             <= PRIME;
+          window_en         <= 1'b1;
+          sense_timeout     <= 1'b0;
+          sense_phase_error <= 1'b0;
+        end else begin
+          state <= IDLE;
+        end
+        timer <= '0;
+
       end else begin
+        if (state >= TEST_PRIME && start && !busy)
+          start_held <= 1'b1;
+
         case (state)
           IDLE:
             if (start && !holdoff_active) begin
@@ -167,23 +247,25 @@ module therm_logic #(
               sense_phase_error <= 1'b0;
             end
 
-          PRIME, TEST_PRIME: begin
+          PRIME: begin
             timer <= timer + 9'd1;
             if (timer == 9'(PRIME_CYCLES - 1)) begin
-              state     <= state_t'(state == PRIME ? ARM : TEST_ARM);
+              state     <= ARM;
               window_en <= 1'b0;
               timer     <= '0;
             end
           end
 
+          // every snapshot is taken on the second edge after the gate closed and one edge before the
+          // next opens, so the ring, its latches and the counter have settled and stay still
           ARM: begin
             timer <= timer + 9'd1;
-            if (timer == 9'(ARM_CYCLES - 1)) begin
-              state             <= SENSE;
-              p0                <= now;
+            if (timer == 9'd1)
               sense_phase_error <= !phase_valid;
-              ramp_run          <= 1'b1;
-              timer             <= '0;
+            if (timer == 9'(ARM_CYCLES - 1)) begin
+              state    <= SENSE;
+              ramp_run <= 1'b1;
+              timer    <= '0;
             end
           end
 
@@ -199,12 +281,12 @@ module therm_logic #(
 
           SETTLE_SENSE: begin
             timer <= timer + 9'd1;
-            if (timer == 9'(SETTLE_CYCLES - 1)) begin
-              state             <= WINDOW;
-              p1                <= now;
+            if (timer == 9'd1)
               sense_phase_error <= sense_phase_error || !phase_valid;
-              window_en         <= 1'b1;
-              timer             <= '0;
+            if (timer == 9'(SETTLE_CYCLES - 1)) begin
+              state     <= WINDOW;
+              window_en <= 1'b1;
+              timer     <= '0;
             end
           end
 
@@ -217,67 +299,64 @@ module therm_logic #(
             end
           end
 
+          // done leaves the sequencer idle, so a start in the cycle of done is taken
           SETTLE_WINDOW: begin
             timer <= timer + 9'd1;
-            if (timer == 9'(SETTLE_CYCLES - 2)) begin
-              p2                <= now;
+            if (timer == 9'd1)
               sense_phase_error <= sense_phase_error || !phase_valid;
-            end
             if (timer == 9'(SETTLE_CYCLES - 1)) begin
-              state        <= FINISH;
-              count_sense  <= saturate(delta_sense);
-              count_window <= saturate(delta_window);
-              timeout      <= sense_timeout;
-              phase_error  <= sense_phase_error;
-              overflow     <= delta_sense[16] || delta_window[16];
-              done         <= 1'b1;
-              timer        <= '0;
+              state <= IDLE;
+              done  <= 1'b1;
+              timer <= '0;
             end
           end
 
-          FINISH:
-            state <= IDLE;
+          TEST_PRIME: begin
+            timer <= timer + 9'd1;
+            if (timer == 9'(PRIME_CYCLES - 1)) begin
+              state       <= TEST_ARM;
+              test_window <= 1'b0;
+              timer       <= '0;
+            end
+          end
 
-          // P0 is taken once the tester's gate has been low for two cycles
           TEST_ARM: begin
-            timer <= gate_sync ? 9'd0 : timer + 9'd1;
-            if (!gate_sync && timer == 9'd1) begin
-              state      <= TEST_WAIT;
-              p0         <= now;
-              test_timer <= '0;
+            timer <= timer + 9'd1;
+            if (timer == 9'd1) begin
+              state            <= TEST_WAIT;
               test_phase_error <= !phase_valid;
-              timer      <= '0;
-            end
-          end
-
-          TEST_WAIT:
-            if (gate_sync) begin
-              state      <= TEST_WINDOW;
-              test_timer <= 10'd1;
-            end
-
-          TEST_WINDOW:
-            if (gate_sync) begin
-              if (test_timer != 10'h3ff)
-                test_timer <= test_timer + 10'd1;
-            end else begin
-              state            <= TEST_SETTLE;
-              p2               <= now;
-              test_phase_error <= test_phase_error || !phase_valid;
               timer            <= '0;
             end
+          end
 
-          // a second window starts from this one's end, so counts never add up across windows
+          // the ring follows the synchronised test_gate one edge later, and never on a snapshot edge
+          TEST_WAIT:
+            if (gate_sync) begin
+              state       <= TEST_WINDOW;
+              test_window <= 1'b1;
+              test_timer  <= '0;
+            end
+
+          TEST_WINDOW: begin
+            if (test_timer != 10'h3ff)
+              test_timer <= test_timer + 10'd1;
+            if (!gate_sync) begin
+              state       <= TEST_SETTLE;
+              test_window <= 1'b0;
+              timer       <= '0;
+            end
+          end
+
           TEST_SETTLE: begin
-            state        <= TEST_WAIT;
-            p0           <= p2;
-            count_sense  <= saturate(delta_test);
-            timeout      <= 1'b0;
-            phase_error  <= test_phase_error;
-            overflow     <= delta_test[16] || test_timer > 10'(TEST_LIMIT);
-            done         <= 1'b1;
-            test_timer   <= '0;
-            test_phase_error <= 1'b0;
+            timer <= timer + 9'd1;
+            if (timer == 9'd1)
+              test_phase_error <= test_phase_error || !phase_valid;
+            if (timer == 9'(SETTLE_CYCLES - 1)) begin
+              state            <= TEST_WAIT;
+              done             <= 1'b1;
+              test_phase_error <= 1'b0;
+              timer            <= '0;
+            end
           end
 
           default:
