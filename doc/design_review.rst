@@ -5,6 +5,7 @@ The plan was reviewed before design work by reading and arithmetic, with no simu
 Each fault below was found with a failing case and fixed in the plan before the circuits were drawn up.
 Cases Q1 and Q2 come from a second reading of the plan and the specification.
 Cases R10 to R17 come from a review of the first whole circuit, which was run as well as read, and R18 to R22 from a reading of the revised plan.
+Cases R23 to R32 come from a review of the built monitor, which was run at corners and mismatch draws beyond CI's own, and R33 to R38 from a reading of the plan revised after it.
 The last column names the test or run that guards the fix, or says that its part is not built yet.
 
 .. list-table::
@@ -136,3 +137,83 @@ The last column names the test or run that guards the fix, or says that its part
      - serious
      - Block simulations from operating points, the logic fault aimed at the logic bench, and a CPU table of every bench.
      - The model's block simulations start from operating points and run ramps at six temperatures at 1.8 V and at the supply ends only at -20 C and 85 C. The logic fault is caught by the logic bench. The README's CPU table gives every bench's CPU time in CI.
+   * - R23
+     - The comparator's regulated cascode had 26 to 29 degrees of phase margin, and the capacitor that bought margin had to be slewed by the booster's 38 nA, so the delay rose from 31 ns to up to 98 ns. The delay spread from 8 ns (sf) to 48 ns (ss, cold).
+     - serious
+     - CMP_FIX
+     - CMP_TEST
+   * - R24
+     - startup_time held only in CI's own eight draws at ss (19.74 us against 20 us), and other draws exceeded 20 us.
+     - serious
+     - Start-up within 15 us on the row's clock (5 us after the supply reaches its final value) in every sample. The old booster loop swung i_load between 0.09 V and 1.44 V while the supply came up at ss, beyond the reference's output compliance, and moved i_ramp by 1.2 % until 17 us. The comparator without that loop and a reference core at two units a branch bring the ramp case inside the budget.
+     - STARTUP_TEST
+   * - R25
+     - A start in the cycle of done, and in the two cycles after test_mode fell, was lost.
+     - serious
+     - The sequencer is idle in the cycle of done, so a start there is taken. In test mode a start is held and runs when test mode ends. A start while busy is low is always taken, and the datasheet says so.
+     - Logic bench, cases "back-to-back from done" and "start right after test mode", on the RTL and the routed netlist.
+   * - R26
+     - The logic bench could not see a window of 127 cycles or a missing overflow term, and ran neither a reset nor test mode during a conversion. The unknown-output check looked at five instants.
+     - serious
+     - New logic-bench cases, and the unknown-output check on every clk edge after the first reset.
+     - Logic bench, 19 cases, all passed on the RTL and the routed netlist: window_en high for exactly 128 clk periods in every conversion, a 45 us tester window that wraps the cycle difference (count 1696, overflow set), reset and test mode during a conversion, every phase state and a counter wrap at a snapshot.
+   * - R27
+     - P0 and P1 were taken on the clk edge that restarts the ring, and asynchronous clock groups hid that path from timing.
+     - serious
+     - Each snapshot is taken on the second edge after the edge that closes a gate, and the next gate opens on the third. The SDC cuts the ring-to-clk paths and the reset-to-ring paths one by one, each with its reason.
+     - Logic bench, case "snapshot spacing", which forces an invalid phase on every edge except the snapshot's own. The flow's check_setup reports no unconstrained path.
+   * - R28
+     - The logic's power accepted a total with no activity annotated, and left out the nets driven from ports, the free 32 MHz clk among them. The logic drew 3.98 uA against its 2.1 uA budget.
+     - serious
+     - flow/logic_power.py fails when a pin lacks activity and adds C * V^2 * f of every port-driven net from the routed parasitics. A ripple counter on qc, kit clock gates on the snapshot and result registers, and the clock gate placed beside the clk pin.
+     - tests/test_logic_power.py (unannotated report, which must fail). The logic draws 2.33 uA with the port nets (0.45 uA), still over its budget (power_logic in signoff/pending). supply_current POWER_FIG.
+   * - R29
+     - The noise deck held run low with the ramp near ground, so the sense pair and the detector were off, and trim readings carried the noise of one conversion.
+     - serious
+     - The noise deck runs with run high and the ramp held at the threshold, from 1 Hz, and the model prints the noise of one reading, of the mean of 16 conversions 1 ms apart, and the worst error plus three times one reading's noise, all as estimates.
+     - Model bench, row noise_reading of the project's own (at most 0.2 C). NOISE_FIG
+   * - R30
+     - Six temperatures carried the error, the ramp current was taken in reset, K2 was never compared with its fit, and the agree bench compared one temperature.
+     - moderate
+     - A grid of 10 C with 85 C added, the ramp current during the rise, a row k2_drift of the project's own (at most 2 %), and tests in which the supply terms stay untrimmed.
+     - Model bench and tests/test_model.py. K2_FIG ``make agree-temps`` gave 0.017 % at -20 C and 0.0084 % at 85 C at tt (agree bench, nominal sample, comparator before R23).
+   * - R31
+     - ``make cosim`` did not build gro_core's GDS, so the README's conversion stopped with no value on a fresh clone.
+     - serious
+     - ``make conversion`` builds the co-simulation and the GDS, runs a conversion at tt and prints the counts, the ratio and the temperature read with the typical part's trim.
+     - ``make conversion`` on a fresh clone with an empty HOME: count_sense 3907, count_window 7326, ratio 0.533306, 27.21 C (comparator before R23).
+   * - R32
+     - The flow timed the slow corner at its slowest ring period, checked hold only hot, and failed only on the word Error.
+     - moderate
+     - qc at 4.554 ns at ss, a cold fast view (ff_n40C_1v95) for hold, and a flow bench that fails on slew, capacitance and unannotated nets.
+     - Flow bench: setup and hold slack 3.236 ns and 0.216 ns slow, 1.598 ns and 0.100 ns fast (the worse of hot and cold), and no slew, capacitance or annotation finding (lone run of make flow).
+   * - R33
+     - A start-up budget of 10 us from the start of a 10 us supply ramp left the reference no time.
+     - serious
+     - The budget is 5 us after the supply reaches its final value, 15 us on startup_time's clock.
+     - As R24.
+   * - R34
+     - A noise budget of 0.1 C rms a reading needs about three times the reference's current, and the noise deck started at 1 kHz.
+     - serious
+     - The budget is 0.2 C rms a reading, with the spectrum from 1 Hz and the trim's sixteen readings averaged over their real spacing.
+     - As R29.
+   * - R35
+     - In test mode the tester's asynchronous window could restart the ring on a snapshot edge.
+     - serious
+     - A clk-domain flop (test_window) follows the synchronised test_gate and drives gro_core's test_gate pin, so the window is a whole number of clk cycles.
+     - Logic bench, cases "test_gate raised on the P0 edge" and "windows one cycle apart". Speed bench: 5998, 7436 and 9049 counts at ss, tt and ff (lone runs of the present logic), count_error 0, 0 and 1, rises 1.2397 and 1.2169.
+   * - R36
+     - A one-point trim on the linear ratio turns the pulse's process gain into 7 C to 12 C at the range ends.
+     - serious
+     - The one-point trim sets the offset of ln(ratio) at 27 C, with slope and curvature fixed from the typical nominal part.
+     - Not built yet. The one-point trim is a second mode of the model that comes with the drawn comparator and reference.
+   * - R37
+     - Two arm cycles could not meet the snapshot rule.
+     - moderate
+     - Arm is three cycles.
+     - As R27.
+   * - R38
+     - The worst error at every corner came from one mismatch draw whose i_ramp was 17 % low, because the reference's offset adds to its 70 mV PTAT voltage and leaves a curvature that the fixed correction cannot follow.
+     - serious
+     - The PMOS mirror units are 0.84 um by 18 um in place of 0.42 um by 6 um, with the same w/l, because a mirror's current mismatch at a fixed current and w/l falls as 1/l. Units of twice the width in the NMOS pair left the spread as it was. The core runs at two units a branch with half the resistor, so vgp settles twice as fast as with one.
+     - REF_TEST

@@ -518,3 +518,26 @@ Unknown logic outputs opened the ring before reset
 The first conversion with the logic's test_window driving gro_core's test gate found four ring gates before done.
 Between time zero and the deck's power-on reset pulse at 20 ns the logic's flops are unknown, the Icarus shim passed them to the bridges as high, and with test_sel and test_window both high the ring ran for 4 ns at 17 ns.
 The d_cosim wrapper now gives the analog side the flops' reset values until the first reset, as a reset held from power-up would.
+
+Reference current spread between mismatch draws
+-----------------------------------------------
+
+Over eight mismatch draws the reference's i_ramp spread by 8.1 % (one sigma) at tt and 10.4 % at ss, against the architecture's 4 % (a lone deck that runs the reference and its loads from a supply ramp, `signoff sim` with eight samples).
+The NMOS pair was not the cause, because units of twice the width left the spread as it was.
+The PMOS mirror units (0.42 um by 6 um) set it: at a fixed current and w/l, the current mismatch of a mirror in strong inversion falls as 1/l.
+
+Three sizes were tried with the same deck before the one kept.
+
+1. Units of 0.84 um by 12 um gave 3.9 % at tt and 5.1 % at ss.
+2. Units of 1.26 um by 18 um gave 2.5 % and 3.4 %, but the nine-fold gate area on vgp slowed the loop, and start-up at ss took 19.0 us to 20.2 us in eight samples (startup bench).
+3. Units of 0.42 um by 18 um gave the same spread with a third of that area, but their higher overdrive cut the output compliance of i_load from 1.10 V to 0.99 V at ss and 1.7 V, so the clamp loop's margin at ff fell from 57 to 39 degrees (stability bench), and start-up at ss still took up to 20.0 us.
+
+The units are now 0.84 um by 18 um (w/l as before, so vgp and the compliance stay where they were, 1.09 V at ss), and the core runs at two units a branch with half the resistor, so the diode's gm doubles and vgp settles faster.
+The spread is 2.0 % at tt and 2.6 % at ss with the same deck and samples.
+
+Start-up at ss set by the comparator's power-up
+-----------------------------------------------
+
+With the old comparator, startup_time at ss (19.74 us in the worst of CI's eight samples) was set by the supply-ramp case, yet the reference itself was within 1 % at 11 us.
+Between 11 us and 17 us the booster loop of the comparator's regulated cascode swung i_load between 0.09 V and 1.44 V, beyond the output compliance of the reference's i_load branch, and the disturbance reached vgp and vcp and moved i_ramp by up to 1.2 %.
+The replica-biased comparator has no such loop, and the reference's core at two units a branch settles faster.
