@@ -23,7 +23,9 @@ SHARE_FINE = 0.3
 SHARE_END = 0.1
 MAX_POINTS = 120
 
-LOOPS = ("ref", "cascode", "clamp")
+# the comparator's feedback loops, each broken at the gate of its last device: output node, input node
+CMP_LOOPS = {"clamp": ("gain_out", "clamp_gate")}
+LOOPS = ("ref",) + tuple(CMP_LOOPS)
 RUNS = ("voltage", "current")
 
 # small-signal steps of the opened loops, in volts at the loop's input
@@ -113,12 +115,15 @@ def ptat_ref_loop(text):
 
 def cmp_loop(text):
     lines = subckt(text, "cmp")
-    lines = rewire(lines, 1, "sense_drain", "boost_gate")
-    lines = rewire(lines, 1, "gain_out", "clamp_gate")
+    if not CMP_LOOPS:
+        raise StabilityError("no comparator loop to break")
+    ports = []
+    for output, loop_input in CMP_LOOPS.values():
+        lines = rewire(lines, 1, output, loop_input)
+        ports += [output, loop_input]
     lines = rewire(lines, 0, "sense_drain", "sense_channel", only=lambda words: words[2] == "v_ramp")
     lines = rewire(lines, 0, "vss", "clamp_drain", only=lambda words: words[2] == "clamp_gate")
-    return loop_copy(lines, "cmp_loop", ["sense_drain", "boost_gate", "gain_out", "clamp_gate",
-                                         "sense_channel", "clamp_drain"])
+    return loop_copy(lines, "cmp_loop", ports + ["sense_drain", "sense_channel", "clamp_drain"])
 
 
 def tian(voltage_run, current_run):
@@ -344,21 +349,25 @@ def subckt_nodes(lines):
     return sorted(nodes - ports - {"0"})
 
 
-TIAN_BREAKS = """vref_break vgp_mirror vgp dc 0 ac 0
-iref_break 0 vgp dc 0 ac 0
-vcascode_break boost_gate sense_drain dc 0 ac 0
-icascode_break 0 sense_drain dc 0 ac 0
-vclamp_break clamp_gate gain_out dc 0 ac 0
-iclamp_break 0 gain_out dc 0 ac 0"""
+def tian_breaks():
+    """A voltage source from each loop's input to its output, and a current source into the output."""
+    lines = []
+    for loop, (x, y) in LOOP_NODES.items():
+        source, current = LOOP_SOURCES[loop]
+        lines += [f"{source} {y} {x} dc 0 ac 0", f"{current} 0 {x} dc 0 ac 0"]
+    return "\n".join(lines)
 
 # the inductor sets the ramp's level and leaves the node floating at every analysed frequency
 RAMP_FLOATING = "lset ramp_set v_ramp 1e9"
 RAMP_HELD = "rset ramp_set v_ramp 1"
 
 
-def circuit(header, netlist, run_source, breaks=TIAN_BREAKS, ramp_hold=RAMP_FLOATING, v_ramp=0.0,
+def circuit(header, netlist, run_source, breaks=None, ramp_hold=RAMP_FLOATING, v_ramp=0.0,
             overlap=0.0):
     text = Path(netlist).read_text()
+    if breaks is None:
+        breaks = tian_breaks()
+    loop_ports = " ".join(node for pair in CMP_LOOPS.values() for node in pair)
     return f"""
 .include {header}
 .include {netlist}
@@ -381,7 +390,7 @@ iprobe 0 v_ramp dc 0 ac 0
 xrun run_src vss vss vdd vdd run sky130_fd_sc_hd__buf_2
 xreset run_src vss vss vdd vdd reset sky130_fd_sc_hd__inv_1
 
-xdut vdd vss v_ramp i_thr i_load i_cmp run out sense_drain boost_gate gain_out clamp_gate sense_channel clamp_drain cmp_loop
+xdut vdd vss v_ramp i_thr i_load i_cmp run out {loop_ports} sense_drain sense_channel clamp_drain cmp_loop
 vsense sense_drain sense_channel 0
 vclamp clamp_drain vss 0
 iov 0 sense_drain dc {overlap:.6g}
@@ -526,7 +535,8 @@ def step_gain(table, size, loop):
 
 
 TOP_NODES = ("i_ramp", "i_thr", "i_load", "i_cmp", "vgp", "vgp_mirror", "v_ramp", "reset", "run",
-             "sense_drain", "boost_gate", "gain_out", "clamp_gate", "sense_channel", "out", "out_buf")
+             "sense_drain", "sense_channel", "out", "out_buf") + tuple(
+                 node for pair in CMP_LOOPS.values() for node in pair)
 
 
 def settle_deck(header, netlist):
@@ -535,7 +545,8 @@ def settle_deck(header, netlist):
     names = list(TOP_NODES)
     names += [f"xref.{node}" for node in subckt_nodes(subckt(text, "ptat_ref"))]
     names += [f"xdut.{node}" for node in subckt_nodes(subckt(text, "cmp"))]
-    names = [name for name in names if name not in ("xdut.sense_drain", "xdut.gain_out", "xref.vgp")]
+    ports = {f"xdut.{node}" for pair in CMP_LOOPS.values() for node in pair} | {"xdut.sense_drain", "xref.vgp"}
+    names = [name for name in names if name not in ports]
     prints = "\n".join(f"print v({name})[last]" for name in names)
     return names, f"""state before the trip
 {circuit(header, netlist, "vrun run_src 0 pwl(0 0 0.2u 0 0.21u {vdd})")}
@@ -570,31 +581,38 @@ def nodeset_lines(values):
     return "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
 
 
-LOOP_NODES = {"ref": ("vgp", "vgp_mirror"), "cascode": ("sense_drain", "boost_gate"),
-              "clamp": ("gain_out", "clamp_gate")}
-LOOP_SOURCES = {"ref": ("vref_break", "iref_break"), "cascode": ("vcascode_break", "icascode_break"),
-                "clamp": ("vclamp_break", "iclamp_break")}
+LOOP_NODES = {"ref": ("vgp", "vgp_mirror"), **CMP_LOOPS}
+LOOP_SOURCES = {loop: (f"v{loop}_break", f"i{loop}_break") for loop in LOOP_NODES}
+
+
+def crosses_unity(gain):
+    magnitude = np.abs(gain)
+    return bool(np.any((magnitude[:-1] >= 1.0) != (magnitude[1:] >= 1.0)))
 
 
 def summarize(frequency, gains, points, inside):
     """Figures over the ramp: the reference's peak positive loop gain and the comparator's least margin."""
     count = len(inside)
     ref = -gains["ref"][:count]
-    margins = {loop: [phase_margin(frequency, gains[loop][k]) for k in range(count)]
-               for loop in ("cascode", "clamp")}
+    loops = [loop for loop in gains if loop != "ref"]
+    if not loops:
+        raise StabilityError("no comparator loop in the results")
+    for loop in loops:
+        if not any(crosses_unity(gains[loop][k]) for k in range(count)):
+            raise StabilityError(f"the {loop} loop has no unity-gain crossover anywhere on the ramp")
+    margins = {loop: [phase_margin(frequency, gains[loop][k]) for k in range(count)] for loop in loops}
     least = {loop: int(np.argmin(values)) for loop, values in margins.items()}
     overlap = [abs(point["i_overlap_next"] / point["i_overlap"] - 1) for point in inside[1:]]
-    return {
+    figures = {
         "ref_loop_gain": float(np.max(np.abs(ref))),
         "cmp_margin_deg": float(min(min(values) for values in margins.values())),
-        "cascode_margin_deg": float(margins["cascode"][least["cascode"]]),
-        "cascode_worst_v": inside[least["cascode"]]["v_ramp"],
-        "cascode_worst_index": least["cascode"],
-        "cascode_gain_dc": float(gains["cascode"][least["cascode"]][0].real),
-        "clamp_margin_deg": float(margins["clamp"][least["clamp"]]),
-        "clamp_worst_v": inside[least["clamp"]]["v_ramp"],
-        "clamp_worst_index": least["clamp"],
-        "clamp_gain_dc": float(gains["clamp"][least["clamp"]][0].real),
+    }
+    for loop in loops:
+        figures[f"{loop}_margin_deg"] = float(margins[loop][least[loop]])
+        figures[f"{loop}_worst_v"] = inside[least[loop]]["v_ramp"]
+        figures[f"{loop}_worst_index"] = least[loop]
+        figures[f"{loop}_gain_dc"] = float(gains[loop][least[loop]][0].real)
+    return figures | {
         "ramp_end_v": inside[-1]["v_ramp"],
         "clamp_start_na": points[0]["i_clamp"] * 1e9,
         "overlap_na": inside[-1]["i_overlap"] * 1e9,
@@ -629,7 +647,7 @@ def main():
 
     figures = summarize(frequency, gains, points, inside)
     checks = {"ref": (0, REF_STEP)}
-    for loop in ("cascode", "clamp"):
+    for loop in CMP_LOOPS:
         index = figures[f"{loop}_worst_index"]
         checks[loop] = (index, CMP_SWING / abs(gains[loop][index][0].real))
     for loop, (index, size) in checks.items():
@@ -639,7 +657,7 @@ def main():
         figures[f"{loop}_gain_step"] = step_gain(read_table(Path(directory) / f"step_{loop}.txt", 1), size, loop)
     figures["ref_loop_gain_dc"] = float(-gains["ref"][0][0].real)
 
-    least = "cascode" if figures["cascode_margin_deg"] <= figures["clamp_margin_deg"] else "clamp"
+    least = min(CMP_LOOPS, key=lambda loop: figures[f"{loop}_margin_deg"])
     worst = inside[figures[f"{least}_worst_index"]]
     run_ngspice(load_step_deck(header, netlist, nodeset, 0.0, RAMP_STOP, "load_without"), directory, "load_without")
     without = read_table(Path(directory) / "load_without.txt", 4)

@@ -36,23 +36,61 @@ xsense14 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05
 xsense15 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
 xsense16 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ sense finger
 
-* sense drain regulation
-* the booster runs at the current density of the threshold device, so the sense drain
-* sits near the threshold v_gs and the pair sees nearly the same drain voltage at the crossing
-* the bleed must exceed the current that the ramp injects through the sense gate-drain
-* overlap (0.7 pf at 0.15 v/us), or the cascode cuts off early in the ramp and the booster
-* cannot recover before the crossing
-xcas i_load cas_gate sense_drain vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small drain on the decision node
-xboost1 cas_gate sense_drain vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ two sense fingers at 1/8 of i_thr
-xboost2 cas_gate sense_drain vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ second booster finger
+* sense drain cascode, biased from a replica
+* the replica stacks a copy of xcas on two threshold fingers, each at the current density of its
+* original at the crossing, so sense_drain sits at the threshold's drain voltage there; an error of
+* cas_gate reaches the threshold only through the sense device's drain-induced barrier lowering
+xcas i_load cas_gate sense_drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 24 times xrcas, for i_thr and the extra current
+xrcas cas_gate cas_gate rep_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ replica of xcas at 38 na
+xccg cas_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pf, holds cas_gate against xcas's gate-drain overlap
+xrep1 rep_mid rep_mid vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ two threshold fingers at 1/8 of i_thr
+xrep2 rep_mid rep_mid vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ second replica finger
 xbl1 load_mid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice the bias stack current
 xbl2 load_mid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ unit of xpd
-xblc1 cas_gate pcas load_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ long, so the load current ignores the supply
+xblc1 cas_gate pcas load_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ unit of xpdc
 xblc2 cas_gate pcas load_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ unit of xpdc
+
+* extra cascode current
+* xcas carries twice i_cmp more than the sense current, which lifts its source conductance and so the
+* pole of the sense drain's capacitance; xsrc returns the same current at i_load, so the crossing stays
+* at equal sense and load currents, and a mismatch of xsink against xcopy and xsrc is an offset
+* the mirrors stay biased and only their drains are switched with run, so sink and source start
+* together; a switched x_gate lagged the sink by 300 ns and tripped the comparator at run rise
+xsink1 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of xbias, 16 units for twice i_cmp
+xsink2 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink3 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink4 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink5 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink6 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink7 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink8 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink9 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink10 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink11 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink12 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink13 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink14 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink15 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xsink16 sink_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sink unit
+xswsink sense_drain run sink_drain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drain side, so no step reaches i_cmp
+xcopy1 copy_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ a quarter of xsink, static
+xcopy2 copy_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit
+xcopy3 copy_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit
+xcopy4 copy_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit
+xccas x_gate cas_gate copy_drain vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ a quarter of xcas, holds copy_drain at the sink's drain voltage
+xsrcd x_gate x_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ long, near strong inversion for matching
+xsrc1 src_drain x_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four units of xsrcd
+xsrc2 src_drain x_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ source unit
+xsrc3 src_drain x_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ source unit
+xsrc4 src_drain x_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ source unit
+xswsrc i_load run_b src_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long against leakage at ff
+
+* overlap current
+* the ramp injects about 70 na at tt through the sense gate-drain overlap, which would otherwise
+* add to the load current at the crossing
 xbleed1 sense_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of xbias, 1/8 of i_cmp
 xbleed2 sense_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of xbias
 xbleed3 sense_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of xbias
-xbleed4 sense_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit, bleed 0.44 of i_cmp
 
 * bias from i_cmp
 xbias1 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ eight units for exact mirror ratios
@@ -79,7 +117,7 @@ xgsink4 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 p
 * the clamp sits in its own n-well with the body on its source, because with the body on vdd
 * its threshold rose by the gain stage's v_sg and left xgsink without headroom at 1.7 v and cold
 xclamp vss gain_out i_load i_load sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small gate on the fast node, short for ss headroom
-xcgain gain_out vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 ff, dominant pole of the clamp loop
+xcgain gain_out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 ff, dominant pole of the clamp loop
 
 * run control
 xrunn run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum inverter
@@ -106,6 +144,11 @@ xoutp out decide_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 * estimated wiring
 cw_sense_drain sense_drain vss 4f
 cw_cas_gate cas_gate vss 2f
+cw_rep_mid rep_mid vss 1f
+cw_sink_drain sink_drain vss 2f
+cw_copy_drain copy_drain vss 1f
+cw_src_drain src_drain vss 1f
+cw_x_gate x_gate vss 1f
 cw_load_mid load_mid vss 1f
 cw_pbias pbias vss 2f
 cw_pcas pcas vss 2f
