@@ -72,12 +72,41 @@ def test_summary_picks_worst_in_both_orders():
     poor = two_pole(frequency, 100, 1e4, 1e6)
     reference = -two_pole(frequency, 0.3, 1e5, 1e7)
     for order in ((good, poor), (poor, good)):
-        gains = {"ref": np.array([reference, reference * 1.2]),
-                 "cascode": np.array(order), "clamp": np.array([good, good])}
+        gains = {"ref": np.array([reference, reference * 1.2]), "clamp": np.array(order)}
         figures = stability.summarize(frequency, gains, points(2), points(2))
         assert figures["cmp_margin_deg"] == pytest.approx(expected_margin(100, 1e4, 1e6), abs=0.5)
-        assert figures["cascode_worst_v"] == pytest.approx(0.0 if order[0] is poor else 0.1)
+        assert figures["clamp_margin_deg"] == figures["cmp_margin_deg"]
+        assert figures["clamp_worst_v"] == pytest.approx(0.0 if order[0] is poor else 0.1)
         assert figures["ref_loop_gain"] == pytest.approx(0.36, rel=1e-6)
+
+
+def test_summary_takes_the_least_of_several_loops():
+    frequency = grid()
+    good = two_pole(frequency, 100, 1e4, 1e7)
+    poor = two_pole(frequency, 100, 1e4, 1e6)
+    reference = -two_pole(frequency, 0.3, 1e5, 1e7)
+    for first, second in ((good, poor), (poor, good)):
+        gains = {"ref": np.array([reference]), "clamp": np.array([first]), "other": np.array([second])}
+        figures = stability.summarize(frequency, gains, points(1), points(1))
+        assert figures["cmp_margin_deg"] == pytest.approx(expected_margin(100, 1e4, 1e6), abs=0.5)
+        assert figures["clamp_margin_deg"] > figures["other_margin_deg"] if first is good else \
+            figures["clamp_margin_deg"] < figures["other_margin_deg"]
+
+
+def test_summary_without_crossover_fails():
+    frequency = grid()
+    reference = -two_pole(frequency, 0.3, 1e5, 1e7)
+    low = two_pole(frequency, 0.5, 1e4, 1e6)
+    gains = {"ref": np.array([reference, reference]), "clamp": np.array([low, low])}
+    with pytest.raises(stability.StabilityError, match="crossover"):
+        stability.summarize(frequency, gains, points(2), points(2))
+
+
+def test_summary_without_comparator_loop_fails():
+    frequency = grid()
+    reference = -two_pole(frequency, 0.3, 1e5, 1e7)
+    with pytest.raises(stability.StabilityError):
+        stability.summarize(frequency, {"ref": np.array([reference])}, points(1), points(1))
 
 
 def test_ramp_range_stops_at_end_share():
@@ -219,3 +248,39 @@ def test_load_step_time_stays_before_the_trip():
     latest = 3e-6 - stability.LOAD_BEFORE_TRIP - stability.LOAD_LEAST_WINDOW
     assert stability.load_step_time(without, 0.44) == pytest.approx(latest, abs=2e-9)
     assert stability.load_step_time(without, 0.0) == pytest.approx(stability.RUN_AT + stability.LOAD_EARLIEST)
+
+
+CMP = """.subckt cmp vdd vss v_ramp i_thr i_load i_cmp run out
+xsense1 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18
+xcas i_load cas_gate sense_drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
+xrcas cas_gate cas_gate rep_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+xgain gain_out i_load vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35
+xclamp vss gain_out i_load i_load sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5
+xcgain gain_out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends cmp
+"""
+
+
+def test_comparator_break_opens_the_clamp_loop():
+    copy = stability.cmp_loop(CMP)
+    assert "xclamp clamp_drain clamp_gate i_load i_load" in copy
+    assert "xgain gain_out i_load vdd vdd" in copy
+    assert "xsense1 sense_channel v_ramp vss vss" in copy
+    assert "xcas i_load cas_gate sense_drain vss" in copy
+    assert "xrcas cas_gate cas_gate rep_mid vss" in copy
+    assert copy.splitlines()[0].endswith("out gain_out clamp_gate sense_drain sense_channel clamp_drain")
+
+
+def test_comparator_break_without_loop_fails():
+    with pytest.raises(stability.StabilityError, match="gain_out"):
+        stability.cmp_loop(CMP.replace("xclamp vss gain_out", "xclamp vss vdd"))
+    with pytest.raises(stability.StabilityError):
+        stability.cmp_loop(CMP.replace("v_ramp vss vss", "vss vss vss"))
+
+
+def test_breaks_cover_every_loop():
+    lines = stability.tian_breaks().splitlines()
+    assert "vref_break vgp_mirror vgp dc 0 ac 0" in lines
+    assert "vclamp_break clamp_gate gain_out dc 0 ac 0" in lines
+    assert "iclamp_break 0 gain_out dc 0 ac 0" in lines
+    assert len(lines) == 2 * len(stability.LOOP_NODES)
