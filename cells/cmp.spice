@@ -86,8 +86,9 @@ xsrc4 src_drain x_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 p
 xswsrc i_load run_b src_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long against leakage at ff
 
 * overlap current
-* the ramp injects about 70 na at tt through the sense gate-drain overlap, which would otherwise
-* add to the load current at the crossing
+* the ramp injects about 90 na at tt through the sense gate-drain overlap, and the falling sense
+* drain takes a few tens of na more from xcas near the crossing; both would otherwise add to the
+* load current there
 xbleed1 sense_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of xbias, 1/8 of i_cmp
 xbleed2 sense_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of xbias
 xbleed3 sense_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ unit of xbias

@@ -418,3 +418,67 @@ With the comparator's clamp in its own well, lone trtol-1 conversions (signoff s
 tt and ff agree within 0.014 %, but ss differs by 0.057 %, where the earlier comparator agreed within 0.021 %.
 count_error was the same in both settings (0, 0 and 1).
 Running the conversion decks at trtol 1 would cost about 2.4 times their CPU time, about 20 more CPU minutes on this machine's fast days, so the decks stay at trtol 7 and the miss is listed under step_control in the pending list.
+
+Replica-biased cascode on the sense drain
+-----------------------------------------
+
+The regulated cascode's booster loop (26.6, 26.0 and 28.8 degrees at tt, ss and ff) was replaced by a cascode xcas whose gate cas_gate comes from a replica: a copy of xcas (xrcas) stacked on two threshold fingers (xrep1, xrep2), fed with 2/16 of i_cmp.
+Both the fingers and the replica cascode run near the current density of their originals at the crossing, so sense_drain sits near the threshold's drain voltage there, and no local loop is left on the sense drain.
+A plain cascode is slow because the sense drain's capacitance (about 1.8 pF) must move with the cascode's gate-source voltage, so xcas also carries a run-gated extra current of twice i_cmp, sunk at sense_drain by xsink and returned at i_load by xsrc, which raises its source conductance.
+A mismatch between xsink and xcopy with xsrc is an offset at the crossing, so both mirrors are long devices with 16 and 4 units of the xbias size.
+
+The first version carried only i_cmp as extra current, with xcas at 16 times the replica's width.
+Its delay was 121 ns at tt (cmp bench), because the sense drain was still falling at the crossing and took about 0.1 uA of the cascode's current.
+Twice i_cmp, a 0.2 pF MIM capacitor on cas_gate against xcas's gate-drain overlap, a cascode on xcopy's drain so that it sits at the sink's drain voltage and not on the supply, and three bleed units (0.375 of i_cmp) against the overlap current and that lag bring the delay to 17.2 ns at tt, 11.7 ns at ss and 34.0 ns at ff (cmp bench, nominal sample, 2 ns step limit).
+
+Headroom at ss, 1.7 V and -20 C, at the crossing (cmp deck at a 0.25 ns step limit and reltol 1e-5, schematic, nominal sample):
+
+===========================  ===========  ==================================
+Device                       Node         Headroom
+===========================  ===========  ==================================
+xsense, xthr                 sense_drain  0.418 V against 0.403 V of i_thr
+xcas (0.9 uA)                i_load       v_ds 0.274 V (0.691 V less 0.418 V)
+xrcas, xrep                  cas_gate     0.975 V, rep_mid 0.415 V
+xblc (replica feed)          cas_gate     v_sd 0.220 V (load_mid 1.195 V)
+xsink, xcopy                 sink_drain   0.417 V and 0.416 V
+xsrc                         src_drain    v_sd 0.560 V, x_gate 0.517 V
+xgsink                       gain_out     v_ds 0.284 V
+===========================  ===========  ==================================
+
+Extra-current mirrors kicked i_cmp
+----------------------------------
+
+With the run switch in the source of xsink and xcopy, the sources fell from their floating level at run rise and pulled i_cmp from 0.448 V to 0.377 V at ff, which took about 1 us to recover and moved every mirror on i_cmp through the ramp.
+With drain-side switches the sinks' gates see no step.
+
+Comparator tripped at run rise by a lagging extra source
+--------------------------------------------------------
+
+With xcopy and x_gate switched by run as well, x_gate had to fall about 0.7 V through the gate capacitance of xsrc, and the source lagged the sink by about 300 ns.
+The cascode took the sink's current from i_load, the clamp ran out, and out latched 50 ns after run rose at tt, ss and ff.
+xcopy now runs statically at a quarter of the sink current (0.15 uA at tt), x_gate stays biased, and only the drains of xsink and xsrc are switched.
+A trial with xcas of width 4 um and two xsrc units, to take capacitance off i_load, tripped again at run rise, because the smaller x_gate step no longer matched the sinks' kick of i_cmp, and was dropped.
+
+Clamp loop short of margin with the replica cascode
+---------------------------------------------------
+
+xcas's wider drain and xsrc's drains added capacitance to i_load, which lowered the clamp loop's second pole near the end of the ramp, where the clamp carries a tenth of its starting current.
+With 20 fF on gain_out the stability bench gave 40.7 degrees at tt (36.1 degrees with four bleed units).
+The margin against gain_out's capacitor was not monotonic (39.0, 36.1, 34.1 and 37.4 degrees at 10 fF, 20 fF, 40 fF and 100 fF with four bleed units), and with three bleed units 100 fF gave 44.3 degrees.
+200 fF gives 58.9, 58.9 and 53.8 degrees at tt, ss and ff (stability bench, lone signoff sim), and is kept.
+400 fF gave 80.5 degrees, but the clamp then lagged the ramp and the comparator fired 46 ns before the crossing at tt, so it was dropped.
+
+Pulse moves with the supply with the replica-biased cascode
+-----------------------------------------------------------
+
+With the replica-biased cascode the model bench gives pulse_supply of 0.125 %, 0.188 % and 0.118 % at tt, ss and ff, and t_cmp_supply of 3.53 ns, 3.27 ns and 2.88 ns (nominal samples, lone signoff sim), against 0.029 %, 0.021 % and 0.040 % before and the architecture's 0.5 ns.
+At tt the pulse falls by 3.4 ns from 1.7 V to 1.9 V at -20 C and rises by 1.7 ns at 85 C, and at 27 C the delay moves by only 0.27 ns.
+The cause was not found, and these trials were made at tt, -20 C, 1.7 V and 1.9 V with the cmp deck at a 0.25 ns step limit and reltol 1e-5:
+
+1. A ramp of 1 mV/us, slow enough to be static, moved the trip by 0.05 mV between the supplies, although sense_drain rose 2.9 mV with i_load through xcas's output conductance, so the drain-induced barrier lowering of the sense device is not the cause.
+2. The change grows with the capacitor on gain_out: 2.9 ns at 100 fF and 3.5 ns at 200 fF, and with xcas, xrcas and xccas at l = 1 um 1.8 ns, 2.3 ns and 2.9 ns at 20 fF, 100 fF and 200 fF.
+3. xcas, xrcas and xccas at l = 4 um cut the sense drain's movement to 1.1 mV, but gave 3.8 ns.
+4. A self-cascode on xgsink, against the 2 % that its current follows gain_out, gave 3.2 ns.
+5. xcas of width 4 um with 20 fF on gain_out gave 1.6 ns, and 2.3 ns with xsrc behind a cascode on pcas as well. Neither was run in the stability bench.
+
+The design is kept for its phase margin, offset and delay, and pulse_supply is listed in signoff/pending.
