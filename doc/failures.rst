@@ -482,3 +482,11 @@ The cause was not found, and these trials were made at tt, -20 C, 1.7 V and 1.9 
 5. xcas of width 4 um with 20 fF on gain_out gave 1.6 ns, and 2.3 ns with xsrc behind a cascode on pcas as well. Neither was run in the stability bench.
 
 The design is kept for its phase margin, offset and delay, and pulse_supply is listed in signoff/pending.
+
+Window count error at trtol 7 with the replica-biased comparator
+----------------------------------------------------------------
+
+The conversion at tt (conv bench, schematic, trtol 7) gave a ratio of 0.54024 and count_error 6, all of it in the window gate (count_window 7332 against 7326 ring transitions), while ss gave 0.9227 and count_error 1.
+The comparator is idle during the window, because ramp_run falls 88 ns after the trip, and its output has one rising and one falling edge in the run.
+The same conversion without the deck's trtol 7 (a copy of benches/conv.sp without its xtrtol line) gave a ratio of 0.54083 and count_error 0, with 7433 counts and transitions in the window, and the previous comparator gave count_error 0 at trtol 7 (0.53331).
+The error is therefore one of step control, which the comparator's slowly settling bias lines after ramp_run falls most likely provoke, and it is listed under conv_count_error in signoff/pending.
