@@ -40,8 +40,12 @@ xsense16 sense_drain v_ramp vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05
 * the replica stacks a copy of xcas on two threshold fingers, each at the current density of its
 * original at the crossing, so sense_drain sits at the threshold's drain voltage there; an error of
 * cas_gate reaches the threshold only through the sense device's drain-induced barrier lowering
-xcas i_load cas_gate sense_drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 24 times xrcas, for i_thr and the extra current
-xrcas cas_gate cas_gate rep_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ replica of xcas at 38 na
+* i_load follows vdd, and on xcas's drain it moved sense_drain by 3 mv and the pulse by 3.7 ns
+* over 1.7 v to 1.9 v, so the low vt xcast on the same gate holds that drain near 0.1 v above
+* sense_drain, the threshold difference of the two flavours
+xcas cas_mid cas_gate sense_drain vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 24 times xrcas, for i_thr and the extra current
+xcast i_load cas_gate cas_mid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ same size as xcas, low vt
+xrcas cas_gate cas_gate rep_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ replica of xcas at 38 na
 xccg cas_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pf, holds cas_gate against xcas's gate-drain overlap
 xrep1 rep_mid rep_mid vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ two threshold fingers at 1/8 of i_thr
 xrep2 rep_mid rep_mid vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.18 as=13.05 ad=13.05 ps=90.29 pd=90.29 $ second replica finger
@@ -77,13 +81,13 @@ xcopy1 copy_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 
 xcopy2 copy_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit
 xcopy3 copy_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit
 xcopy4 copy_drain i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ copy unit
-xccas x_gate cas_gate copy_drain vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ a quarter of xcas, holds copy_drain at the sink's drain voltage
+xccas x_gate cas_gate copy_drain vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 as=0.725 ad=0.725 ps=5.58 pd=5.58 $ a quarter of xcas, holds copy_drain at the sink's drain voltage
 xsrcd x_gate x_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ long, near strong inversion for matching
 xsrc1 src_drain x_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four units of xsrcd
 xsrc2 src_drain x_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ source unit
 xsrc3 src_drain x_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ source unit
 xsrc4 src_drain x_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ source unit
-xswsrc i_load run_b src_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long against leakage at ff
+xswsrc i_load run_b src_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ low vt, on with src_drain near i_load
 
 * overlap current
 * the ramp injects about 90 na at tt through the sense gate-drain overlap, and the falling sense
@@ -145,6 +149,7 @@ xoutp out decide_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 * estimated wiring
 cw_sense_drain sense_drain vss 4f
 cw_cas_gate cas_gate vss 2f
+cw_cas_mid cas_mid vss 1f
 cw_rep_mid rep_mid vss 1f
 cw_sink_drain sink_drain vss 2f
 cw_copy_drain copy_drain vss 1f

@@ -613,3 +613,31 @@ The conversion at tt (conv bench, schematic, trtol 7) gave a ratio of 0.54024 an
 The comparator is idle during the window, because ramp_run falls 88 ns after the trip, and its output has one rising and one falling edge in the run.
 The same conversion without the deck's trtol 7 (a copy of benches/conv.sp without its xtrtol line) gave a ratio of 0.54083 and count_error 0, with 7433 counts and transitions in the window, and the previous comparator gave count_error 0 at trtol 7 (0.53331).
 The error is therefore one of step control, which the comparator's slowly settling bias lines after ramp_run falls most likely provoke, and it is listed under conv_count_error in signoff/pending.
+
+Pulse moved with the supply through the sense cascode's drain
+-------------------------------------------------------------
+
+The replica-biased comparator moved the pulse by 3.70 ns between 1.7 V and 1.9 V at tt and -20 C (offset deck at 0.25 ns steps and reltol 1e-5, nominal sample), and still by 3.8 ns with the extra current switched off at xswsink and xswsrc.
+With every device of the comparator but the output inverters on a fixed 1.8 V source inside the cell, the change was 0.1 ns.
+Ideal sources in place of xgsink and of the replica feed, and the clamp's drain on a source that follows vdd, removed only 0.7 ns, 0.7 ns and 0.5 ns.
+
+i_load sits one source-gate voltage of xgain below vdd and follows it, and through xcas's drain-induced barrier lowering it raised sense_drain by 3.2 mV at 1.9 V, which raised the sense current by 0.4 %.
+With xcas's drain on a source 0.2 V below i_load at 1.9 V the change fell to 0.9 ns.
+xcas and its replica at l = 1 um and 2 um still moved sense_drain by 2.6 mV and 2.3 mV and gave 3.0 ns.
+
+xcas, xrcas and xccas are now regular-threshold devices, and xcast, an lvt device of xcas's size on the same gate, is stacked above xcas, so that xcas's drain sits about 0.1 V above sense_drain whatever i_load does.
+sense_drain then moved by 0.5 mV, and the pulse by 1.9 ns at tt and -20 C but by -3.3 ns at tt and 85 C.
+xswsrc, with its gate at vss and its body at vdd, works near its threshold, so src_drain stayed 19 mV to 51 mV above i_load at 1.7 V and xsrc's source-drain voltage followed vdd.
+xswsrc is now an lvt device.
+The deck then gives 1.2, 1.1 and 0.8 ns at tt and -20 C, 27 C and 85 C, -2.0 and 0.5 ns at ss and -20 C and 85 C, and 1.7 and 0.7 ns at ff and -20 C and 85 C.
+The model bench gives pulse_supply of 0.0510 %, 0.0555 % and 0.0674 % at tt, ss and ff, and t_cmp_supply of 1.35 ns, 2.03 ns and 1.63 ns (nominal samples, lone signoff sim), so both rows are still missed.
+
+These trials on the stacked cascode were dropped, all with the deck above.
+
+1. An lvt xswsrc of 4 um gave -1.4 ns at tt and -6.3 ns at ss, both at -20 C, because its gate capacitance on i_load grows with vdd.
+2. An lvt xswsrc with its body on src_drain gave 2.3 ns and 1.4 ns, and an lvt NMOS switch on run 2.7 ns and 2.4 ns, at tt and ss at -20 C.
+3. xgsink behind an lvt cascode on i_cmp gave 2.3 ns and 3.5 ns with the NMOS switch, at tt and ss at -20 C.
+4. xcast of 20 um by 1 um gave 4.1 ns and 8.0 ns, through its larger drain on i_load.
+
+The regular-threshold replica lifts cas_gate by about 85 mV, which leaves the replica feed's cascode xblc 0.09 V at ss, 1.7 V and -20 C.
+With the extra current off, the stacked cascode still moves the pulse by 2.4 ns, 2.9 ns and 1.8 ns at tt, ss and ff at -20 C, and that remainder is not yet traced.
