@@ -115,10 +115,13 @@ xpsink psink i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.
 * the clamp loop holds i_load where xgain carries its bias, so the node only has to
 * fall a few tens of millivolts once the sense current passes i_load
 xgain gain_out i_load vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ i_load near vdd - 0.8 v, inside the mirror compliance
-xgsink1 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four half units, 1/4 of i_cmp
-xgsink2 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
-xgsink3 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
-xgsink4 gain_out i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
+xgsink1 gsink_mid i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four half units, 1/4 of i_cmp
+xgsink2 gsink_mid i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
+xgsink3 gsink_mid i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
+xgsink4 gsink_mid i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit
+* gain_out follows vdd, and on the sinks' drains it moved their current and the trip by about
+* 0.7 ns over 1.7 v to 1.9 v at -20 c, so a low vt cascode on i_cmp holds their drains
+xgcas gain_out i_cmp gsink_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as xpscas
 * the clamp sits in its own n-well with the body on its source, because with the body on vdd
 * its threshold rose by the gain stage's v_sg and left xgsink without headroom at 1.7 v and cold
 xclamp vss gain_out i_load i_load sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small gate on the fast node, short for ss headroom
@@ -160,6 +163,7 @@ cw_pbias pbias vss 2f
 cw_pcas pcas vss 2f
 cw_psink psink vss 1f
 cw_gain_out gain_out vss 2f
+cw_gsink_mid gsink_mid vss 1f
 cw_run_b run_b vss 2f
 cw_run_src run_src vss 2f
 cw_det_head det_head vss 1f

@@ -1,12 +1,12 @@
 .subckt ramp v_ramp reset vss
 
-* ramp capacitor, about 2.0 pf in four equal units
-* the comparator's sense gate adds about 1.4 pf on v_ramp, so the total is near 3.4 pf
+* ramp capacitor, about 1.9 pf in four equal units, sized for a ratio near 0.53 at tt
+* the comparator's sense gate adds about 1.4 pf on v_ramp, so the total is near 3.3 pf
 * top plate (c0) on v_ramp, so the bottom plate's substrate capacitance sits on vss
-xc0 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xc1 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xc2 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xc3 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xc0 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+xc1 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+xc2 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+xc3 v_ramp vss sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
 
 * reset switch
 * minimum size keeps the charge injected on opening near 0.5 fc; off leakage is a few pa at ff and 85 c

@@ -15,7 +15,7 @@ TRIM_VDD = 1.8
 # Second-order correction, one constant for every part and corner. It is the least-squares fit of
 # fit_k2 to the typical corner's nominal part at 1.8 V over the model's temperatures (model bench,
 # tt, nominal sample, printed there as k2_fit beside its drift from this value).
-K2 = 2.57e-3
+K2 = 2.80e-3
 
 # starting phases of the prime, in stage delays, over which the worst error is taken
 PHASES = (0.0, 0.25, 0.5, 0.75)

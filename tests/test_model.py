@@ -179,8 +179,8 @@ def test_fit_k2_recovers_curvature():
 
 
 def test_k2_drift_both_ways():
-    assert tm.k2_drift(2.57e-3 * 1.03) == pytest.approx(3.0)
-    assert tm.k2_drift(2.57e-3 * 0.97) == pytest.approx(3.0)
+    assert tm.k2_drift(tm.K2 * 1.03) == pytest.approx(3.0)
+    assert tm.k2_drift(tm.K2 * 0.97) == pytest.approx(3.0)
     assert tm.k2_drift(2.0e-3, 1.0e-3) == pytest.approx(100.0)
     with pytest.raises(tm.ModelError):
         tm.k2_drift(float("nan"))
