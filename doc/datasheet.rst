@@ -169,6 +169,24 @@ By then the latches and the counter's carry have settled, and they stay still un
 A conversion takes at most 402 clk cycles (12.6 us) from the edge that takes start to the end of done.
 At 1 kS/s the macro is idle for 99 % of the time.
 
+Analog blocks
+-------------
+
+The reference (cells/ptat_ref.spice) is a beta multiplier in weak inversion with a pair ratio of 8, a res_high_po source resistor of about 335 kohm and cascoded PMOS mirrors of 0.1 uA units.
+Its core runs at two units a branch, and its mirror units are 0.84 um by 18 um, because the current mismatch of a mirror at a fixed current and w/l falls as 1/l.
+Over eight mismatch samples the ramp current spreads by 2.0 % (one sigma) at tt and 2.6 % at ss, against 8.1 % and 10.4 % with 0.42 um by 6 um units (schematic, a deck of the reference and its loads run by signoff sim).
+A kick capacitor on the supply and three switched start-up devices take the loop out of its zero-current state, and none of them conducts once the loop runs.
+
+The ramp (cells/ramp.spice) is four MIM units of about 1.9 pF in all, reset by a minimum NMOS while ramp_run is low.
+The comparator's sense gate adds about 1.4 pF, which the model takes into account through the charge at the crossing.
+
+The comparator (cells/cmp.spice) holds a diode-connected threshold device at i_thr and a matched sense device on the ramp, and compares the sense current with an equal load current at i_load.
+The sense drain is held at the threshold device's drain voltage at the crossing by a cascode whose gate comes from a replica stacked on two threshold fingers, so no local loop regulates it.
+While ramp_run is high the cascode carries twice i_cmp more than the sense current, sunk at the sense drain and returned at i_load, which keeps the sense drain's pole fast.
+A clamp loop holds i_load until the sense current passes the load current, and a run-gated current-ratio detector with a regenerative stage then ends the pulse.
+The only feedback loop is the clamp loop, whose least phase margin over the ramp is given in the Results.
+The comparator draws about 0.3 uA with ramp_run low and about 1.3 uA while it is high (cmp bench, tt).
+
 Temperature
 -----------
 
@@ -193,9 +211,9 @@ One fixed second-order correction is then applied, with the same constant k2 for
    T = T_{lin} + k_2 \cdot T_{lin} \cdot (T_{lin} - 70)
 
 Temperatures are in degrees Celsius.
-k2 is 2.57e-3 per degree, the least-squares fit of the correction to the model's typical corner at its nominal sample.
-The model bench prints the fit of the present circuits beside it, and the project's row k2_drift holds the two within 2 % (0.33 % at tt, nominal sample, lone run of the model bench), so that a change of the circuits cannot leave k2 stale.
-At ss and ff the fit of each corner's own nominal part lies 4.8 % and 3.5 % from k2, which the fixed correction leaves as error.
+k2 is 2.80e-3 per degree, the least-squares fit of the correction to the model's typical corner at its nominal sample.
+The model bench prints the fit of the present circuits beside it, and the project's row k2_drift holds the two within 2 % (0.16 % at tt, nominal sample, lone run of the model bench on the present circuits), so that a change of the circuits cannot leave k2 stale.
+At ss and ff the fit of each corner's own nominal part lies 0.87 % and 1.66 % from k2, which the fixed correction leaves as error.
 Each of the two trim readings is the mean of 16 conversions taken 1 ms apart (see Noise).
 The model uses this calculation for the temperature_error and resolution rows.
 

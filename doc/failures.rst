@@ -641,3 +641,23 @@ These trials on the stacked cascode were dropped, all with the deck above.
 
 The regular-threshold replica lifts cas_gate by about 85 mV, which leaves the replica feed's cascode xblc 0.09 V at ss, 1.7 V and -20 C.
 With the extra current off, the stacked cascode still moves the pulse by 2.4 ns, 2.9 ns and 1.8 ns at tt, ss and ff at -20 C, and that remainder is not yet traced.
+
+Pulse moved with the supply through the gain sinks' drains
+----------------------------------------------------------
+
+With the stacked sense cascode, gain_out still follows vdd, and the drains of the gain stage's sinks xgsink with it.
+An lvt cascode with its gate on i_cmp (xgcas, the same device as xpscas) now holds those drains, and with the lvt xswsrc the offset deck at 0.25 ns steps gives 0.8, -1.0 and 1.0 ns at tt, ss and ff at -20 C, and 0.6, 0.6 and 0.5 ns at 85 C.
+The model bench gives pulse_supply of 0.039 %, 0.031 % and 0.042 % at tt, ss and ff (nominal samples, lone signoff sim), so the row is met again, and the stability bench gives the clamp loop 55.5 degrees or more.
+t_cmp still changes by up to 1.5 ns over the supply range (cmp_delay_supply in signoff/pending).
+
+Conversion ratio near the top of its window
+-------------------------------------------
+
+The replica-biased comparator trips a few millivolts above the threshold, and the conversion at tt gave a ratio of 0.5483 (conv bench, lone signoff sim), close to the 0.55 of conv_ratio_typ.
+The four MIM units of the ramp are now 15.2 um square in place of 15.7 um, about 0.12 pF less, and the same conversion gives 0.5315 with count_error 1.
+
+Fixed correction left stale by the comparator
+---------------------------------------------
+
+After the comparator and the ramp changed, the least-squares fit of the second-order constant to the typical nominal part was 2.804e-3, 9.1 % from the fixed 2.57e-3, and the project's row k2_drift failed at tt.
+k2 is now 2.80e-3, and the row reads 0.16 % (model bench, tt, nominal sample).

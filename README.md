@@ -19,7 +19,7 @@ Entering test mode primes the ring as a conversion does, and the tester opens it
 ```
              +----------------------------------- therm (vdd, vss) -----------------------------------+
              |                                                                                        |
-             |  ptat_ref --i_ramp--> ramp (2.0 pF MIM, reset switch) --v_ramp--> cmp --cmp--+         |
+             |  ptat_ref --i_ramp--> ramp (1.9 pF MIM, reset switch) --v_ramp--> cmp --cmp--+         |
              |     |  +----i_thr, i_load (threshold and sense load) ---------> cmp          |         |
              |     +-------i_cmp (bias) -------------------------------------> cmp          v         |
              |                                                                  gro_core              |
@@ -34,7 +34,7 @@ Entering test mode primes the ring as a conversion does, and the tester opens it
 ```
 
 Kit standard cells (sky130_fd_sc_hd buffers and an inverter) stand between the logic and every analog block, as cells/therm.spice shows.
-The comparator's sense gate adds about 1.4 pF to the 2.0 pF of MIM on v_ramp.
+The comparator's sense gate adds about 1.4 pF to the 1.9 pF of MIM on v_ramp.
 
 ## Results
 
