@@ -242,49 +242,49 @@ Both conversions had a count_error of 1.
 The model bench splits the worst error by cause.
 Each part is the change of the worst error when its cause is added, in the order below, to a part that is trimmed on its own.
 
-.. list-table:: Error by cause, worst over -20 C to 85 C (model, lone runs of the model bench)
+.. list-table:: Error by cause, worst over -20 C to 85 C (model, CI run of commit f522331)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
    * - Cause
      - tt
      - tt, 8 samples
-     - ss
-     - ff
+     - ss, 8 samples
+     - ff, 8 samples
    * - curvature that the fixed correction leaves, nominal reference and threshold, no comparator delay
-     - 0.81 C
-     - 0.67 C to 0.86 C
-     - 0.75 C
-     - 0.84 C
+     - 0.80 C
+     - 0.79 C to 0.80 C
+     - 0.79 C to 0.80 C
+     - 0.78 C
    * - the reference's mismatch, its ramp current in place of the nominal one
      - 0
-     - 0.13 C to 1.02 C
-     - 0
-     - 0
+     - 0 to 0.27 C
+     - 0 to 0.30 C
+     - 0 to 0.24 C
    * - the comparator's delay and offset, with the threshold voltage
-     - 0.76 C
-     - 0.81 C to 1.00 C
-     - 0.83 C
-     - 1.09 C
+     - 0.19 C
+     - 0.15 C to 0.23 C
+     - 0.09 C to 0.13 C
+     - 0.24 C to 0.36 C
    * - supply, 1.7 V and 1.9 V untrimmed
      - 0.024 C
-     - 0.020 C to 0.029 C
-     - 0.019 C
-     - 0.034 C
+     - 0.017 C to 0.055 C
+     - 0.024 C to 0.060 C
+     - 0.020 C to 0.061 C
    * - quantization of both counts
-     - 0.038 C
-     - 0.040 C to 0.058 C
-     - 0.042 C
-     - 0.043 C
+     - 0.053 C
+     - 0.047 C to 0.058 C
+     - 0.050 C to 0.060 C
+     - 0.040 C to 0.054 C
    * - temperature_error, all causes
-     - 0.34 C
-     - 0.52 C to 1.62 C
-     - 0.69 C
-     - 0.66 C
+     - 0.73 C
+     - 0.73 C to 0.86 C
+     - 0.72 C to 0.90 C
+     - 0.77 C to 0.94 C
 
 The parts can have opposite signs, so they do not add up to the whole.
-At the nominal parts the comparator's delay, which falls from 25 ns at -20 C to 18 ns at 85 C at tt and is not monotonic in between, takes out most of the curvature.
-The reference's part follows its current: over the eight samples at tt the ramp current at 30 C lies between 12.7 % below and 10.7 % above the nominal part's (7.8 % one sigma), and the sample 12.7 % low has the largest reference part (1.02 C) and the worst error (1.62 C).
+The curvature that the fixed correction leaves is now the largest part at every corner.
+Over the eight samples at tt the ramp current at 30 C lies between 4.3 % below and 1.4 % above the nominal part's, against 12.7 % below and 10.7 % above before the reference's mirror units were lengthened, and the reference's part of the error is at most 0.30 C at any corner.
 A part's nominal reference and threshold come from operating points of the same netlist with the kit's mismatch switched off.
 
 Noise
@@ -297,7 +297,7 @@ The ramp current's noise is integrated over the pulse, and the comparator's inpu
 Both are converted to timing on the ramp's slope and to degrees on the pulse's sensitivity, and they are added as if independent, which overstates the reference core's part slightly, because its noise moves i_ramp and the threshold in opposite senses.
 The mean of 16 conversions 1 ms apart is taken with the noise that they share, so flicker below about 60 Hz is not averaged away.
 
-.. list-table:: Noise (model and .noise, estimates, nominal samples, lone runs of the model bench)
+.. list-table:: Noise (model and .noise, estimates, nominal samples, CI run of commit f522331)
    :header-rows: 1
 
    * - Figure
@@ -305,26 +305,19 @@ The mean of 16 conversions 1 ms apart is taken with the noise that they share, s
      - ss
      - ff
    * - timing jitter of one reading
-     - 9.3 ns
-     - 12.5 ns
+     - 5.0 ns
      - 6.6 ns
+     - 3.1 ns
    * - noise of one reading, the noise-limited resolution
-     - 0.58 C rms
-     - 0.50 C rms
-     - 0.71 C rms
-   * - noise of a trim reading, the mean of 16 conversions 1 ms apart
-     - 0.15 C rms
-     - 0.13 C rms
-     - 0.18 C rms
-   * - worst trimmed error plus three times the noise of a reading, with the trim readings' noise
-     - 2.11 C
-     - 2.22 C
-     - 2.84 C
+     - 0.32 C rms
+     - 0.27 C rms
+     - 0.36 C rms
 
-At tt the comparator gives 8.8 ns of the jitter, mostly from the bias and booster of its sense drain's cascode, and the ramp current 2.9 ns (0.18 C).
-The noise budget is 0.2 C rms a reading, and it is not met.
-A single reading resolves about 0.6 C rms, against a quantization step of 0.053 C, so a controller must average readings, and the mean of n conversions lowers the white part of the noise by the square root of n but not the flicker that they share.
-Over the eight samples at tt one reading's noise lies between 0.57 C and 0.65 C, and the worst error with noise is 3.50 C (sample 2).
+The comparator's bias and extra-current mirrors give most of the jitter, and the ramp current the rest.
+The noise budget is 0.2 C rms a reading, and it is not met (noise_reading in signoff/pending).
+A single reading resolves about 0.3 C rms, against a quantization step of 0.056 C, so a controller must average readings, and the mean of n conversions lowers the white part of the noise by the square root of n but not the flicker that they share.
+Over the eight samples at tt one reading's noise lies between 0.31 C and 0.35 C.
+The figures for the mean of 16 conversions and for the worst error with noise are printed by the model bench and were last tabulated for the regulated-cascode comparator, so they are not given here.
 
 Results
 -------
@@ -333,7 +326,7 @@ Every row of the specification's limits and of the project's own configuration i
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low), except where a row sets its own temperature or supply.
 The benches of the whole circuit simulate the extracted gro_core with the other blocks as schematics.
 signoff labels these rows "schematic", because most of their cells are.
-Every figure comes from the CI run of commit cd7ea85 on a clean clone, which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro, except the logic, flow and supply_current rows, which come from lone runs on the present logic, given below the table.
+Every figure comes from the CI run of commit f522331 on a clean clone, which ended in SIGNOFF OPEN for therm, with only the project's own noise_reading row failing and listed, and SIGNOFF PASS for gro; the stage_delay_spread figures come from the CI run of commit cd7ea85, and gro_core has not changed since.
 
 .. list-table:: Results
    :header-rows: 1
@@ -348,21 +341,21 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
      - Run
    * - conv_ratio_typ
      - 0.45 to 0.55, tt only
-     - 0.53331
+     - 0.53147
      -
      -
      - extracted core
      - conv bench
    * - conv_ratio_corners
      - 0.2 to 1.5
-     - 0.5333
-     - 0.9149
-     - 0.2638
+     - 0.5315
+     - 0.9001
+     - 0.2732
      - extracted core
      - conv bench
    * - conv_count_error
      - at most 1 count
-     - 0
+     - 1
      - 0
      - 1
      - extracted core
@@ -376,42 +369,42 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
      - conv bench
    * - startup_time
      - at most 20 us, 8 samples
-     - 12.08 us
-     - 19.74 us
-     - 10.48 us
+     - 12.73 us
+     - 13.18 us
+     - 10.88 us
      - schematic
      - startup bench
    * - startup_settle
      - at most 32 us
-     - 12.12 us
-     - 18.03 us
-     - 11.88 us
+     - 17.68 us
+     - 17.66 us
+     - 15.13 us
      - schematic
      - startup bench
    * - ref_loop_gain
      - at most 0.5
-     - 0.340
-     - 0.342
-     - 0.337
+     - 0.341
+     - 0.343
+     - 0.339
      - schematic
      - stability bench
    * - cmp_phase_margin
      - at least 45 deg
-     - 26.6 deg, not met
-     - 26.0 deg, not met
-     - 28.8 deg, not met
+     - 67.3 deg
+     - 70.6 deg
+     - 58.3 deg
      - schematic
      - stability bench
    * - cmp_offset
      - -15 mV to 15 mV, 8 samples
-     - -6.02 mV to -2.54 mV
-     - -3.69 mV to -0.37 mV
-     - -7.57 mV to -3.24 mV
+     - -6.92 mV to 4.51 mV
+     - -3.74 mV to 7.08 mV
+     - -12.44 mV to -0.16 mV
      - schematic
      - offset bench
    * - supply_current
      - at most 10 uA, tt only
-     - 5.83 uA
+     - 6.14 uA
      -
      -
      - extracted core and routed logic
@@ -427,7 +420,7 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
      - at least 1000 counts, 27 C, 1.8 V
      - 7436
      - 5998
-     - 9048
+     - 9049
      - extracted core
      - speed bench
    * - speed_rise_slow_to_typical, speed_rise_typical_to_fast
@@ -441,7 +434,7 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
      - at most 1 count, 27 C, 1.8 V
      - 0
      - 0
-     - 0
+     - 1
      - extracted core
      - speed bench
    * - freeze_count_error
@@ -474,37 +467,37 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
      - spread bench
    * - temperature_error
      - at most 2.5 C, 8 samples
-     - 1.37 C
-     - 1.62 C
-     - 1.45 C
+     - 0.86 C
+     - 0.90 C
+     - 0.94 C
      - model
      - model bench
    * - temperature_error_stretch
      - at most 1.0 C, stretch
-     - 1.37 C, not met
-     - 1.62 C, not met
-     - 1.45 C, not met
+     - 0.86 C, met
+     - 0.90 C, met
+     - 0.94 C, met
      - model
      - model bench
    * - resolution
      - at most 0.1 C
-     - 0.0531 C
-     - 0.0554 C
-     - 0.0544 C
+     - 0.0562 C
+     - 0.0579 C
+     - 0.0583 C
      - model
      - model bench
    * - pulse_supply
      - at most 0.05 %
-     - 0.029 %
-     - 0.021 %
-     - 0.040 %
+     - 0.041 %
+     - 0.031 %
+     - 0.043 %
      - model
      - model bench
    * - model_agreement
      - at most 0.3 %
-     - 0.115 %
-     - 0.169 %
-     - 0.168 %
+     - 0.023 %
+     - 0.066 %
+     - 0.003 %
      - model against extracted core
      - agree bench
    * - logic_failures, logic_unknown_outputs
@@ -538,34 +531,30 @@ Every figure comes from the CI run of commit cd7ea85 on a clean clone, which end
 
 The ring_period figure at each corner is the shorter period of -20 C and 85 C.
 startup_time and temperature_error give the worst of eight mismatch samples at each corner, and cmp_offset the range of the eight samples.
-The logic changed after that CI run, so the logic and flow rows, supply_current, and the conv and speed rows at tt, were run again alone on the present logic and routed netlist (make logic, make flow with benches/flow.py, and signoff sim of the conv, speed and power benches at tt).
-The conversion at tt gave a ratio of 0.53351, count_error 0 and escape_periods 0.215, and the speed bench at tt gave 7436 counts with count_error 0, on the extracted core with the other blocks as schematics.
-The speed bench was not rerun at ss and ff, nor the conv bench.
-
 The flow's slow corner is the kit's ss_n40C_1v60 Liberty with qc at 4.554 ns, the shortest ring period of the extracted core at ss.
 Its fast corner is ff_100C_1v95 with qc at 2.0 ns, and hold is also checked with the cold ff_n40C_1v95 view, which gives the fast hold figure (0.100 ns, against 0.121 ns hot).
 Each corner has a 5 % derate.
 The routed logic has no slew, capacitance or fanout violation, no unannotated net and no unconstrained path at any of the three views.
 The ripple counter's bits each have a clock of their own, and the paths from the ring's clocks into the clk domain and from rst_n into the ring's clocks are cut one by one in flow/therm.sdc, each with its reason.
 
-The supply current is a sum of two parts, both from a lone run of the power bench at tt on the present logic.
-The analog blocks, the extracted core and the interface cells draw 3.50 uA on transistors, of which 1.99 uA while idle and 1.52 nC a conversion.
+The supply current is a sum of two parts, both from the power bench at tt.
+The analog blocks, the extracted core and the interface cells draw 3.81 uA on transistors, of which 2.30 uA while idle and 1.52 nC a conversion.
 The logic draws 2.33 uA, from OpenSTA's power analysis of the routed netlist at tt with the switching activity of a gate-level run of one conversion and the rest of 1 ms.
 Of that, 0.45 uA charges the nets driven from the logic's ports, the free clk net among them, from their routed capacitance and the toggles of the same run, because OpenSTA gives such nets no switching power.
 The clock gate's latch, which sees every edge of the free clk, draws 0.50 uA of the rest.
 While it runs, the extracted ring draws 223 uA at tt and -20 C (ring bench), about 1.4 uA averaged at 1 kS/s over the 6.39 us that it runs in a conversion at tt.
 
-The model bench gives a sensitivity of the pulse of 0.682 %/K at -20 C and 0.867 %/K at 85 C at tt.
-The comparator's delay changes by 0.91 ns over 1.7 V to 1.9 V at tt, and temperature_error includes that supply term.
+The model bench gives a sensitivity of the pulse of 0.690 %/K at -20 C and 0.797 %/K at 85 C at tt.
+The comparator's delay changes by 1.17 ns over 1.7 V to 1.9 V at tt, over the architecture's 0.5 ns, and temperature_error includes that supply term.
 The comparator's and the reference's noise, estimated from .noise, are given under Noise.
-The comparator's phase margin is not met at any corner, and signoff/pending gives its reasons with every other open item.
+signoff/pending gives every open item with its reason.
 
 Plots
 -----
 
 The plots are written by ``make datasheet`` (doc/datasheet.py, which needs matplotlib).
 It runs the model bench at tt, ss and ff with eight mismatch samples and reads the power and speed figures from the last ``make signoff``.
-Each plot names the run that it comes from, here the model bench run by ``make datasheet`` and the ``make signoff`` of the CI run of commit cd7ea85.
+Each plot names the run that it comes from, here the model bench run by ``make datasheet`` and the ``make signoff`` of the CI run of commit cd7ea85, on the circuits before the replica-biased comparator and the lengthened reference mirrors; the plots were not made again for the present circuits.
 
 .. figure:: ratio.png
 

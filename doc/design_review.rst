@@ -81,7 +81,7 @@ The last column names the test or run that guards the fix, or says that its part
      - No feedback loop's stability was shown: the reference's positive loop and the comparator's regulated cascode and clamp loops.
      - serious
      - A stability bench with loop breaks in .ac, locked rows ref_loop_gain and cmp_phase_margin.
-     - Stability bench at tt, ss and ff. ref_loop_gain is met (0.340, 0.342, 0.337). cmp_phase_margin is missed by the regulated cascode (26.6, 26.0 and 28.8 degrees) after three recorded attempts, and stays in signoff/pending.
+     - Stability bench at tt, ss and ff. ref_loop_gain is met (0.341, 0.343 and 0.339 in the CI run of commit f522331). The regulated cascode missed cmp_phase_margin (26.6, 26.0 and 28.8 degrees) after three recorded attempts, and the replica-biased comparator of R23, whose only loop is the clamp loop, meets it.
    * - R12
      - conv_count_error passed on a broken conversion, such as a comparator that never fires or fires at once.
      - serious
@@ -131,7 +131,7 @@ The last column names the test or run that guards the fix, or says that its part
      - The planted model fault could not fail temperature_error, since the two-point trim removes its gain error.
      - serious
      - The model bench prints the supply sensitivity of t_pulse as a row of the project's own, and the fault is aimed at it.
-     - Model bench, row pulse_supply, and the fault ramp_mirror_no_cascode, which moves the row from at most 0.040 % to 0.30 % to 0.51 % (model, the CI run of commit cd7ea85 and a signoff sim of the model bench on a patched copy).
+     - Model bench, row pulse_supply, and the fault ramp_mirror_no_cascode, which moves the row at tt from 0.041 % to 0.162 % on the present circuits (model, signoff sim of the model bench at tt on a patched copy, nominal sample), and is caught in CI.
    * - R22
      - The second round of benches pushed the whole-circuit runs from 7 to 10 and CI past 150 CPU minutes.
      - serious
@@ -140,13 +140,13 @@ The last column names the test or run that guards the fix, or says that its part
    * - R23
      - The comparator's regulated cascode had 26 to 29 degrees of phase margin, and the capacitor that bought margin had to be slewed by the booster's 38 nA, so the delay rose from 31 ns to up to 98 ns. The delay spread from 8 ns (sf) to 48 ns (ss, cold).
      - serious
-     - CMP_FIX
-     - CMP_TEST
+     - The booster is gone. The sense cascode takes its gate from a replica stacked on two threshold fingers, so the sense drain sits at the threshold's drain voltage at the crossing with no local loop. While ramp_run is high the cascode carries twice i_cmp more than the sense current, which keeps the sense drain's pole fast. An lvt device stacked above the cascode and an lvt cascode under the gain stage's sinks keep i_load and gain_out, which follow vdd, off the trip. The clamp loop, the only loop left, has 200 fF on gain_out. The worked headroom at ss, 1.7 V and -20 C is in doc/failures.rst.
+     - Stability bench, row cmp_phase_margin, met at tt, ss and ff (67.3, 70.6 and 58.3 degrees, CI run of commit f522331). Offset bench, cmp_offset with eight samples (-12.4 mV to 7.1 mV over the 24 samples). Model bench, pulse_supply (0.041 %, 0.031 % and 0.043 % on the nominal parts, up to 0.087 % in mismatch samples, listed as pulse_supply_mismatch) and temperature_error. The delay is at most 47 ns at tt, ss and ff and 35 ns at sf and fs, its drift at most 0.19 ns/K at the sign-off corners and 0.27 ns/K at sf and fs (cmp and model benches, doc/crossings.rst), within budget. Its change over 1.7 V to 1.9 V is 1.0 ns to 1.5 ns, over the 0.5 ns budget (cmp_delay_supply in signoff/pending), and the pulse moves by 0.28 % at sf and -20 C (cmp_supply_sf). The model bench's split gives the comparator's part of the worst error as 0.19 C, 0.11 C and 0.29 C at the nominal parts, and the worst error with eight samples falls from 1.37 C, 1.62 C and 1.45 C to 0.86 C, 0.90 C and 0.94 C, against 0.76 C, 0.83 C and 1.09 C with the regulated cascode.
    * - R24
      - startup_time held only in CI's own eight draws at ss (19.74 us against 20 us), and other draws exceeded 20 us.
      - serious
      - Start-up within 15 us on the row's clock (5 us after the supply reaches its final value) in every sample. The old booster loop swung i_load between 0.09 V and 1.44 V while the supply came up at ss, beyond the reference's output compliance, and moved i_ramp by 1.2 % until 17 us. The comparator without that loop and a reference core at two units a branch bring the ramp case inside the budget.
-     - STARTUP_TEST
+     - Startup bench, row startup_time with eight samples at every corner (worst 12.73 us, 13.18 us and 10.88 us at tt, ss and ff, CI run of commit f522331). ``make startup-samples`` runs 30 samples at ss: 10.58 us to 13.18 us, all within 15 us (lone run, comparator of the first replica-biased version, present reference). From seeded states with the supply already up the current settles within 1 % in 10 us or less at ss.
    * - R25
      - A start in the cycle of done, and in the two cycles after test_mode fell, was lost.
      - serious
@@ -166,17 +166,17 @@ The last column names the test or run that guards the fix, or says that its part
      - The logic's power accepted a total with no activity annotated, and left out the nets driven from ports, the free 32 MHz clk among them. The logic drew 3.98 uA against its 2.1 uA budget.
      - serious
      - flow/logic_power.py fails when a pin lacks activity and adds C * V^2 * f of every port-driven net from the routed parasitics. A ripple counter on qc, kit clock gates on the snapshot and result registers, and the clock gate placed beside the clk pin.
-     - tests/test_logic_power.py (unannotated report, which must fail). The logic draws 2.33 uA with the port nets (0.45 uA), still over its budget (power_logic in signoff/pending). supply_current POWER_FIG.
+     - tests/test_logic_power.py (unannotated report, which must fail). The logic draws 2.33 uA with the port nets (0.45 uA), still over its budget (power_logic in signoff/pending). supply_current reads 6.14 uA (3.81 uA analog and 2.33 uA logic, CI run of commit f522331).
    * - R29
      - The noise deck held run low with the ramp near ground, so the sense pair and the detector were off, and trim readings carried the noise of one conversion.
      - serious
      - The noise deck runs with run high and the ramp held at the threshold, from 1 Hz, and the model prints the noise of one reading, of the mean of 16 conversions 1 ms apart, and the worst error plus three times one reading's noise, all as estimates.
-     - Model bench, row noise_reading of the project's own (at most 0.2 C). NOISE_FIG
+     - Model bench, row noise_reading of the project's own (at most 0.2 C). One reading's noise is 0.32, 0.27 and 0.36 C rms at tt, ss and ff (estimates), down from 0.58, 0.50 and 0.71 C with the regulated cascode, and still over budget (noise_reading in signoff/pending).
    * - R30
      - Six temperatures carried the error, the ramp current was taken in reset, K2 was never compared with its fit, and the agree bench compared one temperature.
      - moderate
      - A grid of 10 C with 85 C added, the ramp current during the rise, a row k2_drift of the project's own (at most 2 %), and tests in which the supply terms stay untrimmed.
-     - Model bench and tests/test_model.py. K2_FIG ``make agree-temps`` gave 0.017 % at -20 C and 0.0084 % at 85 C at tt (agree bench, nominal sample, comparator before R23).
+     - Model bench and tests/test_model.py. k2 was refitted to 2.80e-3 after the comparator changed, and k2_drift reads 0.16 % at tt (CI run of commit f522331). ``make agree-temps`` gave 0.017 % at -20 C and 0.0084 % at 85 C at tt (agree bench, nominal sample, comparator before R23).
    * - R31
      - ``make cosim`` did not build gro_core's GDS, so the README's conversion stopped with no value on a fresh clone.
      - serious
@@ -216,4 +216,4 @@ The last column names the test or run that guards the fix, or says that its part
      - The worst error at every corner came from one mismatch draw whose i_ramp was 17 % low, because the reference's offset adds to its 70 mV PTAT voltage and leaves a curvature that the fixed correction cannot follow.
      - serious
      - The PMOS mirror units are 0.84 um by 18 um in place of 0.42 um by 6 um, with the same w/l, because a mirror's current mismatch at a fixed current and w/l falls as 1/l. Units of twice the width in the NMOS pair left the spread as it was. The core runs at two units a branch with half the resistor, so vgp settles twice as fast as with one.
-     - REF_TEST
+     - Spread of i_ramp over eight samples: 2.0 % at tt and 2.6 % at ss, from 8.1 % and 10.4 % (a deck of the reference and its loads run by signoff sim, outside CI). Model bench, temperature_error with eight samples (0.86 C, 0.90 C and 0.94 C worst, so the 1 C stretch goal holds in all 24 samples; the reference's part is at most 0.30 C) and the split's reference part. startup_time as R24.

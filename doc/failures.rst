@@ -661,3 +661,10 @@ Fixed correction left stale by the comparator
 
 After the comparator and the ramp changed, the least-squares fit of the second-order constant to the typical nominal part was 2.804e-3, 9.1 % from the fixed 2.57e-3, and the project's row k2_drift failed at tt.
 k2 is now 2.80e-3, and the row reads 0.16 % (model bench, tt, nominal sample).
+
+Planted ramp mirror fault left behind by the reference's resize
+---------------------------------------------------------------
+
+The first CI run after the reference's mirror units were resized ended in SIGNOFF FAIL for therm, because the patch of the fault ramp_mirror_no_cascode still named the old 0.42 um by 6 um units and no longer applied.
+The patch was made again from the present cell.
+On a patched copy the model bench gives pulse_supply of 0.162 % at tt, against 0.041 % on the clean design (nominal samples, signoff sim).

@@ -45,68 +45,72 @@ signoff's tables label these rows "schematic" because the other blocks are, alth
 The logic is synthesised, placed and routed by the kit's stock OpenROAD flow (`make flow`, flow/run.py, sky130hd), and its current at tt comes from OpenSTA's power analysis of the routed netlist with the activity of a gate-level Icarus run (flow/logic_power.py).
 Rows that are not met or not built are listed in signoff/pending, which CI prints.
 doc/datasheet.rst gives the same figures for an integrator, with the datasheet's plots.
-The figures come from the CI run of commit cd7ea85 on a clean clone (.ci/run, empty HOME, 8 cores), which ended in SIGNOFF OPEN for therm and SIGNOFF PASS for gro.
+The figures come from the CI run of commit f522331 on a clean clone (.ci/run, empty HOME, 8 cores), which ended in SIGNOFF OPEN for therm, with only the project's own row noise_reading failing and listed, and SIGNOFF PASS for gro.
 
 | Row | Limit | Figure (tt / ss / ff) | Source, bench |
 |---|---|---|---|
-| conv_ratio_typ | 0.45 to 0.55 at tt | 0.53331 | extracted core, conv |
-| conv_ratio_corners | 0.2 to 1.5 | 0.5333 / 0.9149 / 0.2638 | extracted core, conv |
-| conv_count_error | at most 1 count | 0 / 0 / 1 | extracted core, conv |
+| conv_ratio_typ | 0.45 to 0.55 at tt | 0.53147 | extracted core, conv |
+| conv_ratio_corners | 0.2 to 1.5 | 0.5315 / 0.9001 / 0.2732 | extracted core, conv |
+| conv_count_error | at most 1 count | 1 / 0 / 1 | extracted core, conv |
 | conv_escape (own row) | at most 1 ring period | 0.22 / 0.26 / 0.45 | extracted core, conv |
-| startup_time | 20 us, eight samples | 12.08 / 19.74 / 10.48 us, worst sample | schematic, startup |
-| startup_settle (own row) | 32 us | 12.12 / 18.03 / 11.88 us | schematic, startup |
-| ref_loop_gain | at most 0.5 | 0.340 / 0.342 / 0.337 | schematic, stability |
-| cmp_phase_margin | at least 45 degrees | 26.6 / 26.0 / 28.8, missed | schematic, stability |
-| cmp_offset (own row) | -15 mV to 15 mV, eight samples | -6.02 to -2.54 / -3.69 to -0.37 / -7.57 to -3.24 mV | schematic, offset |
-| supply_current | at most 10 uA at tt | 7.47 uA: 3.50 uA analog blocks, core and interface cells, and 3.98 uA of logic | extracted core and routed logic, power |
+| startup_time | 20 us, eight samples | 12.73 / 13.18 / 10.88 us, worst sample | schematic, startup |
+| startup_settle (own row) | 32 us | 17.68 / 17.66 / 15.13 us | schematic, startup |
+| ref_loop_gain | at most 0.5 | 0.341 / 0.343 / 0.339 | schematic, stability |
+| cmp_phase_margin | at least 45 degrees | 67.3 / 70.6 / 58.3 | schematic, stability |
+| cmp_offset (own row) | -15 mV to 15 mV, eight samples | -6.92 to 4.51 / -3.74 to 7.08 / -12.44 to -0.16 mV | schematic, offset |
+| supply_current | at most 10 uA at tt | 6.14 uA: 3.81 uA analog blocks, core and interface cells, and 2.33 uA of logic | extracted core and routed logic, power |
 | ring_period | at least 2.0 ns | 2.330 ns fastest (ff, -20 C), 4.607 ns slowest (ss, -20 C) | extracted core, ring |
-| speed_ss, speed_tt, speed_ff | at least 1000 counts | 5998 / 7436 / 9048 at 27 C and 1.8 V | extracted core, speed |
-| speed rise goals | at least 1.10 | 1.2397 (ss to tt), 1.2168 (tt to ff) | extracted core, speed |
-| speed_count_error (own row) | at most 1 count | 0 / 0 / 0 | extracted core, speed |
+| speed_ss, speed_tt, speed_ff | at least 1000 counts | 5998 / 7436 / 9049 at 27 C and 1.8 V | extracted core, speed |
+| speed rise goals | at least 1.10 | 1.2397 (ss to tt), 1.2169 (tt to ff) | extracted core, speed |
+| speed_count_error (own row) | at most 1 count | 0 / 0 / 1 | extracted core, speed |
 | freeze_count_error (own row) | at most 1 count, eight samples at tt | 1 in every sample | extracted core, freeze |
 | idle_current (own row) | at most 10 nA | 0.098 / 0.086 / 0.545 nA | extracted core, idle |
 | drift_count_error (own row) | at most 1 count at ff | 0 | extracted core, drift |
-| stage_delay_spread (gro.toml) | at most 3 % | 1.42 / 1.48 / 1.41 % | extracted layout, spread |
-| temperature_error | 2.5 C, eight samples | 1.37 / 1.62 / 1.45 C, worst sample | model, model |
-| temperature_error_stretch | 1.0 C (stretch) | missed in 8 of 24 samples | model, model |
-| resolution | at most 0.1 C | 0.0531 / 0.0554 / 0.0544 C | model, model |
-| pulse_supply (own row) | at most 0.05 % | 0.029 / 0.021 / 0.040 % | model, model |
-| model_agreement | at most 0.3 % | 0.115 / 0.169 / 0.168 % | model against extracted core, agree |
+| stage_delay_spread (gro.toml) | at most 3 % | met, gro SIGNOFF PASS | extracted layout, spread |
+| temperature_error | 2.5 C, eight samples | 0.86 / 0.90 / 0.94 C, worst sample | model, model |
+| temperature_error_stretch | 1.0 C (stretch) | met in all 24 samples | model, model |
+| resolution | at most 0.1 C | 0.0562 / 0.0579 / 0.0583 C | model, model |
+| pulse_supply (own row) | at most 0.05 % | 0.041 / 0.031 / 0.043 % | model, model |
+| k2_drift (own row) | at most 2 % at tt | 0.16 % | model, model |
+| noise_reading (own row) | at most 0.2 C rms | 0.32 / 0.27 / 0.36 C, missed (estimates) | model and .noise, model |
+| model_agreement | at most 0.3 % | 0.023 / 0.066 / 0.003 % | model against extracted core, agree |
 | logic_failures, logic_unknown_outputs | 0 | 0, 0 on the RTL and on the routed netlist | Icarus, logic |
-| flow setup slack, slow and fast | at least 0 ns | 0.320 ns (ss_n40C_1v60, qc at 4.607 ns), 0.673 ns (ff_100C_1v95, qc at 2.0 ns) | routed logic, flow |
-| flow hold slack, slow and fast | at least 0 ns | 0.089 ns, 0.124 ns | routed logic, flow |
+| flow setup slack, slow and fast | at least 0 ns | 3.236 ns (ss_n40C_1v60, qc at 4.554 ns), 1.598 ns (ff_100C_1v95, qc at 2.0 ns) | routed logic, flow |
+| flow hold slack, slow and fast | at least 0 ns | 0.216 ns, 0.100 ns (the worse of ff hot and cold) | routed logic, flow |
 | flow_route_violations | 0 | 0 | routed logic, flow |
 
-At tt the model bench also gives a sensitivity of 0.682 %/K at -20 C and 0.867 %/K at 85 C, an effective ramp capacitance of 3.37 pF at -20 C and 3.39 pF at 85 C, a change of the comparator's delay of 0.91 ns over 1.7 V to 1.9 V, and the second-order constant k2 = 2.57e-3.
-Its noise figures are estimates from .noise: 3.0 ns of timing jitter at the trip, or 0.18 C.
+At tt the model bench also gives a sensitivity of 0.690 %/K at -20 C and 0.797 %/K at 85 C, a change of the comparator's delay of 1.17 ns over 1.7 V to 1.9 V, and the second-order constant k2 = 2.80e-3.
+The spread of i_ramp over the eight mismatch samples runs from 4.3 % below to 1.4 % above the nominal part at tt, and the reference's part of the worst error is at most 0.27 C (0.30 C at ss).
+Its noise figures are estimates from .noise: 5.0 ns of timing jitter a reading at tt, or 0.32 C.
 doc/crossings.rst gives the blocks at the crossings of process, temperature, supply and passives.
 
 ## Run time
 
 The conv, power and agree decks run at trtol 7 and the speed deck at reltol 2e-4, and the speed deck simulates the ring and its interface with the logic but not the idle reference, ramp and comparator (7007 counts and a period within 0.0003 % of the whole circuit at tt, on the schematic).
 signoff/pending (step_control) gives the lone runs on the extracted core that judged these settings at tt, ss and ff.
-The CI run of commit cd7ea85 took 19.0 min of wall time and 99.6 CPU minutes (user and system time of .ci/run, measured with /usr/bin/time).
+The CI run of commit f522331 took 23 min of wall time and 121 CPU minutes (user and system time of .ci/run, measured with /usr/bin/time), under the 150 CPU minutes that keep it within 120 minutes on a 2-core machine.
+The table below is from the CI run of commit cd7ea85 and was not measured again, except the rows marked.
 These are the CPU times of its benches:
 
 | Bench | CPU time | Measured in |
 |---|---|---|
-| speed (27 C, 1.8 V) | 391 / 345 / 462 s (tt / ss / ff) | CI, ngspice's analysis time |
-| model, eight samples and the nominal run at each corner | 1143 s, 42 s a run | CI, ngspice's time as the bench prints it |
-| conv | 241 / 232 / 254 s | CI, ngspice's analysis time |
-| agree | 222 / 207 / 218 s, the model's blocks included | CI, ngspice's time as the bench prints it |
+| speed (27 C, 1.8 V) | 370 / 325 / 438 s (tt / ss / ff) | CI of f522331, ngspice's analysis time |
+| model, eight samples and the nominal run at each corner | 2499 s, 93 s a run | CI of f522331, ngspice's time as the bench prints it |
+| conv | 237 / 225 / 243 s | CI of f522331, ngspice's analysis time |
+| agree | 231 / 218 / 239 s, the model's blocks included | CI of f522331, ngspice's time as the bench prints it |
 | freeze, eight samples at tt | 690 s | lone signoff sim |
-| flow (make flow) | 560 s | CI, flow/run.py |
-| power | 237 s | CI, ngspice's analysis time |
+| flow (make flow) | 1203 s | lone make flow of the present logic |
+| power | 249 s | CI of f522331, ngspice's analysis time |
 | ring | 166 s | lone signoff sim |
 | startup, eight samples at each corner | 201 s | lone signoff sim |
 | offset, eight samples at each corner | 68 s | lone signoff sim |
 | stability | 64 s | lone signoff sim |
 | gro.toml (DRC, LVS, extraction, spread) | 60 s | lone signoff run |
-| drift | 44 s | CI, ngspice's analysis time |
+| drift | 41 s | CI of f522331, ngspice's analysis time |
 | pytest | 11 s | lone run |
 | idle, logic | 5 s, 5 s | lone signoff sim |
 
-These add up to 97 CPU minutes; the rest of CI's time goes to installing packages, building the co-simulation and the layout, and signoff's own checks.
+These add up to about 115 CPU minutes; the rest of CI's time goes to installing packages, building the co-simulation and the layout, and signoff's own checks.
 The lone runs were made one bench at a time with two jobs on the clone of that CI run, right after it (user and system time from /usr/bin/time).
 
 The machine's speed varies from day to day by more than a factor of two.
