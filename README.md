@@ -88,7 +88,7 @@ doc/crossings.rst gives the blocks at the crossings of process, temperature, sup
 
 The conv, power and agree decks run at trtol 7 and the speed deck at reltol 2e-4, and the speed deck simulates the ring and its interface with the logic but not the idle reference, ramp and comparator (7007 counts and a period within 0.0003 % of the whole circuit at tt, on the schematic).
 signoff/pending (step_control) gives the lone runs on the extracted core that judged these settings at tt, ss and ff.
-The CI run of commit f522331 took 23 min of wall time and 121 CPU minutes (user and system time of .ci/run, measured with /usr/bin/time), under the 150 CPU minutes that keep it within 120 minutes on a 2-core machine.
+The CI run of commit f522331 took 26 min of wall time and 127 CPU minutes (user and system time of .ci/run, measured with /usr/bin/time), under the 150 CPU minutes that keep it within 120 minutes on a 2-core machine.
 The table below is from the CI run of commit cd7ea85 and was not measured again, except the rows marked.
 These are the CPU times of its benches:
 
