@@ -107,7 +107,7 @@ xbias6 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.
 xbias7 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit
 xbias8 i_cmp i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit
 xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ low vt stack keeps pcas high at ss cold
-xpdc pcas pcas pbias vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ cascode bias for the booster load and detector
+xpdc pcas pcas pbias vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ cascode bias for the replica feed and detector
 xpscas pcas i_cmp psink vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds the sink drain against supply
 xpsink psink i_cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half unit, 1/16 of i_cmp
 
