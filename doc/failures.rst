@@ -444,7 +444,7 @@ Comparator noise over the noise budget
 
 With the ramp held at the threshold, the comparator's input-referred noise is 0.16 uV/sqrt(Hz) to 0.30 uV/sqrt(Hz) from 100 kHz to 10 MHz and 14 uV/sqrt(Hz) at 1 Hz (tt, 30 C, model bench's noise run).
 Over its 18 MHz band this is 8.8 ns of jitter, against 2.9 ns from the ramp current, and one reading's noise is 0.58 C at tt and 0.50 C at ss against the 0.2 C budget (estimates, nominal samples, lone runs of the model bench).
-Of the noise at i_load up to 18 MHz, the regulated cascode's booster and its bias carry most: xpsink 28 %, xboost1 and xboost2 31 %, xpd 12 %, xcas 8 % and xbl1 and xbl2 8 % of cells/cmp.spice, while the sense pair and the threshold device are not among the leaders.
+Of the output noise at i_load up to 18 MHz, whose shares are weighted by the gain's peak near 1 MHz and not by their part of the jitter, the regulated cascode's booster and its bias carry most: xpsink 28 %, xboost1 and xboost2 31 %, xpd 12 %, xcas 8 % and xbl1 and xbl2 8 % of cells/cmp.spice, while the sense pair and the threshold device are not among the leaders.
 The cure lies in the comparator, and noise_reading stays in the pending list.
 
 Model's pulse between its ramp temperatures
@@ -668,3 +668,34 @@ Planted ramp mirror fault left behind by the reference's resize
 The first CI run after the reference's mirror units were resized ended in SIGNOFF FAIL for therm, because the patch of the fault ramp_mirror_no_cascode still named the old 0.42 um by 6 um units and no longer applied.
 The patch was made again from the present cell.
 On a patched copy the model bench gives pulse_supply of 0.162 % at tt, against 0.041 % on the clean design (nominal samples, signoff sim).
+
+Noise of one reading against the comparator's delay
+----------------------------------------------------
+
+With the replica-biased comparator one reading's noise is 0.32, 0.27 and 0.36 C at tt, ss and ff (CI run of commit f522331), and ff at 85 C is the worst corner because its pulse is short.
+The shares of the output noise at i_load that the entries above list follow the gain's peak near 1 MHz and not the jitter.
+Referred to the ramp device by device (ngspice's per-device noise spectra of the model bench's noise deck, divided by the gain and integrated up to the band as the model does), the 3.2 ns of threshold jitter at ff splits as follows: the sense cascode xcas 1.8 ns, the extra-current path (xsink, and xcopy through the 1 : 4 mirror xsrcd and xsrc) 1.8 ns, the replica and its feed 1.3 ns, i_load's mirror in ptat_ref 0.75 ns, the sense pair 0.74 ns, and the bias, bleed and gain stage 0.7 ns together.
+The ramp current adds 0.8 ns.
+xcas's channel noise reaches i_load unfiltered above the sense drain's pole (0.82 pF against 1.0 uA of cascode current, about 4.5 MHz), while the band is 21 MHz.
+
+Variants were screened with the same noise deck on the operating points of that CI run (schematic, nominal samples, estimates) and with the cmp bench (lone signoff sim):
+
+==================================================  ====================  ======================
+Variant of cells/cmp.spice                          Noise tt / ss / ff    Delay tt / ss / ff
+==================================================  ====================  ======================
+as built                                            0.33 / 0.27 / 0.38 C  35 / 22 / 50 ns
+1 pF on cas_gate                                    0.32 / 0.26 / 0.35 C  not run
+1 : 1 source mirror (0.44 uA more static current)   0.35 / 0.28 / 0.40 C  not run
+no extra current                                    0.33 / 0.25 / 0.36 C  not run
+60 fF on i_load                                     0.23 / 0.19 / 0.29 C  78 / 74 / 85 ns
+60 fF, 1 pF on cas_gate and 1 : 1 mirror            0.21 / 0.18 / 0.26 C  77 / 73 / 79 ns
+50 fF, 1 pF, 1 : 1 mirror, a quarter of the extra   0.18 / 0.16 / 0.20 C  92 ns at tt
+200 fF, 1 pF, 1 : 1 mirror, a quarter of the extra  0.14 / 0.13 / 0.15 C  158 ns at tt
+==================================================  ====================  ======================
+
+The jitter goes as the input noise density times the square root of the band, and the band follows the delay, so a slower comparator averages more of its noise.
+The sense pair and i_load's mirror alone would give about 0.16 C at ff at the present band, so at the present delay the rest of the comparator's noise would have to fall about eightfold, and in the best variant below 100 ns (79 ns at ff) still about twofold.
+Within the 100 ns delay budget the best variant reaches 0.26 C at ff, so the row is not met by sizing.
+The input-referred floor falls only as the sense current rises, and the sense drain's capacitance per unit of that current is fixed by the threshold device's current density.
+A front end with about four times the sense current (a wider sense device and i_load at the same density), or a way of holding the sense drain whose noise does not reach i_load above its pole, is the next step.
+This is the third recorded attempt at noise_reading, after the regulated cascode (0.58, 0.50 and 0.71 C) and the replica-biased cascode (0.32, 0.27 and 0.36 C), and none of the variants was adopted, because none meets the row within the delay budget and each costs delay, static current or both.
