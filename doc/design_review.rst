@@ -171,7 +171,7 @@ The last column names the test or run that guards the fix, or says that its part
      - The noise deck held run low with the ramp near ground, so the sense pair and the detector were off, and trim readings carried the noise of one conversion.
      - serious
      - The noise deck runs with run high and the ramp held at the threshold, from 1 Hz, and the model prints the noise of one reading, of the mean of 16 conversions 1 ms apart, and the worst error plus three times one reading's noise, all as estimates.
-     - Model bench, row noise_reading of the project's own (at most 0.2 C). One reading's noise is 0.32, 0.27 and 0.36 C rms at tt, ss and ff (estimates), down from 0.58, 0.50 and 0.71 C with the regulated cascode, and still over budget (noise_reading in signoff/pending).
+     - Model bench, row noise_reading of the project's own (at most 0.2 C). One reading's noise is 0.32, 0.27 and 0.36 C rms at tt, ss and ff (estimates), down from 0.58, 0.50 and 0.71 C with the regulated cascode, and still over budget (noise_reading in signoff/pending). Screened variants of the comparator reach 0.26 C at ff at best within the 100 ns delay budget, so the row needs a front end with more sense current (doc/failures.rst).
    * - R30
      - Six temperatures carried the error, the ramp current was taken in reset, K2 was never compared with its fit, and the agree bench compared one temperature.
      - moderate
