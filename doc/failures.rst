@@ -699,3 +699,13 @@ Within the 100 ns delay budget the best variant reaches 0.26 C at ff, so the row
 The input-referred floor falls only as the sense current rises, and the sense drain's capacitance per unit of that current is fixed by the threshold device's current density.
 A front end with about four times the sense current (a wider sense device and i_load at the same density), or a way of holding the sense drain whose noise does not reach i_load above its pole, is the next step.
 This is the third recorded attempt at noise_reading, after the regulated cascode (0.58, 0.50 and 0.71 C) and the replica-biased cascode (0.32, 0.27 and 0.36 C), and none of the variants was adopted, because none meets the row within the delay budget and each costs delay, static current or both.
+
+Comparator offset without margin at ff
+--------------------------------------
+
+cmp_offset holds in the eight mismatch samples that CI runs at each corner (-12.44 mV worst, ff, CI run of commit f522331), but 30 samples at ff give -18.11 mV to -0.16 mV, with a mean of -9.3 mV and a sigma of 3.9 mV, so 2 of the 30 are outside the -15 mV limit (offset bench, lone signoff sim).
+The row takes the threshold less the ramp at the output edge, so the delay enters it times the ramp's slope, and at ff and 85 C the delay is 50.0 ns against 35.1 ns at tt and 22.5 ns at ss (cmp bench, nominal samples), with a slope of 0.2 V/us.
+On the nominal part at ff, one more sink unit or one more bleed unit (a sixteenth of the extra current, or 1/8 of i_cmp) moves the offset by +6.0 mV, one more source unit by -18.4 mV, twice the extra current by -8.9 mV, and half the detector's sink current by +16.8 mV (offset bench, one run each).
+A mismatch of a few percent between the extra current's sink and its 1 : 4 source mirror is thus worth about as much as the whole sigma, and the detector's trip level sets most of the delay at 85 C.
+The means of CI's eight samples are -3.1, -0.1 and -8.0 mV at tt, ss and ff, so a common shift such as a fourth bleed unit cannot centre all three corners.
+The fix belongs with the front end that noise_reading needs (more sense current against the same mismatch, a shorter delay when hot), and the miss is listed as cmp_offset_samples in the pending list.
