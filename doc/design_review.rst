@@ -181,7 +181,7 @@ The last column names the test or run that guards the fix, or says that its part
      - ``make cosim`` did not build gro_core's GDS, so the README's conversion stopped with no value on a fresh clone.
      - serious
      - ``make conversion`` builds the co-simulation and the GDS, runs a conversion at tt and prints the counts, the ratio and the temperature read with the typical part's trim.
-     - ``make conversion`` on a fresh clone with an empty HOME: count_sense 3907, count_window 7326, ratio 0.533306, 27.21 C (comparator before R23).
+     - ``make conversion`` on a fresh clone of commit d0aff3e with an empty HOME: count_sense 3893, count_window 7325, ratio 0.531468, 27.15 C.
    * - R32
      - The flow timed the slow corner at its slowest ring period, checked hold only hot, and failed only on the word Error.
      - moderate

@@ -145,7 +145,7 @@ One conversion at tt on transistors, 5 to 14 CPU minutes with the machine's spee
 
 It builds the co-simulation and gro_core's GDS, runs the conv bench and the model bench at tt, and prints count_sense, count_window, their ratio and the temperature that the model's trim of the typical part reads from them.
 The counts come from a run at trtol 7, where the ring runs about 1.5 % slow, so the raw counts are low by about that much while their ratio holds.
-On a fresh clone of commit 8c9ac85 with an empty HOME it took 6.3 minutes of wall time (379 CPU s) and printed 3907 and 7326, a ratio of 0.533306 and 27.21 C.
+On a fresh clone of commit d0aff3e with an empty HOME it took 6.6 minutes of wall time (397 CPU s) and printed 3893 and 7325, a ratio of 0.531468 and 27.15 C.
 
 The tests, with the whole sign-off run (the command that CI runs through .ci/run):
 
