@@ -53,7 +53,12 @@ picture: doc/gro_core_layout.png
 doc/gro_core_layout.png: $(build)/gds/gro_core.gds layout/picture.py
 	GDS=$< PNG=$@ $(KLAYOUT) -zz -r layout/picture.py
 
-logic: $(build)/logic/therm_tb.vvp $(build)/logic/therm_tb_gates.vvp
+# the package goes first, because the view imports it
+$(build)/logic/view_tb.vvp: rtl/therm_view_pkg.sv rtl/therm_behavioural.sv $(rtl) tests/logic/view_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVFLAGS) -s view_tb -o $@ $^
+
+logic: $(build)/logic/therm_tb.vvp $(build)/logic/therm_tb_gates.vvp $(build)/logic/view_tb.vvp
 	python3 tests/logic/run.py $^
 
 pytest:
