@@ -121,9 +121,9 @@ module view_tb;
       waited++;
     end
     check("armed", busy === 1'b0);
-    tester_window(2000.0);
+    tester_window(2500.0);
     dut.stage_delay = SLOW_STAGE_DELAY;
-    tester_window(4000.0);
+    tester_window(3000.0);
 
     finish();
   end
