@@ -57,7 +57,7 @@ module therm #(
 
 endmodule
 
-// reference, ramp and comparator: cmp rises one pulse after ramp_run and falls with it
+// reference, ramp and comparator
 module front_end_model (
   input  real  temperature,
   input  logic ramp_run,
@@ -109,7 +109,7 @@ module front_end_model (
 
 endmodule
 
-// ring a -> b -> c -> a with its phase latches and gating, frozen between gates
+// ring with its phase latches and gating
 module gro_core_model (
   input  real  stage_delay,
   input  logic ramp_run,

@@ -72,7 +72,7 @@ def test_interpolation_between_whole_degrees_stays_well_inside_a_count():
     for index in range(view_pulse.COLDEST, view_pulse.HOTTEST):
         middle = 0.5 * (view_pulse.pulse_at(index) + view_pulse.pulse_at(index + 1))
         worst = max(worst, abs(trim.temperature(middle / tm.WINDOW) - (index + 0.5)))
-    assert 0 < worst < 0.005
+    assert 0 < worst < 0.004
 
 
 def test_pulse_out_of_the_trim_range_fails():
