@@ -556,6 +556,7 @@ rtl/therm_behavioural.sv is a view of the whole macro for event-driven simulatio
 Its module therm has the pins of the Pins table, with vdd and vss as inputs, and contains the synthesisable logic (therm_digital and the modules that it instantiates, unchanged) together with behavioural models of gro_core and of the reference, ramp and comparator, whose timing is real-valued.
 It is compiled with rtl/therm_view_pkg.sv first, then the view and the four RTL files, and it runs in Icarus Verilog with ``-g2012``.
 The outputs are unknown unless vdd is 1 and vss is 0.
+Verilator 5.046 (``--binary --timing``) runs the view's testbench with the same counts, but it has no unknown state, so without a supply the outputs read 0 there and the testbench's check of them fails (one run outside ``make logic``).
 
 .. list-table:: Parameters and variables of the view
    :header-rows: 1
