@@ -39,9 +39,9 @@ module therm #(
     .phase_error(bad_phase), .overflow(saturated)
   );
 
-  front_end_model front_end (.temperature, .ramp_run, .cmp);
+  therm_front_end_model front_end (.temperature, .ramp_run, .cmp);
 
-  gro_core_model ring (
+  therm_gro_core_model ring (
     .stage_delay, .ramp_run, .cmp, .window_en, .test_mode(test_sel), .test_gate(test_window), .hold(ring_hold),
     .qa, .qb, .qc
   );
@@ -58,7 +58,7 @@ module therm #(
 endmodule
 
 // reference, ramp and comparator
-module front_end_model (
+module therm_front_end_model (
   input  real  temperature,
   input  logic ramp_run,
   output logic cmp
@@ -110,7 +110,7 @@ module front_end_model (
 endmodule
 
 // ring with its phase latches and gating
-module gro_core_model (
+module therm_gro_core_model (
   input  real  stage_delay,
   input  logic ramp_run,
   input  logic cmp,
