@@ -7,7 +7,8 @@ sys.path.insert(0, str(ROOT))
 from benches import conv_measure  # noqa: E402
 from model import therm_model as tm  # noqa: E402
 
-TRIM_FIGURES = ("ratio_trim_cold", "ratio_trim_hot", "k2")
+TRIM_FIGURES = ("ratio_trim_cold", "ratio_trim_hot", "k2", "one_point_ratio_room", "one_point_slope",
+                "one_point_curvature")
 
 
 def trim_figures(log):
@@ -34,6 +35,9 @@ def main(argv):
         trim = trim_figures((Path(argv[2]) / "command.log").read_text())
         temp = tm.read_temperature(conversion["count_sense"], conversion["count_window"],
                                    trim["ratio_trim_cold"], trim["ratio_trim_hot"], trim["k2"])
+        one_point = tm.read_temperature_one_point(conversion["count_sense"], conversion["count_window"],
+                                                  trim["one_point_ratio_room"], trim["one_point_slope"],
+                                                  trim["one_point_curvature"])
     except (conv_measure.MeasureError, tm.ModelError, OSError, ValueError) as error:
         print(f"reading: {error}", file=sys.stderr)
         return 1
@@ -41,6 +45,7 @@ def main(argv):
     print(f"count_window = {conversion['count_window']}")
     print(f"ratio = {conversion['count_sense'] / conversion['count_window']:.6f}")
     print(f"temperature_c = {temp:.2f} (typical part's trim from the model, tt)")
+    print(f"temperature_one_point_c = {one_point:.2f} (typical part's one-point trim from the model, tt)")
     return 0
 
 

@@ -17,6 +17,16 @@ TRIM_VDD = 1.8
 # tt, nominal sample, printed there as k2_fit beside its drift from this value).
 K2 = 2.80e-3
 
+# One-point trim: ln(ratio) = ln(ratio at 27 C) + slope * u + curvature * u**2, with u = T - 27 C.
+# The slope and curvature are the least-squares fit of fit_one_point to the typical corner's nominal
+# part at 1.8 V (model bench, tt, nominal sample, printed there as one_point_slope_fit and
+# one_point_curvature_fit beside their drift from these values). ONE_POINT_RATIO is the same part's
+# ratio at 27 C, which only the linear-ratio trim kept for comparison needs.
+ONE_POINT_TEMP = 27.0
+ONE_POINT_SLOPE = -7.381e-3
+ONE_POINT_CURVATURE = -4.891e-6
+ONE_POINT_RATIO = 0.5313
+
 # starting phases of the prime, in stage delays, over which the worst error is taken
 PHASES = (0.0, 0.25, 0.5, 0.75)
 
@@ -199,6 +209,131 @@ def k2_drift(k2_fit, k2=K2):
     return 100 * abs(finite(k2_fit, "k2_fit") - k2) / k2
 
 
+# one-point trim
+
+def log_ratio_at(temps, ratios, at):
+    """ln(ratio) at temperature at, quadratic through the three grid temperatures nearest to it.
+
+    A grid point at exactly at is taken as it is.
+    """
+    temps = np.asarray(temps, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if (temps.ndim != 1 or temps.shape != ratios.shape or len(temps) < 3 or len(set(temps)) != len(temps)
+            or not np.all(np.isfinite(temps)) or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0)):
+        raise ModelError("one-point trim needs three distinct temperatures or more with positive ratios")
+    if not temps.min() <= at <= temps.max():
+        raise ModelError(f"{at:g} C lies outside the grid from {temps.min():g} C to {temps.max():g} C")
+    logs = np.log(ratios)
+    exact = np.nonzero(temps == at)[0]
+    if len(exact):
+        return float(logs[exact[0]])
+    nearest = np.argsort(np.abs(temps - at), kind="stable")[:3]
+    return float(np.polyval(np.polyfit(temps[nearest], logs[nearest], 2), at))
+
+
+def curve_temperature(log_change, slope, curvature, room=ONE_POINT_TEMP):
+    """Temperature at which slope * u + curvature * u**2 equals log_change, u = T - room.
+
+    The root taken is the one that tends to log_change / slope as the curvature vanishes.
+    """
+    log_change = finite(log_change, "ln(ratio) change")
+    if not finite(slope, "slope") < 0:
+        raise ModelError(f"slope {slope!r} of ln(ratio) must be negative")
+    discriminant = slope * slope + 4 * finite(curvature, "curvature") * log_change
+    if discriminant < 0:
+        raise ModelError(f"ln(ratio) change {log_change:g} lies beyond the fixed curve's turning point")
+    return room + 2 * log_change / (slope - math.sqrt(discriminant))
+
+
+@dataclass(frozen=True)
+class OnePointTrim:
+    """Offset of ln(ratio) from one reading at ONE_POINT_TEMP, with its slope and curvature fixed."""
+
+    ratio_room: float
+    slope: float = ONE_POINT_SLOPE
+    curvature: float = ONE_POINT_CURVATURE
+
+    def temperature(self, reading):
+        if not (finite(reading, "ratio") > 0 and finite(self.ratio_room, "ratio_room") > 0):
+            raise ModelError(f"ratios {reading!r} and {self.ratio_room!r} must be positive")
+        return curve_temperature(math.log(reading / self.ratio_room), self.slope, self.curvature)
+
+
+@dataclass(frozen=True)
+class LinearOnePointTrim:
+    """Offset of the ratio itself from one reading, with the nominal part's curve fixed.
+
+    This is the trim that the one-point mode does not use. A gain on the pulse scales the ratio's
+    slope as well, and the fixed curve leaves it as (gain - 1) * (T - 27 C).
+    """
+
+    ratio_room: float
+    ratio_nominal: float = ONE_POINT_RATIO
+    slope: float = ONE_POINT_SLOPE
+    curvature: float = ONE_POINT_CURVATURE
+
+    def temperature(self, reading):
+        share = 1 + (finite(reading, "ratio") - finite(self.ratio_room, "ratio_room")) / self.ratio_nominal
+        if not (self.ratio_nominal > 0 and share > 0):
+            raise ModelError(f"ratio {reading!r} lies beyond the fixed curve")
+        return curve_temperature(math.log(share), self.slope, self.curvature)
+
+
+def one_point_trim_of(pulses, kind=OnePointTrim):
+    """One-point trim from the ideal ratios at mid supply, interpolated to ONE_POINT_TEMP."""
+    temps = sorted(temp for temp, vdd in pulses if vdd == TRIM_VDD)
+    ratios = [ideal_ratio(pulses[(temp, TRIM_VDD)]) for temp in temps]
+    return kind(math.exp(log_ratio_at(temps, ratios, ONE_POINT_TEMP)))
+
+
+def fit_one_point(temps, ratios):
+    """Least-squares slope and curvature of ln(ratio), through its value at ONE_POINT_TEMP."""
+    temps = np.asarray(temps, dtype=float)
+    offset = temps - ONE_POINT_TEMP
+    change = np.log(np.asarray(ratios, dtype=float)) - log_ratio_at(temps, ratios, ONE_POINT_TEMP)
+    basis = np.column_stack([offset, offset * offset])
+    if np.linalg.matrix_rank(basis) < 2:
+        raise ModelError("no slope and curvature to fit")
+    (slope, curvature), *_ = np.linalg.lstsq(basis, change, rcond=None)
+    return float(slope), float(curvature)
+
+
+def drift_pct(fitted, fixed):
+    """Move of a fitted constant from the fixed one, in percent of the fixed one."""
+    if not finite(fixed, "fixed constant") != 0:
+        raise ModelError("a fixed constant of zero has no drift in percent")
+    return 100 * abs(finite(fitted, "fitted constant") - fixed) / abs(fixed)
+
+
+def one_point_errors(pulses, delays, kind=OnePointTrim):
+    """Error of the counted ratio at every key after a one-point trim, worst over the prime's phase."""
+    trim = one_point_trim_of(pulses, kind)
+    return {key: worst_abs([trim.temperature(ratio(pulse, delays[key], phase)) - key[0] for phase in PHASES])
+            for key, pulse in pulses.items()}
+
+
+def one_point_figures(pulses, delays):
+    """One-point error, in ln(ratio) and on the linear ratio, and the fit of the part's own curve."""
+    temps = sorted(temp for temp, vdd in pulses if vdd == TRIM_VDD)
+    ratios = [ideal_ratio(pulses[(temp, TRIM_VDD)]) for temp in temps]
+    trim = one_point_trim_of(pulses)
+    slope_fit, curvature_fit = fit_one_point(temps, ratios)
+    refitted = OnePointTrim(trim.ratio_room, slope_fit, curvature_fit)
+    drift = worst_abs([trim.temperature(value) - refitted.temperature(value) for value in ratios])
+    return {
+        "one_point_error_c": abs(worst_abs(one_point_errors(pulses, delays).values())),
+        "one_point_linear_error_c": abs(worst_abs(one_point_errors(pulses, delays, LinearOnePointTrim).values())),
+        "one_point_ratio_room": trim.ratio_room,
+        "one_point_slope": ONE_POINT_SLOPE,
+        "one_point_curvature": ONE_POINT_CURVATURE,
+        "one_point_slope_fit": slope_fit,
+        "one_point_curvature_fit": curvature_fit,
+        "one_point_slope_drift_pct": drift_pct(slope_fit, ONE_POINT_SLOPE),
+        "one_point_curvature_drift_pct": drift_pct(curvature_fit, ONE_POINT_CURVATURE),
+        "one_point_drift_c": abs(drift),
+    }
+
+
 def worst_abs(values):
     """The value of largest magnitude, with its sign."""
     values = list(values)
@@ -332,6 +467,7 @@ def evaluate(points, delays, nominal=None):
         "k2_fit": k2_fit,
         "k2_drift_pct": k2_drift(k2_fit),
     })
+    figures.update(one_point_figures(pulses, delays))
     rows = [(temp, vdd, pulses[(temp, vdd)], ideal_ratio(pulses[(temp, vdd)]), errors[(temp, vdd)])
             for temp in temps for vdd in supplies]
     return figures, rows
@@ -342,6 +478,14 @@ def read_temperature(count_sense, count_window, ratio_cold, ratio_hot, k2=K2):
     if not (count_sense > 0 and count_window > 0):
         raise ModelError(f"counts {count_sense!r} and {count_window!r} must be positive")
     return Trim(ratio_cold, ratio_hot, k2).temperature(count_sense / count_window)
+
+
+def read_temperature_one_point(count_sense, count_window, ratio_room, slope=ONE_POINT_SLOPE,
+                               curvature=ONE_POINT_CURVATURE):
+    """Temperature that the one-point trim reads from one conversion's two counts."""
+    if not (count_sense > 0 and count_window > 0):
+        raise ModelError(f"counts {count_sense!r} and {count_window!r} must be positive")
+    return OnePointTrim(ratio_room, slope, curvature).temperature(count_sense / count_window)
 
 
 # noise
