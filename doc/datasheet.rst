@@ -217,6 +217,72 @@ At ss and ff the fit of each corner's own nominal part lies 0.87 % and 1.66 % fr
 Each of the two trim readings is the mean of 16 conversions taken 1 ms apart (see Noise).
 The model uses this calculation for the temperature_error and resolution rows.
 
+One-point trim
+--------------
+
+Where a part can be held at only one temperature, the controller can trim it at 27 C instead.
+The ratio r_27 is read at 27 C and 1.8 V as the mean of 16 conversions and stored, and temperature is formed from the natural logarithm of the ratio,
+
+.. math::
+
+   y = \ln \frac{r}{r_{27}}, \qquad T = 27 + \frac{2 y}{s - \sqrt{s^2 + 4 c y}}
+
+This is the root of y = s (T - 27) + c (T - 27)^2 that stays finite as c goes to zero.
+The ramp capacitance, the reference resistor and the mirror ratio each scale the pulse, so they shift ln(r) by a constant, which the one reading removes.
+The slope s and the curvature c are fixed for every part.
+
+.. list-table:: One-point trim constants
+   :header-rows: 1
+
+   * - Constant
+     - Value
+     - Source
+   * - s
+     - -7.381e-3 per degree
+     - least-squares fit of ln(r) through its value at 27 C, tt nominal part at 1.8 V, -20 C to 85 C
+   * - c
+     - -4.891e-6 per degree squared
+     - same fit
+
+The model bench prints the fit of the present circuits beside these constants (one_point_slope_fit and one_point_curvature_fit), with their drift in percent and the largest change of a reading that the drift makes (one_point_drift_c).
+At tt on the nominal part these are 0.006 %, 0.0003 % and 0.003 C (model bench, tt, nominal sample, the run of the error table below).
+The one-point error has no limit in the specification.
+
+The model takes the 27 C reading from its 10 C grid by a quadratic in ln(r) through 20 C, 30 C and 40 C.
+A model run at tt with 27 C added to the grid read r_27 0.0016 C away from this interpolation, against 0.012 C for a straight line between 20 C and 30 C, so the grid was left as it is.
+The error is taken as for the two-point trim, with quantization, over 1.7 V to 1.9 V and -20 C to 85 C, and the supply's effect stays untrimmed.
+
+.. list-table:: Error after the one-point trim, worst over -20 C to 85 C and 1.7 V to 1.9 V (model, model bench run by signoff sim with two mismatch samples at each corner, present circuits)
+   :header-rows: 1
+
+   * - Trim
+     - tt
+     - tt, samples 1 and 2
+     - ss
+     - ss, samples 1 and 2
+     - ff
+     - ff, samples 1 and 2
+   * - offset of ln(r), as above
+     - 0.27 C
+     - 1.66 C, 1.68 C
+     - 0.39 C
+     - 1.47 C, 1.49 C
+     - 0.53 C
+     - 1.17 C, 1.52 C
+   * - offset of r itself, same fixed curve
+     - 0.27 C
+     - 1.91 C, 4.48 C
+     - 15.7 C
+     - 18.3 C, 21.7 C
+     - 13.8 C
+     - 12.8 C, 10.9 C
+
+On the nominal parts the error is the curvature that the quadratic leaves (about 0.2 C at tt) and the slope's change between corners, 0.5 % at ss and ff.
+In the mismatch samples the fitted slope of ln(r) lies 1.7 % to 2.7 % from s, which sets the error at both ends of the range, and which block's mismatch moves it was not traced.
+The second row shows why the offset is taken in ln(r).
+An offset on r itself leaves a pulse that is g times the nominal part's with an error of about (g - 1)(T - 27), and the corners' ratios at 27 C lie 21 % above and 20 % below the typical one.
+The one-point figures are printed by the model bench as one_point_error_c and one_point_linear_error_c.
+
 Error model
 -----------
 

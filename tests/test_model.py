@@ -253,6 +253,116 @@ def test_evaluate_prints_k2_drift():
     assert len(rows) == len(TEMPS) * len(SUPPLIES)
 
 
+# one-point trim
+
+def curve_ratio(temp, gain=1.0, slope=tm.ONE_POINT_SLOPE, curvature=tm.ONE_POINT_CURVATURE):
+    offset = temp - tm.ONE_POINT_TEMP
+    return gain * tm.ONE_POINT_RATIO * math.exp(slope * offset + curvature * offset * offset)
+
+
+def curve_pulses(**shape):
+    return {(temp, vdd): curve_ratio(temp, **shape) * tm.WINDOW for temp in TEMPS for vdd in SUPPLIES}
+
+
+def fine_delays():
+    # 1 ps stages make the quantization of both counts negligible
+    return {(temp, vdd): 1e-12 for temp in TEMPS for vdd in SUPPLIES}
+
+
+def test_one_point_reads_the_fixed_curve_back():
+    # a part on the fixed curve with its own offset: the quadratic through 20, 30 and 40 C is exact
+    trim = tm.one_point_trim_of(curve_pulses(gain=0.93))
+    assert trim.ratio_room == pytest.approx(0.93 * tm.ONE_POINT_RATIO, rel=1e-12)
+    for temp in (-20.0, 0.0, 27.0, 33.3, 70.0, 85.0):
+        assert trim.temperature(curve_ratio(temp, gain=0.93)) == pytest.approx(temp, abs=1e-6)
+
+
+def test_one_point_known_answer():
+    # ln(0.5 / 0.53) = -0.05827 on a straight slope of -0.7 %/K is 8.32 K above 27 C
+    assert tm.OnePointTrim(0.53, -7e-3, 0.0).temperature(0.5) == pytest.approx(27 + math.log(0.5 / 0.53) / -7e-3)
+    assert tm.OnePointTrim(0.53, -7e-3, 0.0).temperature(0.5) == pytest.approx(35.324, abs=1e-3)
+    assert tm.read_temperature_one_point(5000, 10000, 0.53, -7e-3, 0.0) == pytest.approx(35.324, abs=1e-3)
+    # the curvature term moves the reading the way the curve bends
+    assert tm.curve_temperature(-7e-3 * 50 - 5e-6 * 2500, -7e-3, -5e-6) == pytest.approx(77.0)
+    assert tm.curve_temperature(7e-3 * 40 - 5e-6 * 1600, -7e-3, -5e-6) == pytest.approx(-13.0)
+
+
+def test_one_point_removes_a_gain_that_the_linear_trim_keeps():
+    # a pulse 10 % long (fs in the review's case) is an offset in ln(ratio), but on the ratio
+    # itself it scales the slope, which leaves (gain - 1) * (T - 27 C)
+    pulses = curve_pulses(gain=1.10)
+    ln_errors = tm.one_point_errors(pulses, fine_delays())
+    linear_errors = tm.one_point_errors(pulses, fine_delays(), tm.LinearOnePointTrim)
+    assert abs(tm.worst_abs(ln_errors.values())) < 1e-3
+
+    # the linear trim reads the temperature whose nominal ratio is 27 C's plus the part's change from 27 C
+    for gain, temp, sign in ((1.10, 85.0, 1), (1.10, -20.0, -1), (0.88, 85.0, -1)):
+        error = tm.one_point_errors(curve_pulses(gain=gain), fine_delays(), tm.LinearOnePointTrim)[(temp, 1.8)]
+        change = gain * (curve_ratio(temp) - tm.ONE_POINT_RATIO)
+        assert curve_ratio(temp + error) == pytest.approx(tm.ONE_POINT_RATIO + change, rel=1e-5)
+        assert sign * error > abs(gain - 1) * abs(temp - 27) * 0.8
+    assert linear_errors[(85.0, 1.8)] > 7.0
+
+
+def test_log_ratio_takes_the_three_nearest_points():
+    # a cubic in ln(ratio): 20, 30 and 40 C give a different value at 27 C than 10, 20 and 30 C
+    temps = np.array(TEMPS)
+    logs = 1e-6 * (temps - 5.0) ** 3
+    through = np.polyval(np.polyfit([20.0, 30.0, 40.0], 1e-6 * (np.array([20.0, 30.0, 40.0]) - 5.0) ** 3, 2), 27.0)
+    assert tm.log_ratio_at(temps, np.exp(logs), 27.0) == pytest.approx(through, abs=1e-12)
+    assert abs(through - 1e-6 * 22.0 ** 3) > 1e-6
+    assert tm.log_ratio_at(list(TEMPS) + [27.0], list(np.exp(logs)) + [0.5], 27.0) == pytest.approx(math.log(0.5))
+
+
+def test_fit_one_point_recovers_the_curve():
+    slope, curvature = -7.2e-3, -6e-6
+    ratios = [curve_ratio(temp, 1.2, slope, curvature) for temp in TEMPS]
+    assert tm.fit_one_point(TEMPS, ratios) == pytest.approx((slope, curvature), rel=1e-6)
+
+
+def test_one_point_figures_drift_and_worst():
+    figures = tm.one_point_figures(curve_pulses(), fine_delays())
+    assert figures["one_point_slope_drift_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["one_point_drift_c"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["one_point_error_c"] < 1e-3
+
+    # a slope 2 % steep reads about 2 % of the distance from 27 C beyond, most at 85 C
+    steep = tm.one_point_figures(curve_pulses(slope=1.02 * tm.ONE_POINT_SLOPE), fine_delays())
+    assert steep["one_point_slope_drift_pct"] == pytest.approx(2.0, rel=1e-4)
+    assert steep["one_point_curvature_drift_pct"] == pytest.approx(0.0, abs=1e-4)
+    hot = tm.one_point_errors(curve_pulses(slope=1.02 * tm.ONE_POINT_SLOPE), fine_delays())[(85.0, 1.8)]
+    assert curve_ratio(85.0 + hot) == pytest.approx(curve_ratio(85.0, slope=1.02 * tm.ONE_POINT_SLOPE), rel=1e-5)
+    assert steep["one_point_error_c"] == pytest.approx(abs(hot), rel=1e-3)
+    assert 1.0 < steep["one_point_error_c"] < 1.2
+    assert steep["one_point_drift_c"] == pytest.approx(steep["one_point_error_c"], rel=1e-3)
+    # a curvature twice the fixed one errs most at the cold end, where the curve bends the other way
+    bent = tm.one_point_errors(curve_pulses(curvature=2 * tm.ONE_POINT_CURVATURE), fine_delays())
+    assert abs(bent[(-20.0, 1.8)]) > abs(bent[(85.0, 1.8)]) * 0.5
+    assert bent[(-20.0, 1.8)] > 0 and bent[(85.0, 1.8)] > 0
+
+
+def test_one_point_fails_on_missing_or_garbled_input():
+    pulses = curve_pulses()
+    with pytest.raises(tm.ModelError):
+        tm.one_point_trim_of({key: value for key, value in pulses.items() if key[1] != tm.TRIM_VDD})
+    with pytest.raises(tm.ModelError):
+        tm.one_point_trim_of({key: value for key, value in pulses.items() if key[0] > 30})
+    with pytest.raises(tm.ModelError):
+        tm.log_ratio_at([20.0, 30.0, 40.0], [0.55, float("nan"), 0.51], 27.0)
+    with pytest.raises(tm.ModelError):
+        tm.log_ratio_at([20.0, 30.0, 30.0], [0.55, 0.53, 0.53], 27.0)
+    with pytest.raises(tm.ModelError):
+        tm.OnePointTrim(0.53).temperature(0.0)
+    with pytest.raises(tm.ModelError):
+        tm.OnePointTrim(0.53, 7e-3).temperature(0.5)
+    with pytest.raises(tm.ModelError):
+        tm.curve_temperature(10.0, -7e-3, -5e-6)
+    with pytest.raises(tm.ModelError):
+        tm.read_temperature_one_point(0, 10000, 0.53)
+    with pytest.raises(tm.ModelError):
+        tm.drift_pct(1e-3, 0.0)
+
+
 # sensitivity, resolution and supply
 
 def test_sensitivity_known_answer():
@@ -519,18 +629,25 @@ def test_curves_header(tmp_path):
 
 # reading of a conversion
 
+ONE_POINT_LOG = "one_point_ratio_room = 0.5313\none_point_slope = -0.007381\none_point_curvature = -4.891e-06\n"
+
+
 def test_trim_figures_known_answer():
-    log = "error_c = 0.3\nratio_trim_cold = 0.65\nratio_trim_hot = 0.38\nk2 = 0.00257\n"
-    assert reading.trim_figures(log) == {"ratio_trim_cold": 0.65, "ratio_trim_hot": 0.38, "k2": 0.00257}
+    log = "error_c = 0.3\nratio_trim_cold = 0.65\nratio_trim_hot = 0.38\nk2 = 0.00257\n" + ONE_POINT_LOG
+    assert reading.trim_figures(log) == {"ratio_trim_cold": 0.65, "ratio_trim_hot": 0.38, "k2": 0.00257,
+                                         "one_point_ratio_room": 0.5313, "one_point_slope": -0.007381,
+                                         "one_point_curvature": -4.891e-06}
 
 
 def test_trim_figures_missing_or_garbled_fails():
     with pytest.raises(tm.ModelError):
-        reading.trim_figures("ratio_trim_cold = 0.65\nk2 = 0.00257\n")
-    with pytest.raises(ValueError):
-        reading.trim_figures("ratio_trim_cold = 0.6x5\nratio_trim_hot = 0.38\nk2 = 0.00257\n")
+        reading.trim_figures("ratio_trim_cold = 0.65\nk2 = 0.00257\n" + ONE_POINT_LOG)
     with pytest.raises(tm.ModelError):
-        reading.trim_figures("ratio_trim_cold = nan\nratio_trim_hot = 0.38\nk2 = 0.00257\n")
+        reading.trim_figures("ratio_trim_cold = 0.65\nratio_trim_hot = 0.38\nk2 = 0.00257\n")
+    with pytest.raises(ValueError):
+        reading.trim_figures("ratio_trim_cold = 0.6x5\nratio_trim_hot = 0.38\nk2 = 0.00257\n" + ONE_POINT_LOG)
+    with pytest.raises(tm.ModelError):
+        reading.trim_figures("ratio_trim_cold = nan\nratio_trim_hot = 0.38\nk2 = 0.00257\n" + ONE_POINT_LOG)
 
 
 # agree bench
