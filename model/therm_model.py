@@ -20,8 +20,9 @@ K2 = 2.80e-3
 # One-point trim: ln(ratio) = ln(ratio at 27 C) + slope * u + curvature * u**2, with u = T - 27 C.
 # The slope and curvature are the least-squares fit of fit_one_point to the typical corner's nominal
 # part at 1.8 V (model bench, tt, nominal sample, printed there as one_point_slope_fit and
-# one_point_curvature_fit beside their drift from these values). ONE_POINT_RATIO is the same part's
-# ratio at 27 C, which only the linear-ratio trim kept for comparison needs.
+# one_point_curvature_fit beside their drift from these values). The run on the circuits of commit
+# d0aff3e printed -7.3814e-3 and -4.8910e-6. ONE_POINT_RATIO is the same part's ratio at 27 C
+# (0.531324), which only the linear-ratio trim kept for comparison needs.
 ONE_POINT_TEMP = 27.0
 ONE_POINT_SLOPE = -7.381e-3
 ONE_POINT_CURVATURE = -4.891e-6
