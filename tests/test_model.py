@@ -335,10 +335,15 @@ def test_one_point_figures_drift_and_worst():
     assert steep["one_point_error_c"] == pytest.approx(abs(hot), rel=1e-3)
     assert 1.0 < steep["one_point_error_c"] < 1.2
     assert steep["one_point_drift_c"] == pytest.approx(steep["one_point_error_c"], rel=1e-3)
-    # a curvature twice the fixed one errs most at the cold end, where the curve bends the other way
-    bent = tm.one_point_errors(curve_pulses(curvature=2 * tm.ONE_POINT_CURVATURE), fine_delays())
-    assert abs(bent[(-20.0, 1.8)]) > abs(bent[(85.0, 1.8)]) * 0.5
-    assert bent[(-20.0, 1.8)] > 0 and bent[(85.0, 1.8)] > 0
+    # a curvature twice the fixed one lowers ln(ratio) at both ends, so both read hot, 85 C the more
+    bent = curve_pulses(curvature=2 * tm.ONE_POINT_CURVATURE)
+    errors = tm.one_point_errors(bent, fine_delays())
+    for temp in (-20.0, 85.0):
+        expected = curve_ratio(temp, curvature=2 * tm.ONE_POINT_CURVATURE)
+        assert curve_ratio(temp + errors[(temp, 1.8)]) == pytest.approx(expected, rel=1e-5)
+    assert 1.0 < errors[(-20.0, 1.8)] < errors[(85.0, 1.8)]
+    assert tm.one_point_figures(bent, fine_delays())["one_point_error_c"] == pytest.approx(errors[(85.0, 1.8)],
+                                                                                       rel=1e-3)
 
 
 def test_one_point_fails_on_missing_or_garbled_input():
