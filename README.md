@@ -124,7 +124,7 @@ The `minutes` of each whole-circuit bench (45 for conv, power and agree, 60 for 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top netlist therm.spice |
-| rtl/ | synthesisable SystemVerilog: gro_counter, phase_decode, therm_logic, therm_digital |
+| rtl/ | synthesisable SystemVerilog (gro_counter, phase_decode, therm_logic, therm_digital), and the behavioural view of the whole IP (therm_behavioural.sv with its generated table therm_view_pkg.sv) |
 | benches/ | ngspice decks, the d_cosim wrappers, the whole-circuit measurement and the command benches (stability, model, agree, flow) |
 | model/ | the Python model of the pulse, the counts and the trim |
 | flow/ | the OpenROAD flow script with its configuration and SDC, and the logic's power analysis |
