@@ -9,10 +9,14 @@ reference start-up from a supply ramp and from seeded initial states
 
 * v0 = 0 gives the supply ramp, v0 = vdd a supply that is already up
 .param v0=0
+* dropout after the ramp: the supply falls to 0 v, stays off and comes back
+.param t_fall=1u t_off=1u t_rise=1u
+.csparam t_back={60u + t_fall + t_off}
+.csparam t_stop={60u + t_fall + t_off + t_rise + 60u}
 .param ic_vgp=0 ic_vcp=0 ic_vcn=0 ic_na=0 ic_n2=0 ic_ns=0 ic_p1=0 ic_p2=0 ic_p3=0 ic_nd0=0 ic_kk=0
 
 * supply
-vsup src 0 pwl(0 {v0} 10u {vdd})
+vsup src 0 pwl(0 {v0} 10u {vdd} 60u {vdd} {60u + t_fall} 0 {60u + t_fall + t_off} 0 {60u + t_fall + t_off + t_rise} {vdd})
 rsup src vdd 10
 
 * reference, current sensed at its supply pin and at every output
@@ -51,9 +55,9 @@ let vnom = 0
 * discharged). the rows of cases 2 to 6 were drawn once from [0, 1] by Python's random.Random(7) and typed in.
 compose draws values 1 1 0 0 0 0 1 1 1 0 0 0.324 0.151 0.651 0.072 0.536 0.366 0.058 0.507 0.037 0.434 0.070 0.091 0.425 0.827 0.124 0.223 0.627 0.948 0.577 0.397 0.976 0.047 0.858 0.290 0.144 0.118 0.308 0.816 0.181 0.582 0.639 0.372 0.548 0.063 0.060 0.206 0.680 0.428 0.314 0.586 0.453 0.300 0.794 0.699 0.244 0.574 0.525 0.875 0.729 0.288 0.980 0.118 0.418 0.757 0.152
 
-* case 0: supply ramp from 0 v, every node at 0 v
-* the settled current is the mean of the last 2 us of this 60 us run, and it is the reference for every case.
-tran 10n 60u 0 50n
+* case 0: supply ramp from 0 v, every node at 0 v, then the dropout
+* the settled current is the mean of the 2 us before the dropout, and it is the reference for every case.
+tran 10n $&t_stop 0 50n
 meas tran ifin avg i(vmeas) from=58u to=60u
 meas tran itot avg i(vcore) from=58u to=60u
 meas tran ithr avg i(vthr) from=58u to=60u
@@ -63,12 +67,25 @@ meas tran vend find v(src) at=60u
 let const.iref = ifin
 let const.vnom = vend
 let err = abs(i(vmeas) / ifin - 1)
-let const.worst1 = vecmax(time * (err gt 0.01))
-let const.worst2 = vecmax(time * (err gt 0.0005))
+let ramp = time lt 60u
+let const.worst1 = vecmax(time * (err gt 0.01) * ramp)
+let const.worst2 = vecmax(time * (err gt 0.0005) * ramp)
 let iref_ua = ifin * 1e6
 let icore_ua = (itot - ifin - ithr - iload - icmp) * 1e6
 print iref_ua icore_ua
 echo "case 0 supply ramp: $&const.worst1 $&const.worst2"
+
+* dropout, timed from the start of the supply's return as the ramp is timed from its start
+* a current still off at the end of the run reads as the whole 60 us window, and a run whose current never
+* left its final value reads negative; both fail the row.
+let back = time gt t_back
+let dropout_us = (vecmax(time * (err gt 0.01) * back) - t_back) * 1e6
+let dropout_settle_us = (vecmax(time * (err gt 0.0005) * back) - t_back) * 1e6
+if time[length(time) - 1] < t_stop - 0.1u
+  let dropout_us = 1e6
+  let dropout_settle_us = 1e6
+end
+print dropout_us dropout_settle_us
 
 * cases 1 to 6: supply already up, nodes seeded from the list above
 setplot const
