@@ -13,7 +13,7 @@ reference start-up from a supply ramp and from seeded initial states
 .param t_fall=1u t_off=1u t_rise=1u
 .csparam t_back={60u + t_fall + t_off}
 .csparam t_stop={60u + t_fall + t_off + t_rise + 60u}
-.param ic_vgp=0 ic_vcp=0 ic_vcn=0 ic_na=0 ic_n2=0 ic_ns=0 ic_p1=0 ic_p2=0 ic_p3=0 ic_nd0=0 ic_kk=0
+.param ic_vgp=0 ic_vcp=0 ic_vcn=0 ic_na=0 ic_n2=0 ic_ns=0 ic_p1=0 ic_p2=0 ic_p3=0 ic_nd0=0 ic_kk=0 ic_arm=0
 
 * supply
 vsup src 0 pwl(0 {v0} 10u {vdd} 60u {vdd} {60u + t_fall} 0 {60u + t_fall + t_off} 0 {60u + t_fall + t_off + t_rise} {vdd})
@@ -39,7 +39,7 @@ xcmp vdd 0 v_ramp thr load cmpb run_buf cmp_o cmp
 * seeded states
 .ic v(xdut.vgp)={ic_vgp} v(xdut.vcp)={ic_vcp} v(xdut.vcn)={ic_vcn} v(xdut.na)={ic_na}
 .ic v(xdut.n2)={ic_n2} v(xdut.ns)={ic_ns} v(xdut.p1)={ic_p1} v(xdut.p2)={ic_p2}
-.ic v(xdut.p3)={ic_p3} v(xdut.nd0)={ic_nd0} v(xdut.kk)={ic_kk}
+.ic v(xdut.p3)={ic_p3} v(xdut.nd0)={ic_nd0} v(xdut.kk)={ic_kk} v(xdut.arm)={ic_arm}
 
 .control
 set num_threads=1
@@ -52,8 +52,9 @@ let worst2 = 0
 let vnom = 0
 * seeded node voltages in units of vdd, node order as in the .ic lines
 * case 1 is the zero-current state (pmos gates and cascode sources at vdd, nmos gates at 0 v, kick capacitor
-* discharged). the rows of cases 2 to 6 were drawn once from [0, 1] by Python's random.Random(7) and typed in.
-compose draws values 1 1 0 0 0 0 1 1 1 0 0 0.324 0.151 0.651 0.072 0.536 0.366 0.058 0.507 0.037 0.434 0.070 0.091 0.425 0.827 0.124 0.223 0.627 0.948 0.577 0.397 0.976 0.047 0.858 0.290 0.144 0.118 0.308 0.816 0.181 0.582 0.639 0.372 0.548 0.063 0.060 0.206 0.680 0.428 0.314 0.586 0.453 0.300 0.794 0.699 0.244 0.574 0.525 0.875 0.729 0.288 0.980 0.118 0.418 0.757 0.152
+* discharged, kick arm spent). the rows of cases 2 to 6 were drawn once from [0, 1] by Python's random.Random(7)
+* and typed in; the arm column, the last of each row, was drawn after the rest from the same generator.
+compose draws values 1 1 0 0 0 0 1 1 1 0 0 1 0.324 0.151 0.651 0.072 0.536 0.366 0.058 0.507 0.037 0.434 0.070 0.489 0.091 0.425 0.827 0.124 0.223 0.627 0.948 0.577 0.397 0.976 0.047 0.039 0.858 0.290 0.144 0.118 0.308 0.816 0.181 0.582 0.639 0.372 0.548 0.668 0.063 0.060 0.206 0.680 0.428 0.314 0.586 0.453 0.300 0.794 0.699 0.765 0.244 0.574 0.525 0.875 0.729 0.288 0.980 0.118 0.418 0.757 0.152 0.573
 
 * case 0: supply ramp from 0 v, every node at 0 v, then the dropout
 * the settled current is the mean of the 2 us before the dropout, and it is the reference for every case.
@@ -93,7 +94,7 @@ let draws = draws * vnom
 foreach k 1 2 3 4 5 6
   setplot const
   alterparam v0 = $&vnom
-  let base = ($k - 1) * 11
+  let base = ($k - 1) * 12
   let x = draws[base]
   alterparam ic_vgp = $&x
   let x = draws[base + 1]
@@ -116,6 +117,8 @@ foreach k 1 2 3 4 5 6
   alterparam ic_nd0 = $&x
   let x = draws[base + 10]
   alterparam ic_kk = $&x
+  let x = draws[base + 11]
+  alterparam ic_arm = $&x
   reset
   tran 10n 60u 0 50n
   * a transient that did not start leaves the const plot current, so the next line fails and voids the run.

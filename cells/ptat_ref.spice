@@ -78,14 +78,24 @@ xms2 na vcn vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 p
 xms3 na p1 vgp vgp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * power-up kick
-* kk follows the supply ramp through the capacitor, turns the loop on early, and is cleared once vcn rises
+* kk follows the supply ramp through the capacitor, turns the loop on early, and is cleared once vcn and arm are both high
 xck kk vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* minimum switch, only has to hold kk low
-xmkd kk vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* minimum switches in series, only have to hold kk low
+* vcn can keep its charge through a supply dropout and is coupled up as the supply returns, so the clear also waits for arm
+xmkd kk vcn kd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmke kd arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * pulls vgp down during the ramp
 xmkg vgp kk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * pulls vcp down during the ramp
 xmkc vcp kk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* kick arm
+* a cascoded leg charges arm to vdd once the loop carries current, and then carries none.
+* when the supply drops, arm follows it down through the leg to within a threshold of 0 v, so every return finds the kick armed.
+xca arm vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* lvt, so that arm ends a dropout below xmke's threshold; short, so that the kick charges arm within a few tens of ns
+xmal pa vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmalc arm vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * i_ramp, five units
 xmr0 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -136,6 +146,9 @@ cw_p2 p2 vss 1f
 cw_p3 p3 vss 1f
 cw_nd0 nd0 vss 1f
 cw_kk kk vss 1f
+cw_kd kd vss 1f
+cw_arm arm vss 1f
+cw_pa pa vss 1f
 cw_pr pr vss 2f
 cw_pt pt vss 2f
 cw_pl pl vss 2f
