@@ -13,7 +13,7 @@ cell_models := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v
 # the kit's models switch in zero time, so the flops get 0.1 ns to keep them from racing down the clock tree
 gate_flags  := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 -DGATE_LEVEL
 
-.PHONY: all cosim gds flow picture logic pytest test signoff check crossings startup-samples datasheet conversion agree-temps clean
+.PHONY: all cosim gds flow picture logic pytest test signoff check crossings startup-samples startup-dropouts datasheet conversion agree-temps clean
 
 all: cosim
 
@@ -81,6 +81,22 @@ crossings: cosim gds
 	    signoff sim benches/crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# outside CI: the startup bench's dropout at each corner with off times from 1 us to 50 us and with 10 us edges,
+# and at the sf and fs crossings at -20 C and 1.7 V with 1 us and 10 us edges
+startup-dropouts: gds
+	status=0; \
+	for corner in tt ss ff; do \
+	  signoff sim signoff/therm.toml startup --corner $$corner --samples 0 --at t_off=1u,2u,5u,10u,20u,50u \
+	    --out $(build)/dropouts/off_$$corner -j 2 || status=1; \
+	  signoff sim signoff/therm.toml startup --corner $$corner --samples 0 --at t_fall=1u,10u --at t_rise=10u \
+	    --out $(build)/dropouts/edges_$$corner -j 2 || status=1; \
+	done; \
+	for corner in sf fs; do \
+	  signoff sim benches/crossings.toml startup --corner $$corner --at temp=-20 --at vdd=1.7 \
+	    --at t_fall=1u,10u --at t_rise=1u,10u --out $(build)/dropouts/$$corner -j 2 || status=1; \
+	done; \
+	exit $$status
 
 # one conversion at tt on transistors, read with the model's trim of the typical part; reading.py
 # fails if the model run printed no trim

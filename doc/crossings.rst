@@ -54,68 +54,158 @@ Results
 -------
 
 The startup and cmp figures come from the schematic, and the ring and idle figures from gro_core's extracted layout (the benches' gro_core has its layout key in benches/crossings.toml).
-The startup and cmp columns were run again with the present reference (mirror units of 0.84 um by 18 um) and the present comparator (replica-biased, stacked sense cascode, cascoded gain sinks), with ``signoff sim benches/crossings.toml BENCH --corner CROSSING`` (nominal sample, the cmp bench's own 2 ns step limit and reltol 1e-4).
+The cmp column was run again with the present comparator (replica-biased, stacked sense cascode, cascoded gain sinks), with ``signoff sim benches/crossings.toml BENCH --corner CROSSING`` (nominal sample, the cmp bench's own 2 ns step limit and reltol 1e-4).
+The startup columns come from the same command on commit ead47b4, whose reference has the kick arm, and the dropout column is the case of startup_dropout.
 The ring and idle columns come from the runs made after the latch filters of gro_core were resized (doc/failures.rst, "Latch outputs with a short low pulse"), and gro_core has not changed since.
-The limits are those of the rows that the benches feed at the sign-off corners: startup_time (at most 20 us, and the architecture's 15 us on the same clock) and startup_settle (at most 32 us), the comparator's pulse inside the 0.8 us to 6 us of conv_ratio_corners and its delay inside the architecture's 100 ns, ring_period (at least 2.0 ns) with the slowest stage delay of at most 0.9 ns (a period of at most 5.4 ns), and idle_current (at most 10 nA).
+The limits are those of the rows that the benches feed at the sign-off corners: startup_time (at most 20 us, and the architecture's 15 us on the same clock), startup_dropout (at most 20 us) and startup_settle (at most 32 us), the comparator's pulse inside the 0.8 us to 6 us of conv_ratio_corners and its delay inside the architecture's 100 ns, ring_period (at least 2.0 ns) with the slowest stage delay of at most 0.9 ns (a period of at most 5.4 ns), and idle_current (at most 10 nA).
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
 
    * - Crossing
      - Start-up (us)
+     - Dropout (us)
      - Settling (us)
      - Pulse (us)
      - Comparator delay (ns)
      - Ring period (ns)
      - Idle current (nA)
    * - ss_cold_passives_low
-     - 9.64
-     - 13.03
+     - 9.58
+     - 6.27
+     - 13.38
      - 2.377
      - 35.9
      - 4.607
      - 0.086
    * - ss_hot
-     - 10.33
-     - 15.73
+     - 10.53
+     - 6.23
+     - 16.03
      - 1.390
      - 50.2
      - 4.554
      - 0.146
    * - ff_hot_low_supply
-     - 10.98
-     - 16.93
+     - 11.18
+     - 7.68
+     - 17.13
      - 1.321
      - 46.9
      - 2.995
      - 0.475
    * - ff_cold_passives_high
-     - 13.73
-     - 19.68
+     - 13.83
+     - 9.68
+     - 19.78
      - 3.578
      - 12.2
      - 2.330
      - 0.104
    * - sf
-     - 12.33
-     - 17.33
+     - 12.23
+     - 6.53
+     - 17.28
      - 1.906
      - 34.8
      - 3.184
      - 0.112
    * - fs
-     - 13.88
-     - 19.93
+     - 13.98
+     - 6.08
+     - 20.03
      - 2.342
      - 34.6
      - 3.336
      - 0.101
 
 Every block works at every crossing, and no figure is outside its limit.
-The longest start-up, 13.9 us, comes at fs, 1.1 us inside the architecture's 15 us.
+The longest start-up, 14.0 us, comes at fs, 1.0 us inside the architecture's 15 us.
 The slowest stage delay is 0.77 ns (ss_cold_passives_low), and the shortest period is 2.33 ns (ff_cold_passives_high).
 The drawn core has no resistor or capacitor of the kit, so its figures do not move with the passives' corners: ss_cold_passives_low gives the same period as the ss corner.
 The freeze and drift benches were not run at the crossings.
+
+Start-up after a supply dropout
+-------------------------------
+
+startup_dropout holds one case in CI: the supply falls to 0 V in 1 us, stays off for 1 us and returns in 1 us.
+Other off times and edges were run once on the schematic, nominal sample, outside CI, with
+
+.. code-block:: sh
+
+   make startup-dropouts
+
+which sets the startup bench's t_off, t_fall and t_rise at the three sign-off corners, and at sf and fs at -20 C and 1.7 V through benches/crossings.toml (commit ead47b4).
+Each figure is timed from the start of the return to where the ramp current stays within 1 % of its final value.
+
+.. list-table:: Dropouts (us)
+   :header-rows: 1
+
+   * - Off time, fall, return
+     - tt
+     - ss
+     - ff
+     - sf, -20 C, 1.7 V
+     - fs, -20 C, 1.7 V
+   * - 1 us, 1 us, 1 us
+     - 7.28
+     - 8.38
+     - 8.23
+     - 6.88
+     - 9.17
+   * - 2 us, 1 us, 1 us
+     - 8.98
+     - 8.73
+     - 8.80
+     -
+     -
+   * - 5 us, 1 us, 1 us
+     - 9.53
+     - 9.42
+     - 9.21
+     -
+     -
+   * - 10 us, 1 us, 1 us
+     - 9.57
+     - 9.62
+     - 9.25
+     -
+     -
+   * - 20 us, 1 us, 1 us
+     - 9.62
+     - 9.68
+     - 9.28
+     -
+     -
+   * - 50 us, 1 us, 1 us
+     - 9.62
+     - 9.66
+     - 9.30
+     -
+     -
+   * - 1 us, 10 us, 1 us
+     -
+     -
+     -
+     - 6.87
+     - 10.53
+   * - 1 us, 1 us, 10 us
+     - 14.88
+     - 10.93
+     - 16.68
+     - 11.08
+     - 20.08
+   * - 1 us, 10 us, 10 us
+     - 14.63
+     - 10.08
+     - 18.08
+     - 12.38
+     - 29.53
+
+Every dropout with a 1 us return restarts within 10.6 us, and off times of 5 us to 50 us give 9.2 us to 9.7 us.
+With a 10 us return the figures include the 10 us ramp, as startup_time's do.
+At fs at -20 C and 1.7 V, where the kick coupled from the slower supply through 50 fF stays weak, they miss 20 us with either fall.
+That case is listed in signoff/pending (startup_dropout_fs_slow_edges) and described in doc/failures.rst.
 
 Comparator at the skewed corners
 --------------------------------

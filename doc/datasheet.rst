@@ -176,6 +176,8 @@ The reference (cells/ptat_ref.spice) is a beta multiplier in weak inversion with
 Its core runs at two units a branch, and its mirror units are 0.84 um by 18 um, because the current mismatch of a mirror at a fixed current and w/l falls as 1/l.
 Over eight mismatch samples the ramp current spreads by 2.0 % (one sigma) at tt and 2.6 % at ss, against 8.1 % and 10.4 % with 0.42 um by 6 um units (schematic, a deck of the reference and its loads run by signoff sim).
 A kick capacitor on the supply and three switched start-up devices take the loop out of its zero-current state, and none of them conducts once the loop runs.
+The kick is cleared once vcn is high and a small mirror leg has charged a node, arm, to vdd.
+arm follows the supply down whenever it falls, so a supply that drops and comes back restarts the reference as a discharged supply does, whatever charge vcn has kept.
 
 The ramp (cells/ramp.spice) is four MIM units of about 1.9 pF in all, reset by a minimum NMOS while ramp_run is low.
 The comparator's sense gate adds about 1.4 pF, which the model takes into account through the charge at the crossing.
@@ -435,16 +437,23 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
      - conv bench
    * - startup_time
      - at most 20 us, 8 samples
-     - 12.73 us
-     - 13.18 us
-     - 10.88 us
+     - 12.83 us
+     - 13.28 us
+     - 10.93 us
+     - schematic
+     - startup bench
+   * - startup_dropout
+     - at most 20 us, 8 samples
+     - 8.23 us
+     - 8.93 us
+     - 9.03 us
      - schematic
      - startup bench
    * - startup_settle
      - at most 32 us
-     - 17.68 us
-     - 17.66 us
-     - 15.13 us
+     - 17.73 us
+     - 17.83 us
+     - 15.33 us
      - schematic
      - startup bench
    * - ref_loop_gain
@@ -596,7 +605,13 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
      - flow bench
 
 The ring_period figure at each corner is the shorter period of -20 C and 85 C.
-startup_time and temperature_error give the worst of eight mismatch samples at each corner, and cmp_offset the range of the eight samples.
+startup_time, startup_dropout and temperature_error give the worst of eight mismatch samples at each corner, and cmp_offset the range of the eight samples.
+The three start-up rows come from a lone signoff sim of the startup bench on commit ead47b4, which added the kick arm.
+startup_time is a start from a discharged supply, timed from the start of a 10 us supply ramp.
+startup_dropout is a restart after the supply has fallen to 0 V in 1 us and stayed off for 1 us, timed from the start of its 1 us return.
+Both end when the ramp current stays within 1 % of its final value, and startup_settle is the time to 0.05 % of the discharged start and of states seeded with the supply up.
+After the dropout the current settles to 0.05 % within 14.5 us in every sample of the same run, inside half the 64 us hold-off, so a conversion after a dropout keeps its accuracy if the chip's power-on reset asserts rst_n while the supply is low.
+Off times of 1 us to 50 us and 10 us edges are given in doc/crossings.rst.
 The flow's slow corner is the kit's ss_n40C_1v60 Liberty with qc at 4.554 ns, the shortest ring period of the extracted core at ss.
 Its fast corner is ff_100C_1v95 with qc at 2.0 ns, and hold is also checked with the cold ff_n40C_1v95 view, which gives the fast hold figure (0.100 ns, against 0.121 ns hot).
 Each corner has a 5 % derate.

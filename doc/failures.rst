@@ -709,3 +709,26 @@ On the nominal part at ff, one more sink unit or one more bleed unit (a sixteent
 A mismatch of a few percent between the extra current's sink and its 1 : 4 source mirror is thus worth about as much as the whole sigma, and the detector's trip level sets most of the delay at 85 C.
 The means of CI's eight samples are -3.1, -0.1 and -8.0 mV at tt, ss and ff, so a common shift such as a fourth bleed unit cannot centre all three corners.
 The fix belongs with the front end that noise_reading needs (more sense current against the same mismatch, a shorter delay when hot), and the miss is listed as cmp_offset_samples in the pending list.
+
+Reference start-up after a supply dropout
+-----------------------------------------
+
+After the supply fell to 0 V in 1 us, stayed off for 1 us and returned in 1 us, the reference took 36.6 us to 44.3 us at ss to come within 1 % of its final current, against 20 us (startup bench, eight samples, timed from the start of the return, lone signoff sim of commit 69e5ef8).
+vcn is loaded only by two lvt diodes in weak inversion, so it kept about 0.47 V through the dropout, and the returning supply coupled it up to about 1.05 V.
+xmkd then cleared the kick at once, xms and xms2, which vcn switches, stayed nearly off, and vcp, coupled up to within 0.2 V of the supply, held the cascoded mirrors off.
+The startup bench had ramped the supply only from a discharged state, and had seeded its other states with the supply already up, so it never showed the case.
+
+The kick's clear now also waits for arm, a node that a cascoded lvt mirror leg charges to vdd once the loop carries current.
+arm follows a falling supply down through the same leg, to within a threshold of 0 V, so every return finds the kick armed whatever charge vcn has kept, and a dropout starts as a discharged supply does.
+The startup bench gives 6.3 us to 9.0 us in its eight samples at each corner, and off times of 1 us to 50 us take 7.3 us to 9.7 us at the nominal part (lone runs of commit ead47b4).
+
+Three other kicks were tried on the nominal part, in a scratch copy of the bench's dropout case:
+
+1. A kick held by an inverter while arm is low, with no capacitor to the supply, restarted a dropout in 8.6 us to 8.9 us, but it released the loop at low supply on a 10 us ramp, and the start from a discharged supply at ff rose from 7.5 us to 15.1 us.
+2. PMOS kick devices from vgp and vcp, gated by arm itself, left vcp above its operating point, where only the follower's 0.1 uA sink pulls its 1.3 pF down, and the start from a discharged supply took 14 us to 29 us.
+3. A leg with a regular-threshold cascode, and an lvt device that empties arm when the supply falls, kept the loop's weak conduction during a slow return from charging arm, and brought every dropout with 10 us edges to at most 17.0 us at the three corners and at sf and fs at -20 C and 1.7 V.
+   arm then charged late on the 10 us ramp from a discharged supply, and the start at ss rose to 15.2 us to 15.8 us, past the architecture's 15 us.
+
+The adopted leg still lets that weak conduction charge arm during a slow return at fs at -20 C and 1.7 V, where the kick, coupled through 50 fF, reaches only about 0.48 V.
+There a dropout with a 10 us return takes 20.1 us with a 1 us fall and 29.5 us with a 10 us fall (`make startup-dropouts`, commit ead47b4), against 25.3 us and 23.7 us before the arm was added (the same scratch deck).
+The case is listed as startup_dropout_fs_slow_edges in the pending list.

@@ -46,6 +46,7 @@ The logic is synthesised, placed and routed by the kit's stock OpenROAD flow (`m
 Rows that are not met or not built are listed in signoff/pending, which CI prints.
 doc/datasheet.rst gives the same figures for an integrator, with the datasheet's plots.
 The figures come from the CI run of commit f522331 on a clean clone (.ci/run, empty HOME, 8 cores), which ended in SIGNOFF OPEN for therm, with only the project's own row noise_reading failing and listed, and SIGNOFF PASS for gro.
+The three start-up rows come instead from a lone signoff sim of the startup bench on commit ead47b4, which added the reference's kick arm.
 
 | Row | Limit | Figure (tt / ss / ff) | Source, bench |
 |---|---|---|---|
@@ -53,8 +54,9 @@ The figures come from the CI run of commit f522331 on a clean clone (.ci/run, em
 | conv_ratio_corners | 0.2 to 1.5 | 0.5315 / 0.9001 / 0.2732 | extracted core, conv |
 | conv_count_error | at most 1 count | 1 / 0 / 1 | extracted core, conv |
 | conv_escape (own row) | at most 1 ring period | 0.22 / 0.26 / 0.45 | extracted core, conv |
-| startup_time | 20 us, eight samples | 12.73 / 13.18 / 10.88 us, worst sample | schematic, startup |
-| startup_settle (own row) | 32 us | 17.68 / 17.66 / 15.13 us | schematic, startup |
+| startup_time | 20 us, eight samples | 12.83 / 13.28 / 10.93 us, worst sample | schematic, startup |
+| startup_dropout (own row) | 20 us, eight samples | 8.23 / 8.93 / 9.03 us, worst sample | schematic, startup |
+| startup_settle (own row) | 32 us | 17.73 / 17.83 / 15.33 us | schematic, startup |
 | ref_loop_gain | at most 0.5 | 0.341 / 0.343 / 0.339 | schematic, stability |
 | cmp_phase_margin | at least 45 degrees | 67.3 / 70.6 / 58.3 | schematic, stability |
 | cmp_offset (own row) | -15 mV to 15 mV, eight samples | -6.92 to 4.51 / -3.74 to 7.08 / -12.44 to -0.16 mV | schematic, offset |
@@ -82,6 +84,10 @@ The figures come from the CI run of commit f522331 on a clean clone (.ci/run, em
 At tt the model bench also gives a sensitivity of 0.690 %/K at -20 C and 0.797 %/K at 85 C, a change of the comparator's delay of 1.17 ns over 1.7 V to 1.9 V, and the second-order constant k2 = 2.80e-3.
 The spread of i_ramp over the eight mismatch samples runs from 4.3 % below to 1.4 % above the nominal part at tt, and the reference's part of the worst error is at most 0.27 C (0.30 C at ss).
 Its noise figures are estimates from .noise: 5.0 ns of timing jitter a reading at tt, or 0.32 C.
+startup_time is a start from a discharged supply, timed from the start of a 10 us ramp.
+startup_dropout is a restart after the supply has fallen to 0 V in 1 us and stayed off for 1 us, timed from the start of its 1 us return.
+With `make startup-dropouts` on commit ead47b4 (nominal sample), off times of 1 us to 50 us take 7.3 to 9.7 us, and a 10 us return takes 10.9 / 14.9 / 16.7 us.
+Both are timed until the ramp current stays within 1 % of its final value.
 doc/crossings.rst gives the blocks at the crossings of process, temperature, supply and passives.
 
 ## Run time
@@ -102,7 +108,7 @@ These are the CPU times of its benches:
 | flow (make flow) | 1203 s | lone make flow of the present logic |
 | power | 249 s | CI of f522331, ngspice's analysis time |
 | ring | 166 s | lone signoff sim |
-| startup, eight samples at each corner | 201 s | lone signoff sim |
+| startup, eight samples at each corner | 316 s | lone signoff sim of commit ead47b4, six jobs |
 | offset, eight samples at each corner | 68 s | lone signoff sim |
 | stability | 64 s | lone signoff sim |
 | gro.toml (DRC, LVS, extraction, spread) | 60 s | lone signoff run |
@@ -110,7 +116,9 @@ These are the CPU times of its benches:
 | pytest | 11 s | lone run |
 | idle, logic | 5 s, 5 s | lone signoff sim |
 
-These add up to about 115 CPU minutes; the rest of CI's time goes to installing packages, building the co-simulation and the layout, and signoff's own checks.
+These add up to about 117 CPU minutes.
+The planted fault kick_arm_to_supply reruns the startup bench with its eight samples at each corner, 253 CPU s in a lone signoff sim of commit ead47b4 with the fault applied (two jobs).
+The rest of CI's time goes to installing packages, building the co-simulation and the layout, and signoff's own checks.
 The lone runs were made one bench at a time with two jobs on the clone of that CI run, right after it (user and system time from /usr/bin/time).
 
 The machine's speed varies from day to day by more than a factor of two.
@@ -152,4 +160,5 @@ The tests, with the whole sign-off run (the command that CI runs through .ci/run
     make check
 
 `make agree-temps` runs the agree bench at -20 C and 85 C at tt, outside CI.
+`make startup-dropouts` runs the startup bench's dropout with off times from 1 us to 50 us and with 10 us edges at each corner, and at the sf and fs crossings at -20 C and 1.7 V, outside CI.
 The datasheet's plots are made outside CI by `make datasheet`, which needs matplotlib for Python 3, runs the model bench and reads the last `make signoff`.
