@@ -708,6 +708,7 @@ The row takes the threshold less the ramp at the output edge, so the delay enter
 On the nominal part at ff, one more sink unit or one more bleed unit (a sixteenth of the extra current, or 1/8 of i_cmp) moves the offset by +6.0 mV, one more source unit by -18.4 mV, twice the extra current by -8.9 mV, and half the detector's sink current by +16.8 mV (offset bench, one run each).
 A mismatch of a few percent between the extra current's sink and its 1 : 4 source mirror is thus worth about as much as the whole sigma, and the detector's trip level sets most of the delay at 85 C.
 The means of CI's eight samples are -3.1, -0.1 and -8.0 mV at tt, ss and ff, so a common shift such as a fourth bleed unit cannot centre all three corners.
+The reference's kick arm, added later, shifts the mismatch draws of every device after it in the netlist, and the offset bench then gives -11.23 mV worst in CI's eight samples at ff and -15.50 mV to -0.35 mV in 30 samples there (mean -8.9 mV, sigma 3.8 mV, one outside the limit, lone signoff sims of commit e7151e4).
 The fix belongs with the front end that noise_reading needs (more sense current against the same mismatch, a shorter delay when hot), and the miss is listed as cmp_offset_samples in the pending list.
 
 Reference start-up after a supply dropout
