@@ -174,7 +174,7 @@ Analog blocks
 
 The reference (cells/ptat_ref.spice) is a beta multiplier in weak inversion with a pair ratio of 8, a res_high_po source resistor of about 335 kohm and cascoded PMOS mirrors of 0.1 uA units.
 Its core runs at two units a branch, and its mirror units are 0.84 um by 18 um, because the current mismatch of a mirror at a fixed current and w/l falls as 1/l.
-Over eight mismatch samples the ramp current spreads by 2.0 % (one sigma) at tt and 2.6 % at ss, against 8.1 % and 10.4 % with 0.42 um by 6 um units (schematic, a deck of the reference and its loads run by signoff sim).
+Over eight mismatch samples the ramp current spreads by 2.3 % (one sigma) at tt and 3.0 % at ss (schematic, the startup bench's settled current, lone signoff sim of commit ead47b4), against 8.1 % and 10.4 % with 0.42 um by 6 um units in an earlier deck of the reference and its loads.
 A kick capacitor on the supply and three switched start-up devices take the loop out of its zero-current state, and none of them conducts once the loop runs.
 The kick is cleared once vcn is high and a small mirror leg has charged a node, arm, to vdd.
 arm follows the supply down whenever it falls, so a supply that drops and comes back restarts the reference as a discharged supply does, whatever charge vcn has kept.
