@@ -214,8 +214,8 @@ One fixed second-order correction is then applied, with the same constant k2 for
 
 Temperatures are in degrees Celsius.
 k2 is 2.80e-3 per degree, the least-squares fit of the correction to the model's typical corner at its nominal sample.
-The model bench prints the fit of the present circuits beside it, and the project's row k2_drift holds the two within 2 % (0.16 % at tt, nominal sample, lone run of the model bench on the present circuits), so that a change of the circuits cannot leave k2 stale.
-At ss and ff the fit of each corner's own nominal part lies 0.87 % and 1.66 % from k2, which the fixed correction leaves as error.
+The model bench prints the fit of the present circuits beside it, and the project's row k2_drift holds the two within 2 % (0.15 % at tt, nominal sample, lone signoff sim of the model bench on commit d371f9d), so that a change of the circuits cannot leave k2 stale.
+At ss and ff the fit of each corner's own nominal part lies 0.86 % and 1.66 % from k2, which the fixed correction leaves as error.
 Each of the two trim readings is the mean of 16 conversions taken 1 ms apart (see Noise).
 The model uses this calculation for the temperature_error and resolution rows.
 
@@ -247,14 +247,14 @@ The slope s and the curvature c are fixed for every part.
      - same fit
 
 The model bench prints the fit of the present circuits beside these constants (one_point_slope_fit and one_point_curvature_fit), with their drift in percent and the largest change of a reading that the drift makes (one_point_drift_c).
-At tt on the nominal part these are 0.006 %, 0.0003 % and 0.003 C (model bench, tt, nominal sample, the run of the error table below).
+At tt on the nominal part these are 0.006 %, 0.011 % and 0.004 C (model bench, tt, nominal sample, the run of the error table below).
 The one-point error has no limit in the specification.
 
 The model takes the 27 C reading from its 10 C grid by a quadratic in ln(r) through 20 C, 30 C and 40 C.
 A model run at tt with 27 C added to the grid read r_27 0.0016 C away from this interpolation, against 0.012 C for a straight line between 20 C and 30 C, so the grid was left as it is.
 The error is taken as for the two-point trim, with quantization, over 1.7 V to 1.9 V and -20 C to 85 C, and the supply's effect stays untrimmed.
 
-.. list-table:: Error after the one-point trim, worst over -20 C to 85 C and 1.7 V to 1.9 V (model, model bench run by signoff sim with two mismatch samples at each corner, present circuits)
+.. list-table:: Error after the one-point trim, worst over -20 C to 85 C and 1.7 V to 1.9 V (model, model bench run by signoff sim with two mismatch samples at each corner, commit d371f9d)
    :header-rows: 1
 
    * - Trim
@@ -266,21 +266,21 @@ The error is taken as for the two-point trim, with quantization, over 1.7 V to 1
      - ff, samples 1 and 2
    * - offset of ln(r), as above
      - 0.27 C
-     - 1.66 C, 1.68 C
+     - 1.13 C, 0.88 C
      - 0.39 C
-     - 1.47 C, 1.49 C
+     - 0.93 C, 0.66 C
      - 0.53 C
-     - 1.17 C, 1.52 C
+     - 0.96 C, 0.68 C
    * - offset of r itself, same fixed curve
-     - 0.27 C
-     - 1.91 C, 4.48 C
+     - 0.28 C
+     - 2.53 C, 3.75 C
      - 15.7 C
-     - 18.3 C, 21.7 C
+     - 19.1 C, 20.6 C
      - 13.8 C
-     - 12.8 C, 10.9 C
+     - 12.3 C, 11.3 C
 
 On the nominal parts the error is the curvature that the quadratic leaves (about 0.2 C at tt) and the slope's change between corners, 0.5 % at ss and ff.
-In the mismatch samples the fitted slope of ln(r) lies 1.7 % to 2.7 % from s, which sets the error at both ends of the range, and which block's mismatch moves it was not traced.
+In the mismatch samples the fitted slope of ln(r) lies 0.1 % to 1.6 % from s, which sets the error at both ends of the range, and which block's mismatch moves it was not traced.
 The second row shows why the offset is taken in ln(r).
 An offset on r itself leaves a pulse that is g times the nominal part's with an error of about (g - 1)(T - 27), and the corners' ratios at 27 C lie 21 % above and 20 % below the typical one.
 The one-point figures are printed by the model bench as one_point_error_c and one_point_linear_error_c.

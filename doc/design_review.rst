@@ -206,7 +206,7 @@ The last column names the test or run that guards the fix, or says that its part
      - A one-point trim on the linear ratio turns the pulse's process gain into 7 C to 12 C at the range ends.
      - serious
      - The one-point trim sets the offset of ln(ratio) at 27 C, with slope and curvature fixed from the typical nominal part.
-     - Model bench (two mismatch samples a corner, lone signoff sim runs) and tests/test_model.py. After a one-point trim the worst error over -20 C to 85 C and 1.7 V to 1.9 V is 0.27, 0.39 and 0.53 C on the nominal parts at tt, ss and ff and 1.2 C to 1.7 C with mismatch, because the slope in the mismatch samples lies 1.7 % to 2.7 % from the typical one. The same trim on the linear ratio gives 11 C to 22 C at ss and ff.
+     - Model bench (two mismatch samples a corner, lone signoff sim of commit d371f9d) and tests/test_model.py. After a one-point trim the worst error over -20 C to 85 C and 1.7 V to 1.9 V is 0.27, 0.39 and 0.53 C on the nominal parts at tt, ss and ff and 0.66 C to 1.13 C with mismatch, because the slope in the mismatch samples lies 0.1 % to 1.6 % from the typical one. The same trim on the linear ratio gives 11 C to 21 C at ss and ff.
    * - R37
      - Two arm cycles could not meet the snapshot rule.
      - moderate
