@@ -55,7 +55,7 @@ Results
 
 The startup and cmp figures come from the schematic, and the ring and idle figures from gro_core's extracted layout (the benches' gro_core has its layout key in benches/crossings.toml).
 The cmp column was run again with the present comparator (replica-biased, stacked sense cascode, cascoded gain sinks), with ``signoff sim benches/crossings.toml BENCH --corner CROSSING`` (nominal sample, the cmp bench's own 2 ns step limit and reltol 1e-4).
-The startup columns come from the same command on commit ead47b4, whose reference has the kick arm, and the dropout column is the case of startup_dropout.
+The startup columns come from the same command on commit dd1485b, whose reference has the kick arm, and the dropout column is the case of startup_dropout.
 The ring and idle columns come from the runs made after the latch filters of gro_core were resized (doc/failures.rst, "Latch outputs with a short low pulse"), and gro_core has not changed since.
 The limits are those of the rows that the benches feed at the sign-off corners: startup_time (at most 20 us, and the architecture's 15 us on the same clock), startup_dropout (at most 20 us) and startup_settle (at most 32 us), the comparator's pulse inside the 0.8 us to 6 us of conv_ratio_corners and its delay inside the architecture's 100 ns, ring_period (at least 2.0 ns) with the slowest stage delay of at most 0.9 ns (a period of at most 5.4 ns), and idle_current (at most 10 nA).
 
@@ -72,7 +72,7 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - Idle current (nA)
    * - ss_cold_passives_low
      - 9.58
-     - 6.27
+     - 5.02
      - 13.38
      - 2.377
      - 35.9
@@ -80,7 +80,7 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - 0.086
    * - ss_hot
      - 10.53
-     - 6.23
+     - 6.13
      - 16.03
      - 1.390
      - 50.2
@@ -88,7 +88,7 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - 0.146
    * - ff_hot_low_supply
      - 11.18
-     - 7.68
+     - 7.73
      - 17.13
      - 1.321
      - 46.9
@@ -96,7 +96,7 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - 0.475
    * - ff_cold_passives_high
      - 13.83
-     - 9.68
+     - 9.63
      - 19.78
      - 3.578
      - 12.2
@@ -104,7 +104,7 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - 0.104
    * - sf
      - 12.23
-     - 6.53
+     - 6.48
      - 17.28
      - 1.906
      - 34.8
@@ -112,7 +112,7 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - 0.112
    * - fs
      - 13.98
-     - 6.08
+     - 5.98
      - 20.03
      - 2.342
      - 34.6
@@ -135,7 +135,7 @@ Other off times and edges were run once on the schematic, nominal sample, outsid
 
    make startup-dropouts
 
-which sets the startup bench's t_off, t_fall and t_rise at the three sign-off corners, and at sf and fs at -20 C and 1.7 V through benches/crossings.toml (commit ead47b4).
+which sets the startup bench's t_off, t_fall and t_rise at the three sign-off corners, and at sf and fs at -20 C and 1.7 V through benches/crossings.toml (commit dd1485b).
 Each figure is timed from the start of the return to where the ramp current stays within 1 % of its final value.
 
 .. list-table:: Dropouts (us)
@@ -150,25 +150,25 @@ Each figure is timed from the start of the return to where the ramp current stay
    * - 1 us, 1 us, 1 us
      - 7.28
      - 8.38
-     - 8.23
+     - 8.28
      - 6.88
-     - 9.17
+     - 9.16
    * - 2 us, 1 us, 1 us
      - 8.98
-     - 8.73
+     - 8.68
      - 8.80
      -
      -
    * - 5 us, 1 us, 1 us
-     - 9.53
-     - 9.42
+     - 9.49
+     - 9.41
      - 9.21
      -
      -
    * - 10 us, 1 us, 1 us
      - 9.57
-     - 9.62
-     - 9.25
+     - 9.61
+     - 9.26
      -
      -
    * - 20 us, 1 us, 1 us
@@ -179,7 +179,7 @@ Each figure is timed from the start of the return to where the ramp current stay
      -
    * - 50 us, 1 us, 1 us
      - 9.62
-     - 9.66
+     - 9.67
      - 9.30
      -
      -
@@ -187,19 +187,19 @@ Each figure is timed from the start of the return to where the ramp current stay
      -
      -
      -
-     - 6.87
+     - 6.81
      - 10.53
    * - 1 us, 1 us, 10 us
      - 14.88
-     - 10.93
+     - 11.03
      - 16.68
-     - 11.08
-     - 20.08
+     - 11.18
+     - 20.13
    * - 1 us, 10 us, 10 us
      - 14.63
-     - 10.08
+     - 9.36
      - 18.08
-     - 12.38
+     - 12.63
      - 29.53
 
 Every dropout with a 1 us return restarts within 10.6 us, and off times of 5 us to 50 us give 9.2 us to 9.7 us.

@@ -708,7 +708,7 @@ The row takes the threshold less the ramp at the output edge, so the delay enter
 On the nominal part at ff, one more sink unit or one more bleed unit (a sixteenth of the extra current, or 1/8 of i_cmp) moves the offset by +6.0 mV, one more source unit by -18.4 mV, twice the extra current by -8.9 mV, and half the detector's sink current by +16.8 mV (offset bench, one run each).
 A mismatch of a few percent between the extra current's sink and its 1 : 4 source mirror is thus worth about as much as the whole sigma, and the detector's trip level sets most of the delay at 85 C.
 The means of CI's eight samples are -3.1, -0.1 and -8.0 mV at tt, ss and ff, so a common shift such as a fourth bleed unit cannot centre all three corners.
-The reference's kick arm, added later, shifts the mismatch draws of every device after it in the netlist, and the offset bench then gives -11.23 mV worst in CI's eight samples at ff and -15.50 mV to -0.35 mV in 30 samples there (mean -8.9 mV, sigma 3.8 mV, one outside the limit, lone signoff sims of commit e7151e4).
+The reference's kick arm, added later, shifts the mismatch draws of every device after it in the netlist, and the offset bench then gives -10.97 mV worst in CI's eight samples at ff and -21.08 mV to -5.32 mV in 30 samples there (mean -10.2 mV, sigma 4.0 mV, three outside the limit, lone signoff sims of commit dd1485b).
 The fix belongs with the front end that noise_reading needs (more sense current against the same mismatch, a shorter delay when hot), and the miss is listed as cmp_offset_samples in the pending list.
 
 Reference start-up after a supply dropout
@@ -721,7 +721,12 @@ The startup bench had ramped the supply only from a discharged state, and had se
 
 The kick's clear now also waits for arm, a node that a cascoded lvt mirror leg charges to vdd once the loop carries current.
 arm follows a falling supply down through the same leg, to within a threshold of 0 V, so every return finds the kick armed whatever charge vcn has kept, and a dropout starts as a discharged supply does.
-The startup bench gives 6.3 us to 9.0 us in its eight samples at each corner, and off times of 1 us to 50 us take 7.3 us to 9.7 us at the nominal part (lone runs of commit ead47b4).
+The startup bench gives 6.9 us to 9.5 us in its eight samples at each corner (lone signoff sim of commit dd1485b).
+
+The first version of the arm had no dc path but the leg, so arm floated whenever a trial solution held the loop off.
+In the CI run of commit d88aa64 the model bench's operating point of ss sample 6 then needed true gmin stepping after dynamic gmin stepping had failed, and the bench counts such a warning as a failed run.
+The model bench's operating points at its 36 points of temperature and supply failed that way in 2 of 93 parts (30 mismatch samples and the nominal part at tt, ss and ff, in a scratch deck of the same netlist), against none with the reference before the arm.
+An off PMOS from vdd to arm, whose leakage holds arm at vdd while the loop is off, brings that to none of 93, and moves the dropouts with 1 us edges by at most 0.05 us at the nominal part (the same scratch deck).
 
 Three other kicks were tried on the nominal part, in a scratch copy of the bench's dropout case:
 
@@ -731,5 +736,13 @@ Three other kicks were tried on the nominal part, in a scratch copy of the bench
    arm then charged late on the 10 us ramp from a discharged supply, and the start at ss rose to 15.2 us to 15.8 us, past the architecture's 15 us.
 
 The adopted leg still lets that weak conduction charge arm during a slow return at fs at -20 C and 1.7 V, where the kick, coupled through 50 fF, reaches only about 0.48 V.
-There a dropout with a 10 us return takes 20.1 us with a 1 us fall and 29.5 us with a 10 us fall (`make startup-dropouts`, commit ead47b4), against 25.3 us and 23.7 us before the arm was added (the same scratch deck).
+There a dropout with a 10 us return takes 20.1 us with a 1 us fall and 29.5 us with a 10 us fall (`make startup-dropouts`, commit dd1485b), against 25.3 us and 23.7 us before the arm was added (the same scratch deck).
 The case is listed as startup_dropout_fs_slow_edges in the pending list.
+
+Comparator's idle i_load node in one start-up sample
+----------------------------------------------------
+
+In one of the 30 samples at ss of ``make startup-samples`` (sample 30, lone run of commit dd1485b) the start from a discharged supply takes 16.77 us, against the architecture's 15 us, although the reference is within 1 % at 12.1 us.
+With run low, the comparator's i_load node rises from 0.3 V at 12 us to 1.64 V at 15 us, past the compliance of ptat_ref's i_load mirror, so the mirror's drain pl follows it up and couples into vgp and vcp, and i_ramp falls 1 % below its final value until 16.8 us (the sample's deck rerun with those nodes saved).
+The other 29 samples take 10.08 us to 13.28 us, and why the node moves in that draw was not traced.
+It is listed as startup_time_samples in the pending list.
