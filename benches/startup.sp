@@ -6,6 +6,9 @@ reference start-up from a supply ramp and from seeded initial states
 
 * trapezoidal integration keeps a false capacitor current after an .ic start, which shows up in i(vmeas)
 .option method=gear
+* the kick acts within tens of ns, and the default truncation-error control steps across it at ff; with these
+* settings both start-ups come within 0.2 us of a run with a 1 ns step limit at every corner
+.option trtol=1 reltol=1e-4
 
 * v0 = 0 gives the supply ramp, v0 = vdd a supply that is already up
 .param v0=0
