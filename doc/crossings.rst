@@ -55,7 +55,7 @@ Results
 
 The startup and cmp figures come from the schematic, and the ring and idle figures from gro_core's extracted layout (the benches' gro_core has its layout key in benches/crossings.toml).
 The cmp column was run again with the present comparator (replica-biased, stacked sense cascode, cascoded gain sinks), with ``signoff sim benches/crossings.toml BENCH --corner CROSSING`` (nominal sample, the cmp bench's own 2 ns step limit and reltol 1e-4).
-The startup columns come from the same command on commit dd1485b, whose reference has the kick arm, and the dropout column is the case of startup_dropout.
+The startup columns come from the same command on commit 6f2d9ed, whose reference has the kick arm, and the dropout column is the case of startup_dropout.
 The ring and idle columns come from the runs made after the latch filters of gro_core were resized (doc/failures.rst, "Latch outputs with a short low pulse"), and gro_core has not changed since.
 The limits are those of the rows that the benches feed at the sign-off corners: startup_time (at most 20 us, and the architecture's 15 us on the same clock), startup_dropout (at most 20 us) and startup_settle (at most 32 us), the comparator's pulse inside the 0.8 us to 6 us of conv_ratio_corners and its delay inside the architecture's 100 ns, ring_period (at least 2.0 ns) with the slowest stage delay of at most 0.9 ns (a period of at most 5.4 ns), and idle_current (at most 10 nA).
 
@@ -71,56 +71,56 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - Ring period (ns)
      - Idle current (nA)
    * - ss_cold_passives_low
-     - 9.58
-     - 5.02
-     - 13.38
+     - 10.12
+     - 7.04
+     - 14.50
      - 2.377
      - 35.9
      - 4.607
      - 0.086
    * - ss_hot
-     - 10.53
-     - 6.13
-     - 16.03
+     - 10.88
+     - 8.06
+     - 16.33
      - 1.390
      - 50.2
      - 4.554
      - 0.146
    * - ff_hot_low_supply
-     - 11.18
-     - 7.73
-     - 17.13
+     - 11.45
+     - 7.97
+     - 17.40
      - 1.321
      - 46.9
      - 2.995
      - 0.475
    * - ff_cold_passives_high
-     - 13.83
-     - 9.63
-     - 19.78
+     - 13.88
+     - 10.11
+     - 19.83
      - 3.578
      - 12.2
      - 2.330
      - 0.104
    * - sf
-     - 12.23
-     - 6.48
-     - 17.28
+     - 12.07
+     - 7.72
+     - 17.15
      - 1.906
      - 34.8
      - 3.184
      - 0.112
    * - fs
-     - 13.98
-     - 5.98
-     - 20.03
+     - 14.11
+     - 9.22
+     - 20.16
      - 2.342
      - 34.6
      - 3.336
      - 0.101
 
 Every block works at every crossing, and no figure is outside its limit.
-The longest start-up, 14.0 us, comes at fs, 1.0 us inside the architecture's 15 us.
+The longest start-up, 14.1 us, comes at fs, 0.9 us inside the architecture's 15 us.
 The slowest stage delay is 0.77 ns (ss_cold_passives_low), and the shortest period is 2.33 ns (ff_cold_passives_high).
 The drawn core has no resistor or capacitor of the kit, so its figures do not move with the passives' corners: ss_cold_passives_low gives the same period as the ss corner.
 The freeze and drift benches were not run at the crossings.
@@ -135,7 +135,7 @@ Other off times and edges were run once on the schematic, nominal sample, outsid
 
    make startup-dropouts
 
-which sets the startup bench's t_off, t_fall and t_rise at the three sign-off corners, and at sf and fs at -20 C and 1.7 V through benches/crossings.toml (commit dd1485b).
+which sets the startup bench's t_off, t_fall and t_rise at the three sign-off corners, and at sf and fs at -20 C and 1.7 V through benches/crossings.toml (commit 6f2d9ed).
 Each figure is timed from the start of the return to where the ramp current stays within 1 % of its final value.
 
 .. list-table:: Dropouts (us)
@@ -148,61 +148,61 @@ Each figure is timed from the start of the return to where the ramp current stay
      - sf, -20 C, 1.7 V
      - fs, -20 C, 1.7 V
    * - 1 us, 1 us, 1 us
-     - 7.28
-     - 8.38
-     - 8.28
-     - 6.88
-     - 9.16
-   * - 2 us, 1 us, 1 us
+     - 8.57
      - 8.98
-     - 8.68
-     - 8.80
+     - 4.53
+     - 7.74
+     - 10.05
+   * - 2 us, 1 us, 1 us
+     - 9.30
+     - 9.24
+     - 9.08
      -
      -
    * - 5 us, 1 us, 1 us
-     - 9.49
-     - 9.41
-     - 9.21
+     - 9.61
+     - 9.60
+     - 9.36
      -
      -
    * - 10 us, 1 us, 1 us
-     - 9.57
-     - 9.61
-     - 9.26
+     - 9.66
+     - 9.65
+     - 9.35
      -
      -
    * - 20 us, 1 us, 1 us
-     - 9.62
-     - 9.68
-     - 9.28
+     - 9.67
+     - 9.71
+     - 9.37
      -
      -
    * - 50 us, 1 us, 1 us
-     - 9.62
-     - 9.67
-     - 9.30
+     - 9.68
+     - 9.69
+     - 9.35
      -
      -
    * - 1 us, 10 us, 1 us
      -
      -
      -
-     - 6.81
-     - 10.53
+     - 7.94
+     - 10.61
    * - 1 us, 1 us, 10 us
-     - 14.88
-     - 11.03
-     - 16.68
-     - 11.18
-     - 20.13
+     - 14.76
+     - 9.63
+     - 16.70
+     - 10.92
+     - 20.04
    * - 1 us, 10 us, 10 us
-     - 14.63
-     - 9.36
-     - 18.08
-     - 12.63
-     - 29.53
+     - 14.48
+     - 11.07
+     - 18.09
+     - 12.39
+     - 29.55
 
-Every dropout with a 1 us return restarts within 10.6 us, and off times of 5 us to 50 us give 9.2 us to 9.7 us.
+Every dropout with a 1 us return restarts within 10.7 us, and off times of 5 us to 50 us give 9.3 us to 9.7 us.
 With a 10 us return the figures include the 10 us ramp, as startup_time's do.
 At fs at -20 C and 1.7 V, where the kick coupled from the slower supply through 50 fF stays weak, they miss 20 us with either fall.
 That case is listed in signoff/pending (startup_dropout_fs_slow_edges) and described in doc/failures.rst.

@@ -437,23 +437,23 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
      - conv bench
    * - startup_time
      - at most 20 us, 8 samples
-     - 12.83 us
-     - 13.28 us
-     - 10.93 us
+     - 12.92 us
+     - 13.43 us
+     - 11.16 us
      - schematic
      - startup bench
    * - startup_dropout
      - at most 20 us, 8 samples
-     - 8.12 us
-     - 8.92 us
-     - 9.48 us
+     - 8.95 us
+     - 9.35 us
+     - 7.14 us
      - schematic
      - startup bench
    * - startup_settle
      - at most 32 us
-     - 17.73 us
      - 17.83 us
-     - 15.33 us
+     - 18.04 us
+     - 15.75 us
      - schematic
      - startup bench
    * - ref_loop_gain
@@ -606,7 +606,7 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
 
 The ring_period figure at each corner is the shorter period of -20 C and 85 C.
 startup_time, startup_dropout and temperature_error give the worst of eight mismatch samples at each corner, and cmp_offset the range of the eight samples.
-The three start-up rows come from a lone signoff sim of the startup bench on commit dd1485b, whose reference has the kick arm.
+The three start-up rows come from a lone signoff sim of the startup bench on commit 6f2d9ed, whose reference has the kick arm.
 startup_time is a start from a discharged supply, timed from the start of a 10 us supply ramp.
 startup_dropout is a restart after the supply has fallen to 0 V in 1 us and stayed off for 1 us, timed from the start of its 1 us return.
 Both end when the ramp current stays within 1 % of its final value, and startup_settle is the time to 0.05 % of the discharged start and of states seeded with the supply up.

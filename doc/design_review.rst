@@ -146,7 +146,7 @@ The last column names the test or run that guards the fix, or says that its part
      - startup_time held only in CI's own eight draws at ss (19.74 us against 20 us), and other draws exceeded 20 us.
      - serious
      - Start-up within 15 us on the row's clock (5 us after the supply reaches its final value) in every sample. The old booster loop swung i_load between 0.09 V and 1.44 V while the supply came up at ss, beyond the reference's output compliance, and moved i_ramp by 1.2 % until 17 us. The comparator without that loop and a reference core at two units a branch bring the ramp case inside the budget.
-     - Startup bench, row startup_time with eight samples at every corner (worst 12.83 us, 13.28 us and 10.93 us at tt, ss and ff, lone signoff sim of commit dd1485b). ``make startup-samples`` runs 30 samples at ss: 29 take 10.08 us to 13.28 us, and one takes 16.77 us, past 15 us (lone run of commit dd1485b, pending as startup_time_samples). From seeded states with the supply already up the current settles within 1 % in 10 us or less at ss.
+     - Startup bench, row startup_time with eight samples at every corner (worst 12.92 us, 13.43 us and 11.16 us at tt, ss and ff, lone signoff sim of commit 6f2d9ed). ``make startup-samples`` runs 30 samples at ss: 10.47 us to 13.43 us, all within 15 us (lone run of commit 6f2d9ed). From seeded states with the supply already up the current settles within 1 % in 10 us or less at ss.
    * - R25
      - A start in the cycle of done, and in the two cycles after test_mode fell, was lost.
      - serious

@@ -721,7 +721,7 @@ The startup bench had ramped the supply only from a discharged state, and had se
 
 The kick's clear now also waits for arm, a node that a cascoded lvt mirror leg charges to vdd once the loop carries current.
 arm follows a falling supply down through the same leg, to within a threshold of 0 V, so every return finds the kick armed whatever charge vcn has kept, and a dropout starts as a discharged supply does.
-The startup bench gives 6.9 us to 9.5 us in its eight samples at each corner (lone signoff sim of commit dd1485b).
+The startup bench gives 3.0 us to 9.4 us in its eight samples at each corner (lone signoff sim of commit 6f2d9ed, at the step control given below).
 
 The first version of the arm had no dc path but the leg, so arm floated whenever a trial solution held the loop off.
 In the CI run of commit d88aa64 the model bench's operating point of ss sample 6 then needed true gmin stepping after dynamic gmin stepping had failed, and the bench counts such a warning as a failed run.
@@ -735,14 +735,15 @@ Three other kicks were tried on the nominal part, in a scratch copy of the bench
 3. A leg with a regular-threshold cascode, and an lvt device that empties arm when the supply falls, kept the loop's weak conduction during a slow return from charging arm, and brought every dropout with 10 us edges to at most 17.0 us at the three corners and at sf and fs at -20 C and 1.7 V.
    arm then charged late on the 10 us ramp from a discharged supply, and the start at ss rose to 15.2 us to 15.8 us, past the architecture's 15 us.
 
-The adopted leg still lets that weak conduction charge arm during a slow return at fs at -20 C and 1.7 V, where the kick, coupled through 50 fF, reaches only about 0.48 V.
-There a dropout with a 10 us return takes 20.1 us with a 1 us fall and 29.5 us with a 10 us fall (`make startup-dropouts`, commit dd1485b), against 25.3 us and 23.7 us before the arm was added (the same scratch deck).
+The adopted leg still lets that weak conduction charge arm during a slow return at fs at -20 C and 1.7 V, where the kick, coupled through 50 fF, reaches only about 0.6 V.
+There a dropout with a 10 us return takes 20.04 us with a 1 us fall and 29.5 us with a 10 us fall (`make startup-dropouts`, commit 6f2d9ed), against 25.3 us and 23.7 us before the arm was added (the same scratch deck).
 The case is listed as startup_dropout_fs_slow_edges in the pending list.
 
-Comparator's idle i_load node in one start-up sample
-----------------------------------------------------
+Start-up bench's step control
+-----------------------------
 
-In one of the 30 samples at ss of ``make startup-samples`` (sample 30, lone run of commit dd1485b) the start from a discharged supply takes 16.77 us, against the architecture's 15 us, although the reference is within 1 % at 12.1 us.
-With run low, the comparator's i_load node rises from 0.3 V at 12 us to 1.64 V at 15 us, past the compliance of ptat_ref's i_load mirror, so the mirror's drain pl follows it up and couples into vgp and vcp, and i_ramp falls 1 % below its final value until 16.8 us (the sample's deck rerun with those nodes saved).
-The other 29 samples take 10.08 us to 13.28 us, and why the node moves in that draw was not traced.
-It is listed as startup_time_samples in the pending list.
+The startup bench stepped with a 50 ns limit and ngspice's default truncation-error control, which steps across the kick at ff.
+Against the same deck with a 1 ns step limit, on the nominal part of commit dd1485b, it read the start from a discharged supply at ff as 7.29 us against 10.44 us, and the dropout at ff as 8.28 us against 4.69 us, where the current came back from below instead of from above (lone signoff sims).
+At that setting one of the 30 samples at ss of ``make startup-samples`` also read 16.77 us, with the comparator's i_load node rising out of the i_load mirror's compliance after the reference had settled, and it reads 12.39 us now.
+The bench now sets trtol 1 and reltol 1e-4 at the same step limit, and every start-up figure of the nominal part comes within 0.16 us of the 1 ns run at tt, ss and ff.
+The figures of the kicks tried above, and the figures before the arm, were taken at the former setting.
