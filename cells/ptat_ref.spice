@@ -90,14 +90,13 @@ xmkg vgp kk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.
 xmkc vcp kk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * kick arm
-* a cascoded leg charges arm to vdd once the loop carries current, and then carries none.
+* a mirror leg charges arm to vdd once the loop carries current, and then carries none.
 * when the supply drops, arm follows it down through the leg to within a threshold of 0 v, so every return finds the kick armed.
 xca arm vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * held off; its leakage gives arm a dc path while the loop is off, without which the operating point can fail
 xmah arm vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* lvt, so that a dropout leaves arm below xmke's threshold, and short, for a fast charge once the kick pulls vgp and vcp down
-xmal pa vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmalc arm vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* lvt, so that a dropout leaves arm below xmke's threshold, and short, for a fast charge once the kick pulls vgp down
+xmal arm vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * i_ramp, five units
 xmr0 pr vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -150,7 +149,6 @@ cw_nd0 nd0 vss 1f
 cw_kk kk vss 1f
 cw_kd kd vss 1f
 cw_arm arm vss 1f
-cw_pa pa vss 1f
 cw_pr pr vss 2f
 cw_pt pt vss 2f
 cw_pl pl vss 2f
