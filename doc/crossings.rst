@@ -55,7 +55,7 @@ Results
 
 The startup and cmp figures come from the schematic, and the ring and idle figures from gro_core's extracted layout (the benches' gro_core has its layout key in benches/crossings.toml).
 The cmp column was run again with the present comparator (replica-biased, stacked sense cascode, cascoded gain sinks), with ``signoff sim benches/crossings.toml BENCH --corner CROSSING`` (nominal sample, the cmp bench's own 2 ns step limit and reltol 1e-4).
-The startup columns come from the same command on commit 6f2d9ed, whose reference has the kick arm, and the dropout column is the case of startup_dropout.
+The startup columns come from the same command on commit 2a4160b, whose reference has the kick arm, and the dropout column is the case of startup_dropout.
 The ring and idle columns come from the runs made after the latch filters of gro_core were resized (doc/failures.rst, "Latch outputs with a short low pulse"), and gro_core has not changed since.
 The limits are those of the rows that the benches feed at the sign-off corners: startup_time (at most 20 us, and the architecture's 15 us on the same clock), startup_dropout (at most 20 us) and startup_settle (at most 32 us), the comparator's pulse inside the 0.8 us to 6 us of conv_ratio_corners and its delay inside the architecture's 100 ns, ring_period (at least 2.0 ns) with the slowest stage delay of at most 0.9 ns (a period of at most 5.4 ns), and idle_current (at most 10 nA).
 
@@ -72,7 +72,7 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - Idle current (nA)
    * - ss_cold_passives_low
      - 10.12
-     - 7.04
+     - 6.98
      - 14.50
      - 2.377
      - 35.9
@@ -80,23 +80,23 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - 0.086
    * - ss_hot
      - 10.88
-     - 8.06
+     - 8.00
      - 16.33
      - 1.390
      - 50.2
      - 4.554
      - 0.146
    * - ff_hot_low_supply
-     - 11.45
-     - 7.97
-     - 17.40
+     - 11.46
+     - 6.84
+     - 17.41
      - 1.321
      - 46.9
      - 2.995
      - 0.475
    * - ff_cold_passives_high
      - 13.88
-     - 10.11
+     - 10.09
      - 19.83
      - 3.578
      - 12.2
@@ -104,7 +104,7 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - 0.104
    * - sf
      - 12.07
-     - 7.72
+     - 7.69
      - 17.15
      - 1.906
      - 34.8
@@ -112,7 +112,7 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
      - 0.112
    * - fs
      - 14.11
-     - 9.22
+     - 8.54
      - 20.16
      - 2.342
      - 34.6
@@ -135,7 +135,7 @@ Other off times and edges were run once on the schematic, nominal sample, outsid
 
    make startup-dropouts
 
-which sets the startup bench's t_off, t_fall and t_rise at the three sign-off corners, and at sf and fs at -20 C and 1.7 V through benches/crossings.toml (commit 6f2d9ed).
+which sets the startup bench's t_off, t_fall and t_rise at the three sign-off corners, and at sf and fs at -20 C and 1.7 V through benches/crossings.toml (commit 2a4160b).
 Each figure is timed from the start of the return to where the ramp current stays within 1 % of its final value.
 
 .. list-table:: Dropouts (us)
@@ -148,59 +148,59 @@ Each figure is timed from the start of the return to where the ramp current stay
      - sf, -20 C, 1.7 V
      - fs, -20 C, 1.7 V
    * - 1 us, 1 us, 1 us
-     - 8.57
-     - 8.98
-     - 4.53
-     - 7.74
-     - 10.05
+     - 8.52
+     - 8.95
+     - 5.54
+     - 7.72
+     - 9.95
    * - 2 us, 1 us, 1 us
      - 9.30
      - 9.24
-     - 9.08
+     - 9.10
      -
      -
    * - 5 us, 1 us, 1 us
-     - 9.61
-     - 9.60
-     - 9.36
+     - 9.63
+     - 9.58
+     - 9.35
      -
      -
    * - 10 us, 1 us, 1 us
      - 9.66
      - 9.65
-     - 9.35
+     - 9.38
      -
      -
    * - 20 us, 1 us, 1 us
-     - 9.67
-     - 9.71
-     - 9.37
+     - 9.68
+     - 9.70
+     - 9.35
      -
      -
    * - 50 us, 1 us, 1 us
-     - 9.68
      - 9.69
-     - 9.35
+     - 9.72
+     - 9.37
      -
      -
    * - 1 us, 10 us, 1 us
      -
      -
      -
-     - 7.94
-     - 10.61
+     - 7.91
+     - 10.63
    * - 1 us, 1 us, 10 us
-     - 14.76
-     - 9.63
+     - 17.98
+     - 12.74
      - 16.70
-     - 10.92
-     - 20.04
+     - 11.78
+     - 21.30
    * - 1 us, 10 us, 10 us
-     - 14.48
-     - 11.07
-     - 18.09
-     - 12.39
-     - 29.55
+     - 14.83
+     - 10.10
+     - 18.05
+     - 12.13
+     - 29.33
 
 Every dropout with a 1 us return restarts within 10.7 us, and off times of 5 us to 50 us give 9.3 us to 9.7 us.
 With a 10 us return the figures include the 10 us ramp, as startup_time's do.

@@ -174,7 +174,7 @@ Analog blocks
 
 The reference (cells/ptat_ref.spice) is a beta multiplier in weak inversion with a pair ratio of 8, a res_high_po source resistor of about 335 kohm and cascoded PMOS mirrors of 0.1 uA units.
 Its core runs at two units a branch, and its mirror units are 0.84 um by 18 um, because the current mismatch of a mirror at a fixed current and w/l falls as 1/l.
-Over eight mismatch samples the ramp current spreads by 2.0 % (one sigma) at tt and 2.6 % at ss (schematic, the startup bench's settled current, lone signoff sim of commit dd1485b), against 8.1 % and 10.4 % with 0.42 um by 6 um units in an earlier deck of the reference and its loads.
+Over eight mismatch samples the ramp current spreads by 2.3 % (one sigma) at tt and 2.9 % at ss (schematic, the startup bench's settled current, lone signoff sim of commit 2a4160b), against 8.1 % and 10.4 % with 0.42 um by 6 um units in an earlier deck of the reference and its loads.
 A kick capacitor on the supply and three switched start-up devices take the loop out of its zero-current state, and none of them conducts once the loop runs.
 The kick is cleared once vcn is high and a small mirror leg has charged a node, arm, to vdd.
 arm follows the supply down whenever it falls, so a supply that drops and comes back restarts the reference as a discharged supply does, whatever charge vcn has kept.
@@ -214,8 +214,8 @@ One fixed second-order correction is then applied, with the same constant k2 for
 
 Temperatures are in degrees Celsius.
 k2 is 2.80e-3 per degree, the least-squares fit of the correction to the model's typical corner at its nominal sample.
-The model bench prints the fit of the present circuits beside it, and the project's row k2_drift holds the two within 2 % (0.15 % at tt, nominal sample, lone signoff sim of the model bench on commit dd1485b), so that a change of the circuits cannot leave k2 stale.
-At ss and ff the fit of each corner's own nominal part lies 0.86 % and 1.66 % from k2, which the fixed correction leaves as error.
+The model bench prints the fit of the present circuits beside it, and the project's row k2_drift holds the two within 2 % (0.16 % at tt, nominal sample, lone signoff sim of the model bench on commit 2a4160b), so that a change of the circuits cannot leave k2 stale.
+At ss and ff the fit of each corner's own nominal part lies 0.87 % and 1.66 % from k2, which the fixed correction leaves as error.
 Each of the two trim readings is the mean of 16 conversions taken 1 ms apart (see Noise).
 The model uses this calculation for the temperature_error and resolution rows.
 
@@ -247,14 +247,14 @@ The slope s and the curvature c are fixed for every part.
      - same fit
 
 The model bench prints the fit of the present circuits beside these constants (one_point_slope_fit and one_point_curvature_fit), with their drift in percent and the largest change of a reading that the drift makes (one_point_drift_c).
-At tt on the nominal part these are 0.006 %, 0.011 % and 0.004 C (model bench, tt, nominal sample, the run of the error table below).
+At tt on the nominal part these are 0.006 %, 0.0003 % and 0.003 C (model bench, tt, nominal sample, the run of the error table below).
 The one-point error has no limit in the specification.
 
 The model takes the 27 C reading from its 10 C grid by a quadratic in ln(r) through 20 C, 30 C and 40 C.
 A model run at tt with 27 C added to the grid read r_27 0.0016 C away from this interpolation, against 0.012 C for a straight line between 20 C and 30 C, so the grid was left as it is.
 The error is taken as for the two-point trim, with quantization, over 1.7 V to 1.9 V and -20 C to 85 C, and the supply's effect stays untrimmed.
 
-.. list-table:: Error after the one-point trim, worst over -20 C to 85 C and 1.7 V to 1.9 V (model, model bench run by signoff sim with two mismatch samples at each corner, commit dd1485b)
+.. list-table:: Error after the one-point trim, worst over -20 C to 85 C and 1.7 V to 1.9 V (model, model bench run by signoff sim with two mismatch samples at each corner, commit 2a4160b)
    :header-rows: 1
 
    * - Trim
@@ -266,21 +266,21 @@ The error is taken as for the two-point trim, with quantization, over 1.7 V to 1
      - ff, samples 1 and 2
    * - offset of ln(r), as above
      - 0.27 C
-     - 0.85 C, 1.56 C
+     - 1.31 C, 1.97 C
      - 0.39 C
-     - 0.67 C, 1.34 C
+     - 1.14 C, 1.77 C
      - 0.53 C
-     - 0.69 C, 1.33 C
+     - 1.12 C, 1.62 C
    * - offset of r itself, same fixed curve
-     - 0.28 C
-     - 2.48 C, 2.90 C
+     - 0.27 C
+     - 2.54 C, 2.58 C
      - 15.7 C
-     - 18.9 C, 19.3 C
+     - 19.1 C, 19.0 C
      - 13.8 C
-     - 12.2 C, 11.8 C
+     - 12.3 C, 12.2 C
 
 On the nominal parts the error is the curvature that the quadratic leaves (about 0.2 C at tt) and the slope's change between corners, 0.5 % at ss and ff.
-In the mismatch samples the fitted slope of ln(r) lies 0.3 % to 2.4 % from s, which sets the error at both ends of the range, and which block's mismatch moves it was not traced.
+In the mismatch samples the fitted slope of ln(r) lies 1.3 % to 3.0 % from s, which sets the error at both ends of the range, and which block's mismatch moves it was not traced.
 The second row shows why the offset is taken in ln(r).
 An offset on r itself leaves a pulse that is g times the nominal part's with an error of about (g - 1)(T - 27), and the corners' ratios at 27 C lie 21 % above and 20 % below the typical one.
 The one-point figures are printed by the model bench as one_point_error_c and one_point_linear_error_c.
@@ -438,21 +438,21 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
    * - startup_time
      - at most 20 us, 8 samples
      - 12.92 us
-     - 13.43 us
+     - 13.45 us
      - 11.16 us
      - schematic
      - startup bench
    * - startup_dropout
      - at most 20 us, 8 samples
-     - 8.95 us
-     - 9.35 us
-     - 7.14 us
+     - 8.89 us
+     - 9.33 us
+     - 7.89 us
      - schematic
      - startup bench
    * - startup_settle
      - at most 32 us
-     - 17.83 us
-     - 18.04 us
+     - 17.84 us
+     - 18.03 us
      - 15.75 us
      - schematic
      - startup bench
@@ -606,11 +606,11 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
 
 The ring_period figure at each corner is the shorter period of -20 C and 85 C.
 startup_time, startup_dropout and temperature_error give the worst of eight mismatch samples at each corner, and cmp_offset the range of the eight samples.
-The three start-up rows come from a lone signoff sim of the startup bench on commit 6f2d9ed, whose reference has the kick arm.
+The three start-up rows come from a lone signoff sim of the startup bench on commit 2a4160b, whose reference has the kick arm.
 startup_time is a start from a discharged supply, timed from the start of a 10 us supply ramp.
 startup_dropout is a restart after the supply has fallen to 0 V in 1 us and stayed off for 1 us, timed from the start of its 1 us return.
 Both end when the ramp current stays within 1 % of its final value, and startup_settle is the time to 0.05 % of the discharged start and of states seeded with the supply up.
-After the dropout the current settles to 0.05 % within 14.9 us in every sample of the same run, inside half the 64 us hold-off, so a conversion after a dropout keeps its accuracy if the chip's power-on reset asserts rst_n while the supply is low.
+After the dropout the current settles to 0.05 % within 14.8 us in every sample of the same run, inside half the 64 us hold-off, so a conversion after a dropout keeps its accuracy if the chip's power-on reset asserts rst_n while the supply is low.
 Off times of 1 us to 50 us and 10 us edges are given in doc/crossings.rst.
 The flow's slow corner is the kit's ss_n40C_1v60 Liberty with qc at 4.554 ns, the shortest ring period of the extracted core at ss.
 Its fast corner is ff_100C_1v95 with qc at 2.0 ns, and hold is also checked with the cold ff_n40C_1v95 view, which gives the fast hold figure (0.100 ns, against 0.121 ns hot).

@@ -146,7 +146,7 @@ The last column names the test or run that guards the fix, or says that its part
      - startup_time held only in CI's own eight draws at ss (19.74 us against 20 us), and other draws exceeded 20 us.
      - serious
      - Start-up within 15 us on the row's clock (5 us after the supply reaches its final value) in every sample. The old booster loop swung i_load between 0.09 V and 1.44 V while the supply came up at ss, beyond the reference's output compliance, and moved i_ramp by 1.2 % until 17 us. The comparator without that loop and a reference core at two units a branch bring the ramp case inside the budget.
-     - Startup bench, row startup_time with eight samples at every corner (worst 12.92 us, 13.43 us and 11.16 us at tt, ss and ff, lone signoff sim of commit 6f2d9ed). ``make startup-samples`` runs 30 samples at ss: 10.47 us to 13.43 us, all within 15 us (lone run of commit 6f2d9ed). From seeded states with the supply already up the current settles within 1 % in 10 us or less at ss.
+     - Startup bench, row startup_time with eight samples at every corner (worst 12.92 us, 13.45 us and 11.16 us at tt, ss and ff, lone signoff sim of commit 2a4160b). ``make startup-samples`` runs 30 samples at ss: 10.47 us to 13.45 us, all within 15 us (lone run of commit 2a4160b). From seeded states with the supply already up the current settles within 1 % in 10 us or less at ss.
    * - R25
      - A start in the cycle of done, and in the two cycles after test_mode fell, was lost.
      - serious
@@ -206,7 +206,7 @@ The last column names the test or run that guards the fix, or says that its part
      - A one-point trim on the linear ratio turns the pulse's process gain into 7 C to 12 C at the range ends.
      - serious
      - The one-point trim sets the offset of ln(ratio) at 27 C, with slope and curvature fixed from the typical nominal part.
-     - Model bench (two mismatch samples a corner, lone signoff sim of commit dd1485b) and tests/test_model.py. After a one-point trim the worst error over -20 C to 85 C and 1.7 V to 1.9 V is 0.27, 0.39 and 0.53 C on the nominal parts at tt, ss and ff and 0.67 C to 1.56 C with mismatch, because the slope in the mismatch samples lies 0.3 % to 2.4 % from the typical one. The same trim on the linear ratio gives 12 C to 19 C at ss and ff.
+     - Model bench (two mismatch samples a corner, lone signoff sim of commit 2a4160b) and tests/test_model.py. After a one-point trim the worst error over -20 C to 85 C and 1.7 V to 1.9 V is 0.27, 0.39 and 0.53 C on the nominal parts at tt, ss and ff and 1.12 C to 1.97 C with mismatch, because the slope in the mismatch samples lies 1.3 % to 3.0 % from the typical one. The same trim on the linear ratio gives 12 C to 19 C at ss and ff.
    * - R37
      - Two arm cycles could not meet the snapshot rule.
      - moderate
@@ -216,7 +216,7 @@ The last column names the test or run that guards the fix, or says that its part
      - The worst error at every corner came from one mismatch draw whose i_ramp was 17 % low, because the reference's offset adds to its 70 mV PTAT voltage and leaves a curvature that the fixed correction cannot follow.
      - serious
      - The PMOS mirror units are 0.84 um by 18 um in place of 0.42 um by 6 um, with the same w/l, because a mirror's current mismatch at a fixed current and w/l falls as 1/l. Units of twice the width in the NMOS pair left the spread as it was. The core runs at two units a branch with half the resistor, so vgp settles twice as fast as with one.
-     - Spread of i_ramp over eight samples: 2.0 % at tt and 2.6 % at ss (startup bench, lone signoff sim of commit dd1485b), from 8.1 % and 10.4 % (a deck of the reference and its loads run by signoff sim, outside CI). Model bench, temperature_error with eight samples (0.86 C, 0.90 C and 0.94 C worst, so the 1 C stretch goal holds in all 24 samples; the reference's part is at most 0.30 C) and the split's reference part. startup_time as R24.
+     - Spread of i_ramp over eight samples: 2.3 % at tt and 2.9 % at ss (startup bench, lone signoff sim of commit 2a4160b), from 8.1 % and 10.4 % (a deck of the reference and its loads run by signoff sim, outside CI). Model bench, temperature_error with eight samples (0.86 C, 0.90 C and 0.94 C worst, so the 1 C stretch goal holds in all 24 samples; the reference's part is at most 0.30 C) and the split's reference part. startup_time as R24.
    * - R39
      - A 1 us supply dropout left vcn charged, so the kick was cleared at once: 44 us at ss.
      - serious

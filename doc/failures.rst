@@ -708,7 +708,7 @@ The row takes the threshold less the ramp at the output edge, so the delay enter
 On the nominal part at ff, one more sink unit or one more bleed unit (a sixteenth of the extra current, or 1/8 of i_cmp) moves the offset by +6.0 mV, one more source unit by -18.4 mV, twice the extra current by -8.9 mV, and half the detector's sink current by +16.8 mV (offset bench, one run each).
 A mismatch of a few percent between the extra current's sink and its 1 : 4 source mirror is thus worth about as much as the whole sigma, and the detector's trip level sets most of the delay at 85 C.
 The means of CI's eight samples are -3.1, -0.1 and -8.0 mV at tt, ss and ff, so a common shift such as a fourth bleed unit cannot centre all three corners.
-The reference's kick arm, added later, shifts the mismatch draws of every device after it in the netlist, and the offset bench then gives -10.97 mV worst in CI's eight samples at ff and -21.08 mV to -5.32 mV in 30 samples there (mean -10.2 mV, sigma 4.0 mV, three outside the limit, lone signoff sims of commit dd1485b).
+The reference's kick arm, added later, shifts the mismatch draws of every device after it in the netlist, and with the leg of commit 2a4160b the offset bench gives -16.22 mV in the fourth of CI's eight samples at ff, outside the limit, and -16.22 mV to -1.41 mV in 30 samples there (mean -9.6 mV, sigma 3.2 mV, lone signoff sims), so cmp_offset is now listed as missed.
 The fix belongs with the front end that noise_reading needs (more sense current against the same mismatch, a shorter delay when hot), and the miss is listed as cmp_offset_samples in the pending list.
 
 Reference start-up after a supply dropout
@@ -719,14 +719,16 @@ vcn is loaded only by two lvt diodes in weak inversion, so it kept about 0.47 V 
 xmkd then cleared the kick at once, xms and xms2, which vcn switches, stayed nearly off, and vcp, coupled up to within 0.2 V of the supply, held the cascoded mirrors off.
 The startup bench had ramped the supply only from a discharged state, and had seeded its other states with the supply already up, so it never showed the case.
 
-The kick's clear now also waits for arm, a node that a cascoded lvt mirror leg charges to vdd once the loop carries current.
+The kick's clear now also waits for arm, a node that an lvt mirror device on vgp charges to vdd once the loop carries current.
 arm follows a falling supply down through the same leg, to within a threshold of 0 V, so every return finds the kick armed whatever charge vcn has kept, and a dropout starts as a discharged supply does.
-The startup bench gives 3.0 us to 9.4 us in its eight samples at each corner (lone signoff sim of commit 6f2d9ed, at the step control given below).
+The startup bench gives 3.2 us to 9.3 us in its eight samples at each corner (lone signoff sim of commit 2a4160b, at the step control given below).
 
 The first version of the arm had no dc path but the leg, so arm floated whenever a trial solution held the loop off.
 In the CI run of commit d88aa64 the model bench's operating point of ss sample 6 then needed true gmin stepping after dynamic gmin stepping had failed, and the bench counts such a warning as a failed run.
 The model bench's operating points at its 36 points of temperature and supply failed that way in 2 of 93 parts (30 mismatch samples and the nominal part at tt, ss and ff, in a scratch deck of the same netlist), against none with the reference before the arm.
 An off PMOS from vdd to arm, whose leakage holds arm at vdd while the loop is off, brings that to none of 93, and moves the dropouts with 1 us edges by at most 0.05 us at the nominal part (the same scratch deck).
+The leg then had a cascode on vcp, and in the CI run of commit 6b40c75 the fault ramp_mirror_no_cascode could not be judged, because with the fault applied the operating point at ss, 0 C and 1.7 V needed true gmin stepping too: the node between the leg's two devices floated whenever both were off (1 of 93 faulted parts in the same sweep).
+The leg is now one lvt device from vdd to arm, and the sweep fails in none of 93 parts, with the fault or without it.
 
 Three other kicks were tried on the nominal part, in a scratch copy of the bench's dropout case:
 
@@ -736,7 +738,7 @@ Three other kicks were tried on the nominal part, in a scratch copy of the bench
    arm then charged late on the 10 us ramp from a discharged supply, and the start at ss rose to 15.2 us to 15.8 us, past the architecture's 15 us.
 
 The adopted leg still lets that weak conduction charge arm during a slow return at fs at -20 C and 1.7 V, where the kick, coupled through 50 fF, reaches only about 0.6 V.
-There a dropout with a 10 us return takes 20.04 us with a 1 us fall and 29.5 us with a 10 us fall (`make startup-dropouts`, commit 6f2d9ed), against 25.3 us and 23.7 us before the arm was added (the same scratch deck).
+There a dropout with a 10 us return takes 21.3 us with a 1 us fall and 29.3 us with a 10 us fall (`make startup-dropouts`, commit 2a4160b), against 25.3 us and 23.7 us before the arm was added (the same scratch deck).
 The case is listed as startup_dropout_fs_slow_edges in the pending list.
 
 Start-up bench's step control
@@ -744,6 +746,6 @@ Start-up bench's step control
 
 The startup bench stepped with a 50 ns limit and ngspice's default truncation-error control, which steps across the kick at ff.
 Against the same deck with a 1 ns step limit, on the nominal part of commit dd1485b, it read the start from a discharged supply at ff as 7.29 us against 10.44 us, and the dropout at ff as 8.28 us against 4.69 us, where the current came back from below instead of from above (lone signoff sims).
-At that setting one of the 30 samples at ss of ``make startup-samples`` also read 16.77 us, with the comparator's i_load node rising out of the i_load mirror's compliance after the reference had settled, and it reads 12.39 us now.
+At that setting one of the 30 samples at ss of ``make startup-samples`` also read 16.77 us, with the comparator's i_load node rising out of the i_load mirror's compliance after the reference had settled, and at the present setting the same sample reads 12.41 us on commit 2a4160b.
 The bench now sets trtol 1 and reltol 1e-4 at the same step limit, and every start-up figure of the nominal part comes within 0.16 us of the 1 ns run at tt, ss and ff.
 The figures of the kicks tried above, and the figures before the arm, were taken at the former setting.

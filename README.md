@@ -46,7 +46,7 @@ The logic is synthesised, placed and routed by the kit's stock OpenROAD flow (`m
 Rows that are not met or not built are listed in signoff/pending, which CI prints.
 doc/datasheet.rst gives the same figures for an integrator, with the datasheet's plots.
 The figures come from the CI run of commit f522331 on a clean clone (.ci/run, empty HOME, 8 cores), which ended in SIGNOFF OPEN for therm, with only the project's own row noise_reading failing and listed, and SIGNOFF PASS for gro.
-The three start-up rows come instead from a lone signoff sim of the startup bench on commit 6f2d9ed, whose reference has the kick arm.
+The three start-up rows come instead from a lone signoff sim of the startup bench on commit 2a4160b, whose reference has the kick arm.
 
 | Row | Limit | Figure (tt / ss / ff) | Source, bench |
 |---|---|---|---|
@@ -54,9 +54,9 @@ The three start-up rows come instead from a lone signoff sim of the startup benc
 | conv_ratio_corners | 0.2 to 1.5 | 0.5315 / 0.9001 / 0.2732 | extracted core, conv |
 | conv_count_error | at most 1 count | 1 / 0 / 1 | extracted core, conv |
 | conv_escape (own row) | at most 1 ring period | 0.22 / 0.26 / 0.45 | extracted core, conv |
-| startup_time | 20 us, eight samples | 12.92 / 13.43 / 11.16 us, worst sample | schematic, startup |
-| startup_dropout (own row) | 20 us, eight samples | 8.95 / 9.35 / 7.14 us, worst sample | schematic, startup |
-| startup_settle (own row) | 32 us | 17.83 / 18.04 / 15.75 us | schematic, startup |
+| startup_time | 20 us, eight samples | 12.92 / 13.45 / 11.16 us, worst sample | schematic, startup |
+| startup_dropout (own row) | 20 us, eight samples | 8.89 / 9.33 / 7.89 us, worst sample | schematic, startup |
+| startup_settle (own row) | 32 us | 17.84 / 18.03 / 15.75 us | schematic, startup |
 | ref_loop_gain | at most 0.5 | 0.341 / 0.343 / 0.339 | schematic, stability |
 | cmp_phase_margin | at least 45 degrees | 67.3 / 70.6 / 58.3 | schematic, stability |
 | cmp_offset (own row) | -15 mV to 15 mV, eight samples | -6.92 to 4.51 / -3.74 to 7.08 / -12.44 to -0.16 mV | schematic, offset |
@@ -86,7 +86,7 @@ The spread of i_ramp over the eight mismatch samples runs from 4.3 % below to 1.
 Its noise figures are estimates from .noise: 5.0 ns of timing jitter a reading at tt, or 0.32 C.
 startup_time is a start from a discharged supply, timed from the start of a 10 us ramp.
 startup_dropout is a restart after the supply has fallen to 0 V in 1 us and stayed off for 1 us, timed from the start of its 1 us return.
-With `make startup-dropouts` on commit 6f2d9ed (nominal sample), off times of 1 us to 50 us take 4.5 to 9.7 us, and a 10 us return takes 14.8 / 9.6 / 16.7 us.
+With `make startup-dropouts` on commit 2a4160b (nominal sample), off times of 1 us to 50 us take 5.5 to 9.7 us, and a 10 us return takes 18.0 / 12.7 / 16.7 us.
 Both are timed until the ramp current stays within 1 % of its final value.
 doc/crossings.rst gives the blocks at the crossings of process, temperature, supply and passives.
 
@@ -108,7 +108,7 @@ These are the CPU times of its benches:
 | flow (make flow) | 1203 s | lone make flow of the present logic |
 | power | 249 s | CI of f522331, ngspice's analysis time |
 | ring | 166 s | lone signoff sim |
-| startup, eight samples at each corner | 347 s | signoff sim of commit 6f2d9ed, three jobs, beside a CI run |
+| startup, eight samples at each corner | 337 s | signoff sim of commit 2a4160b, three jobs, beside other runs |
 | offset, eight samples at each corner | 68 s | lone signoff sim |
 | stability | 64 s | lone signoff sim |
 | gro.toml (DRC, LVS, extraction, spread) | 60 s | lone signoff run |
@@ -117,7 +117,7 @@ These are the CPU times of its benches:
 | idle, logic | 5 s, 5 s | lone signoff sim |
 
 These add up to about 117 CPU minutes.
-The planted fault kick_arm_to_supply reruns the startup bench with its eight samples at each corner, 369 CPU s in a signoff sim of commit 6f2d9ed with the fault applied (two jobs, beside a CI run).
+The planted fault kick_arm_to_supply reruns the startup bench with its eight samples at each corner, 283 CPU s in a signoff sim of commit 2a4160b with the fault applied (three jobs).
 The rest of CI's time goes to installing packages, building the co-simulation and the layout, and signoff's own checks.
 The lone runs were made one bench at a time with two jobs on the clone of that CI run, right after it (user and system time from /usr/bin/time).
 
