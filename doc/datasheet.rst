@@ -606,6 +606,7 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
 
 The ring_period figure at each corner is the shorter period of -20 C and 85 C.
 startup_time, startup_dropout and temperature_error give the worst of eight mismatch samples at each corner, and cmp_offset the range of the eight samples.
+The kick arm shifts the comparator's mismatch draws, and in the CI run of commit 6dff249 cmp_offset misses in one sample at ff (-16.22 mV, schematic), so it is listed in signoff/pending.
 The three start-up rows come from a lone signoff sim of the startup bench on commit 2a4160b, whose reference has the kick arm.
 startup_time is a start from a discharged supply, timed from the start of a 10 us supply ramp.
 startup_dropout is a restart after the supply has fallen to 0 V in 1 us and stayed off for 1 us, timed from the start of its 1 us return.

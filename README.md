@@ -47,6 +47,7 @@ Rows that are not met or not built are listed in signoff/pending, which CI print
 doc/datasheet.rst gives the same figures for an integrator, with the datasheet's plots.
 The figures come from the CI run of commit f522331 on a clean clone (.ci/run, empty HOME, 8 cores), which ended in SIGNOFF OPEN for therm, with only the project's own row noise_reading failing and listed, and SIGNOFF PASS for gro.
 The three start-up rows come instead from a lone signoff sim of the startup bench on commit 2a4160b, whose reference has the kick arm.
+That reference shifts the comparator's mismatch draws, and in the CI run of commit 6dff249 cmp_offset misses in one sample at ff (-16.22 mV), so it is listed in signoff/pending.
 
 | Row | Limit | Figure (tt / ss / ff) | Source, bench |
 |---|---|---|---|
@@ -94,7 +95,7 @@ doc/crossings.rst gives the blocks at the crossings of process, temperature, sup
 
 The conv, power and agree decks run at trtol 7 and the speed deck at reltol 2e-4, and the speed deck simulates the ring and its interface with the logic but not the idle reference, ramp and comparator (7007 counts and a period within 0.0003 % of the whole circuit at tt, on the schematic).
 signoff/pending (step_control) gives the lone runs on the extracted core that judged these settings at tt, ss and ff.
-The CI run of commit f522331 took 26 min of wall time and 127 CPU minutes (user and system time of .ci/run, measured with /usr/bin/time), under the 150 CPU minutes that keep it within 120 minutes on a 2-core machine.
+The CI run of commit 6dff249 took 29 min of wall time and 147 CPU minutes (user and system time of .ci/run, measured with /usr/bin/time), just under the 150 CPU minutes that keep it within 120 minutes on a 2-core machine, against 127 CPU minutes for commit f522331.
 The table below is from the CI run of commit cd7ea85 and was not measured again, except the rows marked.
 These are the CPU times of its benches:
 
