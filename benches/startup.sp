@@ -14,12 +14,21 @@ reference start-up from a supply ramp and from seeded initial states
 .param v0=0
 * dropout after the ramp: the supply falls to 0 v, stays off and comes back
 .param t_fall=1u t_off=1u t_rise=1u
+* a second dropout 60 us after the first return, whose supply comes back slowly onto the charged nodes
+.param t_fall2=1u t_off2=1u t_rise2=100u
+.param t_drop2={60u + t_fall + t_off + t_rise + 60u}
 .csparam t_back={60u + t_fall + t_off}
-.csparam t_stop={60u + t_fall + t_off + t_rise + 60u}
+.csparam t_drop2={t_drop2}
+.csparam t_gone1={60u + t_fall}
+.csparam t_gone2={t_drop2 + t_fall2}
+.csparam t_back2={t_drop2 + t_fall2 + t_off2}
+.csparam t_final2={t_drop2 + t_fall2 + t_off2 + t_rise2}
+.csparam t_stop={t_drop2 + t_fall2 + t_off2 + t_rise2 + 60u}
 .param ic_vgp=0 ic_vcp=0 ic_vcn=0 ic_na=0 ic_n2=0 ic_ns=0 ic_p1=0 ic_p2=0 ic_p3=0 ic_nd0=0 ic_kk=0 ic_arm=0
 
 * supply
-vsup src 0 pwl(0 {v0} 10u {vdd} 60u {vdd} {60u + t_fall} 0 {60u + t_fall + t_off} 0 {60u + t_fall + t_off + t_rise} {vdd})
+vsup src 0 pwl(0 {v0} 10u {vdd} 60u {vdd} {60u + t_fall} 0 {60u + t_fall + t_off} 0 {60u + t_fall + t_off + t_rise} {vdd}
++ {t_drop2} {vdd} {t_drop2 + t_fall2} 0 {t_drop2 + t_fall2 + t_off2} 0 {t_drop2 + t_fall2 + t_off2 + t_rise2} {vdd})
 rsup src vdd 10
 
 * reference, current sensed at its supply pin and at every output
@@ -79,17 +88,31 @@ let icore_ua = (itot - ifin - ithr - iload - icmp) * 1e6
 print iref_ua icore_ua
 echo "case 0 supply ramp: $&const.worst1 $&const.worst2"
 
-* dropout, timed from the start of the supply's return as the ramp is timed from its start
-* a current still off at the end of the run reads as the whole 60 us window, and a run whose current never
-* left its final value reads negative; both fail the row.
-let back = time gt t_back
+* dropout, timed from the start of the supply's return as the ramp is timed from its start, up to the second dropout
+* a current still off at the second dropout reads as the whole 60 us window and fails the row.
+let back = (time gt t_back) * (time lt t_drop2)
 let dropout_us = (vecmax(time * (err gt 0.01) * back) - t_back) * 1e6
 let dropout_settle_us = (vecmax(time * (err gt 0.0005) * back) - t_back) * 1e6
+* slow return, timed from the moment the supply reaches its final value; a current back within 1 % before that
+* reads negative
+let back2 = time gt t_back2
+let slow_return_us = (vecmax(time * (err gt 0.01) * back2) - t_final2) * 1e6
+* a run that stopped early, or whose current did not fall while the supply was off, did not drop out
+let off1 = (time gt t_gone1) * (time lt t_back)
+let off2 = (time gt t_gone2) * (time lt t_back2)
 if time[length(time) - 1] < t_stop - 0.1u
   let dropout_us = 1e6
   let dropout_settle_us = 1e6
+  let slow_return_us = 1e6
 end
-print dropout_us dropout_settle_us
+if vecmax(err * off1) < 0.9
+  let dropout_us = 1e6
+  let dropout_settle_us = 1e6
+end
+if vecmax(err * off2) < 0.9
+  let slow_return_us = 1e6
+end
+print dropout_us dropout_settle_us slow_return_us
 
 * cases 1 to 6: supply already up, nodes seeded from the list above
 setplot const
