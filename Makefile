@@ -83,7 +83,8 @@ crossings: cosim gds
 	done
 
 # outside CI: the startup bench's dropout at each corner with off times from 1 us to 50 us and with 10 us edges,
-# and at the sf and fs crossings at -20 C and 1.7 V with 1 us and 10 us edges
+# its slow return with off times of 0.2 us and 5 us and returns of 10 us to 1 ms at each corner's process at both
+# ends of temperature and supply, and at the sf and fs crossings at -20 C and 1.7 V with 1 us and 10 us edges
 startup-dropouts: gds
 	status=0; \
 	for corner in tt ss ff; do \
@@ -91,6 +92,8 @@ startup-dropouts: gds
 	    --out $(build)/dropouts/off_$$corner -j 2 || status=1; \
 	  signoff sim signoff/therm.toml startup --corner $$corner --samples 0 --at t_fall=1u,10u --at t_rise=10u \
 	    --out $(build)/dropouts/edges_$$corner -j 2 || status=1; \
+	  signoff sim signoff/therm.toml startup --corner $$corner --samples 0 --at temp=-20,85 --at vdd=1.7,1.9 \
+	    --at t_off2=0.2u,5u --at t_rise2=10u,30u,100u,1000u --out $(build)/dropouts/slow_$$corner -j 2 || status=1; \
 	done; \
 	for corner in sf fs; do \
 	  signoff sim benches/crossings.toml startup --corner $$corner --at temp=-20 --at vdd=1.7 \

@@ -54,8 +54,8 @@ xr7 r6 vss vss sky130_fd_pr__res_high_po w=0.35 l=42
 * the follower makes vcp = vgp - vgs, so vcp falls with vgp during start-up and never holds the cascodes off.
 * its body is tied to its source (own p-well in deep n-well) to avoid body effect, which would move vcp with vdd.
 xmf vdd vgp vcp vcp sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* m1 replica sets the follower current
-xmfs vcp na vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* m1 unit as the sink, fed from the follower's own leg below, so the follower runs at the unit current
+xmfs vcp nf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * nmos cascode bias
 * unit mirror
@@ -128,6 +128,13 @@ xmc2 pc vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 
 * three unit cascodes in one
 xmcc i_cmp vcp pc vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
+* the follower's leg
+* a mirror unit without a cascode feeds the follower's sink from vgp, so the sink pulls vcp down whenever the
+* pmos mirrors conduct, even while vcp holds the cascodes off and the loop carries no current
+xmpf nf vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=18 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* m1 unit as the diode, so that the sink copies the leg 1 : 1
+xmnf nf nf vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
 * wiring estimates
 cw_vgp vgp vss 5f
 cw_vcp vcp vss 5f
@@ -146,6 +153,7 @@ cw_p1 p1 vss 1f
 cw_p2 p2 vss 1f
 cw_p3 p3 vss 1f
 cw_nd0 nd0 vss 1f
+cw_nf nf vss 1f
 cw_kk kk vss 1f
 cw_kd kd vss 1f
 cw_arm arm vss 1f
