@@ -55,9 +55,9 @@ Results
 
 The startup and cmp figures come from the schematic, and the ring and idle figures from gro_core's extracted layout (the benches' gro_core has its layout key in benches/crossings.toml).
 The cmp column was run again with the present comparator (replica-biased, stacked sense cascode, cascoded gain sinks), with ``signoff sim benches/crossings.toml BENCH --corner CROSSING`` (nominal sample, the cmp bench's own 2 ns step limit and reltol 1e-4).
-The startup columns come from the same command on commit 2a4160b, whose reference has the kick arm, and the dropout column is the case of startup_dropout.
+The startup columns come from the same command on commit 92ce174, whose cascode follower has a leg of its own; the dropout column is the case of startup_dropout, and the slow-return column that of startup_slow_return, where a negative figure means that the current was back before the supply reached its final value.
 The ring and idle columns come from the runs made after the latch filters of gro_core were resized (doc/failures.rst, "Latch outputs with a short low pulse"), and gro_core has not changed since.
-The limits are those of the rows that the benches feed at the sign-off corners: startup_time (at most 20 us, and the architecture's 15 us on the same clock), startup_dropout (at most 20 us) and startup_settle (at most 32 us), the comparator's pulse inside the 0.8 us to 6 us of conv_ratio_corners and its delay inside the architecture's 100 ns, ring_period (at least 2.0 ns) with the slowest stage delay of at most 0.9 ns (a period of at most 5.4 ns), and idle_current (at most 10 nA).
+The limits are those of the rows that the benches feed at the sign-off corners: startup_time (at most 20 us, and the architecture's 15 us on the same clock), startup_dropout and startup_slow_return (at most 20 us each) and startup_settle (at most 32 us), the comparator's pulse inside the 0.8 us to 6 us of conv_ratio_corners and its delay inside the architecture's 100 ns, ring_period (at least 2.0 ns) with the slowest stage delay of at most 0.9 ns (a period of at most 5.4 ns), and idle_current (at most 10 nA).
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -65,62 +65,69 @@ The limits are those of the rows that the benches feed at the sign-off corners: 
    * - Crossing
      - Start-up (us)
      - Dropout (us)
+     - Slow return (us)
      - Settling (us)
      - Pulse (us)
      - Comparator delay (ns)
      - Ring period (ns)
      - Idle current (nA)
    * - ss_cold_passives_low
-     - 10.12
-     - 6.98
-     - 14.50
+     - 11.12
+     - 7.28
+     - -12.20
+     - 16.03
      - 2.377
      - 35.9
      - 4.607
      - 0.086
    * - ss_hot
-     - 10.88
-     - 8.00
-     - 16.33
+     - 11.17
+     - 8.36
+     - -26.82
+     - 16.92
      - 1.390
      - 50.2
      - 4.554
      - 0.146
    * - ff_hot_low_supply
-     - 11.46
-     - 6.84
-     - 17.41
+     - 11.68
+     - 3.64
+     - -41.38
+     - 17.93
      - 1.321
      - 46.9
      - 2.995
      - 0.475
    * - ff_cold_passives_high
-     - 13.88
-     - 10.09
-     - 19.83
+     - 14.28
+     - 10.48
+     - -32.62
+     - 20.53
      - 3.578
      - 12.2
      - 2.330
      - 0.104
    * - sf
-     - 12.07
-     - 7.69
-     - 17.15
+     - 11.82
+     - 8.05
+     - -24.51
+     - 17.11
      - 1.906
      - 34.8
      - 3.184
      - 0.112
    * - fs
-     - 14.11
-     - 8.54
-     - 20.16
+     - 14.46
+     - 7.36
+     - -33.64
+     - 20.81
      - 2.342
      - 34.6
      - 3.336
      - 0.101
 
 Every block works at every crossing, and no figure is outside its limit.
-The longest start-up, 14.1 us, comes at fs, 0.9 us inside the architecture's 15 us.
+The longest start-up, 14.46 us, comes at fs, 0.54 us inside the architecture's 15 us; at fs at -20 C and 1.7 V it takes 15.16 us (next section).
 The slowest stage delay is 0.77 ns (ss_cold_passives_low), and the shortest period is 2.33 ns (ff_cold_passives_high).
 The drawn core has no resistor or capacitor of the kit, so its figures do not move with the passives' corners: ss_cold_passives_low gives the same period as the ss corner.
 The freeze and drift benches were not run at the crossings.
@@ -129,14 +136,15 @@ Start-up after a supply dropout
 -------------------------------
 
 startup_dropout holds one case in CI: the supply falls to 0 V in 1 us, stays off for 1 us and returns in 1 us.
-Other off times and edges were run once on the schematic, nominal sample, outside CI, with
+startup_slow_return holds a second dropout of the same run: 1 us fall, 1 us off and a 100 us return.
+Other off times, edges and returns were run once on the schematic, nominal sample, outside CI, with
 
 .. code-block:: sh
 
    make startup-dropouts
 
-which sets the startup bench's t_off, t_fall and t_rise at the three sign-off corners, and at sf and fs at -20 C and 1.7 V through benches/crossings.toml (commit 2a4160b).
-Each figure is timed from the start of the return to where the ramp current stays within 1 % of its final value.
+which sets the startup bench's t_off, t_fall, t_rise, t_off2 and t_rise2 at the three sign-off corners, the slow return also at each corner's process at -20 C and 85 C and 1.7 V and 1.9 V, and the first dropout at sf and fs at -20 C and 1.7 V through benches/crossings.toml (commit 92ce174).
+In the first table each figure is timed from the start of the return to where the ramp current stays within 1 % of its final value.
 
 .. list-table:: Dropouts (us)
    :header-rows: 1
@@ -148,64 +156,138 @@ Each figure is timed from the start of the return to where the ramp current stay
      - sf, -20 C, 1.7 V
      - fs, -20 C, 1.7 V
    * - 1 us, 1 us, 1 us
-     - 8.52
-     - 8.95
-     - 5.54
-     - 7.72
-     - 9.95
-   * - 2 us, 1 us, 1 us
-     - 9.30
-     - 9.24
-     - 9.10
-     -
-     -
-   * - 5 us, 1 us, 1 us
-     - 9.63
-     - 9.58
-     - 9.35
-     -
-     -
-   * - 10 us, 1 us, 1 us
-     - 9.66
-     - 9.65
-     - 9.38
-     -
-     -
-   * - 20 us, 1 us, 1 us
-     - 9.68
-     - 9.70
-     - 9.35
-     -
-     -
-   * - 50 us, 1 us, 1 us
-     - 9.69
-     - 9.72
+     - 8.85
      - 9.37
-     -
-     -
+     - 7.43
+     - 8.10
+     - 9.85
+   * - 2 us, 1 us, 1 us
+     - 9.59
+     - 9.59
+     - 9.26
+     - 
+     - 
+   * - 5 us, 1 us, 1 us
+     - 10.02
+     - 9.96
+     - 9.69
+     - 
+     - 
+   * - 10 us, 1 us, 1 us
+     - 10.07
+     - 10.08
+     - 9.79
+     - 
+     - 
+   * - 20 us, 1 us, 1 us
+     - 10.15
+     - 10.14
+     - 9.77
+     - 
+     - 
+   * - 50 us, 1 us, 1 us
+     - 10.15
+     - 10.17
+     - 9.76
+     - 
+     - 
    * - 1 us, 10 us, 1 us
-     -
-     -
-     -
-     - 7.91
-     - 10.63
+     - 
+     - 
+     - 
+     - 8.17
+     - 11.10
    * - 1 us, 1 us, 10 us
-     - 17.98
-     - 12.74
-     - 16.70
-     - 11.78
-     - 21.30
+     - 18.22
+     - 13.05
+     - 17.45
+     - 12.14
+     - 25.73
    * - 1 us, 10 us, 10 us
-     - 14.83
-     - 10.10
-     - 18.05
-     - 12.13
-     - 29.33
+     - 15.54
+     - 9.63
+     - 19.06
+     - 12.66
+     - 34.34
 
-Every dropout with a 1 us return restarts within 10.7 us, and off times of 5 us to 50 us give 9.3 us to 9.7 us.
+Every dropout with a 1 us return restarts within 11.1 us, and off times of 5 us to 50 us give 9.7 us to 10.2 us.
 With a 10 us return the figures include the 10 us ramp, as startup_time's do.
-At fs at -20 C and 1.7 V, where the kick coupled from the slower supply through 50 fF stays weak, they miss 20 us with either fall.
-That case is listed in signoff/pending (startup_dropout_fs_slow_edges) and described in doc/failures.rst.
+At fs at -20 C and 1.7 V, where the kick coupled from the slower supply through 50 fF is cleared while the supply still rises, they miss 20 us with either fall.
+That case is listed in signoff/pending (startup_dropout_fs_slow_edges) and described in doc/failures.rst; the bench's 100 us return takes 18.97 us there, and the start from a discharged supply 15.16 us.
+
+The second table is the slow return, 1 us fall, timed from the moment the supply reaches its final value, the worse of 0.2 us and 5 us off.
+A negative figure means that the current was within 1 % before the supply was up.
+
+.. list-table:: Slow returns (us after the supply is up)
+   :header-rows: 1
+
+   * - Process, temperature, supply
+     - 10 us return
+     - 30 us return
+     - 100 us return
+     - 1 ms return
+   * - tt, -20 C, 1.7 V
+     - 8.16
+     - 7.90
+     - -8.97
+     - -220.56
+   * - tt, -20 C, 1.9 V
+     - 6.84
+     - 5.16
+     - -16.80
+     - -302.26
+   * - tt, 85 C, 1.7 V
+     - 6.75
+     - 0.42
+     - -32.79
+     - -288.72
+   * - tt, 85 C, 1.9 V
+     - 6.11
+     - -1.96
+     - -38.30
+     - -363.23
+   * - ss, -20 C, 1.7 V
+     - 4.45
+     - 1.57
+     - -5.96
+     - -161.88
+   * - ss, -20 C, 1.9 V
+     - 3.17
+     - 0.55
+     - -15.12
+     - -249.82
+   * - ss, 85 C, 1.7 V
+     - 8.64
+     - -2.65
+     - -28.48
+     - -232.77
+   * - ss, 85 C, 1.9 V
+     - 7.88
+     - -3.87
+     - -35.12
+     - -313.24
+   * - ff, -20 C, 1.7 V
+     - 9.46
+     - 4.25
+     - -13.23
+     - -272.73
+   * - ff, -20 C, 1.9 V
+     - 8.50
+     - 1.32
+     - -21.06
+     - -348.80
+   * - ff, 85 C, 1.7 V
+     - 11.16
+     - 4.42
+     - -36.08
+     - -335.23
+   * - ff, 85 C, 1.9 V
+     - 9.81
+     - 2.27
+     - -40.61
+     - -404.52
+
+Every slow return is back within 11.2 us of the supply reaching its final value, and returns of 100 us and 1 ms are back before it.
 
 Comparator at the skewed corners
 --------------------------------

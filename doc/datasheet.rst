@@ -174,10 +174,10 @@ Analog blocks
 
 The reference (cells/ptat_ref.spice) is a beta multiplier in weak inversion with a pair ratio of 8, a res_high_po source resistor of about 335 kohm and cascoded PMOS mirrors of 0.1 uA units.
 Its core runs at two units a branch, and its mirror units are 0.84 um by 18 um, because the current mismatch of a mirror at a fixed current and w/l falls as 1/l.
-Over eight mismatch samples the ramp current spreads by 2.3 % (one sigma) at tt and 2.9 % at ss (schematic, the startup bench's settled current, lone signoff sim of commit 2a4160b), against 8.1 % and 10.4 % with 0.42 um by 6 um units in an earlier deck of the reference and its loads.
+Over eight mismatch samples the ramp current spreads by 2.2 % (one sigma) at tt and 2.9 % at ss (schematic, the startup bench's settled current, lone signoff sims of commit 92ce174), against 8.1 % and 10.4 % with 0.42 um by 6 um units in an earlier deck of the reference and its loads.
 A kick capacitor on the supply and three switched start-up devices take the loop out of its zero-current state, and none of them conducts once the loop runs.
-The kick is cleared once vcn is high and a small mirror leg has charged a node, arm, to vdd.
-arm follows the supply down whenever it falls, so a supply that drops and comes back restarts the reference as a discharged supply does, whatever charge vcn has kept.
+The kick is cleared once vcn is high and a small mirror leg has charged a node, arm, to vdd, and arm follows the supply down whenever it falls, so every return of the supply finds the kick armed.
+The cascode follower's sink copies a leg of its own on vgp, without a cascode, so it pulls vcp down whenever the PMOS mirrors conduct, and vcp, coupled up by a returning supply, does not hold the cascoded mirrors off, whatever charge vcn has kept; returns of 1 us to 1 ms are given below.
 
 The ramp (cells/ramp.spice) is four MIM units of about 1.9 pF in all, reset by a minimum NMOS while ramp_run is low.
 The comparator's sense gate adds about 1.4 pF, which the model takes into account through the charge at the crossing.
@@ -214,7 +214,7 @@ One fixed second-order correction is then applied, with the same constant k2 for
 
 Temperatures are in degrees Celsius.
 k2 is 2.80e-3 per degree, the least-squares fit of the correction to the model's typical corner at its nominal sample.
-The model bench prints the fit of the present circuits beside it, and the project's row k2_drift holds the two within 2 % (0.16 % at tt, nominal sample, lone signoff sim of the model bench on commit 2a4160b), so that a change of the circuits cannot leave k2 stale.
+The model bench prints the fit of the present circuits beside it, and the project's row k2_drift holds the two within 2 % (0.16 % at tt, nominal sample, CI run of commit 6d5d804), so that a change of the circuits cannot leave k2 stale.
 At ss and ff the fit of each corner's own nominal part lies 0.87 % and 1.66 % from k2, which the fixed correction leaves as error.
 Each of the two trim readings is the mean of 16 conversions taken 1 ms apart (see Noise).
 The model uses this calculation for the temperature_error and resolution rows.
@@ -310,7 +310,7 @@ Both conversions had a count_error of 1.
 The model bench splits the worst error by cause.
 Each part is the change of the worst error when its cause is added, in the order below, to a part that is trimmed on its own.
 
-.. list-table:: Error by cause, worst over -20 C to 85 C (model, CI run of commit f522331)
+.. list-table:: Error by cause, worst over -20 C to 85 C (model, CI run of commit 6d5d804)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -326,33 +326,33 @@ Each part is the change of the worst error when its cause is added, in the order
      - 0.78 C
    * - the reference's mismatch, its ramp current in place of the nominal one
      - 0
-     - 0 to 0.27 C
-     - 0 to 0.30 C
-     - 0 to 0.24 C
+     - 0.05 C to 0.19 C
+     - 0.07 C to 0.20 C
+     - 0.04 C to 0.18 C
    * - the comparator's delay and offset, with the threshold voltage
      - 0.19 C
-     - 0.15 C to 0.23 C
-     - 0.09 C to 0.13 C
-     - 0.24 C to 0.36 C
+     - 0.12 C to 0.22 C
+     - 0.07 C to 0.13 C
+     - 0.21 C to 0.33 C
    * - supply, 1.7 V and 1.9 V untrimmed
      - 0.024 C
-     - 0.017 C to 0.055 C
-     - 0.024 C to 0.060 C
-     - 0.020 C to 0.061 C
+     - 0.025 C to 0.049 C
+     - 0.025 C to 0.037 C
+     - 0.028 C to 0.060 C
    * - quantization of both counts
      - 0.053 C
-     - 0.047 C to 0.058 C
-     - 0.050 C to 0.060 C
-     - 0.040 C to 0.054 C
+     - 0.042 C to 0.061 C
+     - 0.048 C to 0.065 C
+     - 0.039 C to 0.056 C
    * - temperature_error, all causes
      - 0.73 C
-     - 0.73 C to 0.86 C
-     - 0.72 C to 0.90 C
-     - 0.77 C to 0.94 C
+     - 0.78 C to 0.96 C
+     - 0.71 C to 1.01 C
+     - 0.76 C to 0.94 C
 
 The parts can have opposite signs, so they do not add up to the whole.
 The curvature that the fixed correction leaves is now the largest part at every corner.
-Over the eight samples at tt the ramp current at 30 C lies between 4.3 % below and 1.4 % above the nominal part's, against 12.7 % below and 10.7 % above before the reference's mirror units were lengthened, and the reference's part of the error is at most 0.30 C at any corner.
+Over the eight samples at tt the ramp current at 30 C lies between 3.1 % below and 2.7 % above the nominal part's, against 12.7 % below and 10.7 % above before the reference's mirror units were lengthened, and the reference's part of the error is at most 0.21 C at any corner.
 A part's nominal reference and threshold come from operating points of the same netlist with the kit's mismatch switched off.
 
 Noise
@@ -365,7 +365,7 @@ The ramp current's noise is integrated over the pulse, and the comparator's inpu
 Both are converted to timing on the ramp's slope and to degrees on the pulse's sensitivity, and they are added as if independent, which overstates the reference core's part slightly, because its noise moves i_ramp and the threshold in opposite senses.
 The mean of 16 conversions 1 ms apart is taken with the noise that they share, so flicker below about 60 Hz is not averaged away.
 
-.. list-table:: Noise (model and .noise, estimates, nominal samples, CI run of commit f522331)
+.. list-table:: Noise (model and .noise, estimates, nominal samples, CI run of commit 6d5d804)
    :header-rows: 1
 
    * - Figure
@@ -384,7 +384,7 @@ The mean of 16 conversions 1 ms apart is taken with the noise that they share, s
 The comparator's bias and extra-current mirrors give most of the jitter, and the ramp current the rest.
 The noise budget is 0.2 C rms a reading, and it is not met (noise_reading in signoff/pending).
 A single reading resolves about 0.3 C rms, against a quantization step of 0.056 C, so a controller must average readings, and the mean of n conversions lowers the white part of the noise by the square root of n but not the flicker that they share.
-Over the eight samples at tt one reading's noise lies between 0.31 C and 0.35 C.
+Over the eight samples at tt one reading's noise lies between 0.33 C and 0.37 C.
 The figures for the mean of 16 conversions and for the worst error with noise are printed by the model bench and were last tabulated for the regulated-cascode comparator, so they are not given here.
 
 Results
@@ -394,7 +394,7 @@ Every row of the specification's limits and of the project's own configuration i
 The corners are tt (1.8 V, 27 C), ss (1.7 V, -20 C, resistors and capacitors high) and ff (1.9 V, 85 C, resistors and capacitors low), except where a row sets its own temperature or supply.
 The benches of the whole circuit simulate the extracted gro_core with the other blocks as schematics.
 signoff labels these rows "schematic", because most of their cells are.
-Every figure comes from the CI run of commit f522331 on a clean clone, which ended in SIGNOFF OPEN for therm, with only the project's own noise_reading row failing and listed, and SIGNOFF PASS for gro; the stage_delay_spread figures come from the CI run of commit cd7ea85, and gro_core has not changed since.
+Every figure comes from the CI run of commit 6d5d804 on a clean clone, which ended in SIGNOFF OPEN for therm, with only the project's own noise_reading row and the planted fault kick_arm_to_supply failing, both listed in signoff/pending, and SIGNOFF PASS for gro; the stage_delay_spread figures come from the CI run of commit cd7ea85, and gro_core has not changed since.
 
 .. list-table:: Results
    :header-rows: 1
@@ -409,23 +409,23 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
      - Run
    * - conv_ratio_typ
      - 0.45 to 0.55, tt only
-     - 0.53147
+     - 0.53133
      -
      -
      - extracted core
      - conv bench
    * - conv_ratio_corners
      - 0.2 to 1.5
-     - 0.5315
-     - 0.9001
-     - 0.2732
+     - 0.5313
+     - 0.8997
+     - 0.2734
      - extracted core
      - conv bench
    * - conv_count_error
      - at most 1 count
-     - 1
      - 0
      - 1
+     - 0
      - extracted core
      - conv bench
    * - conv_escape
@@ -437,23 +437,30 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
      - conv bench
    * - startup_time
      - at most 20 us, 8 samples
-     - 12.92 us
-     - 13.45 us
-     - 11.16 us
+     - 13.26 us
+     - 13.92 us
+     - 11.34 us
      - schematic
      - startup bench
    * - startup_dropout
      - at most 20 us, 8 samples
-     - 8.89 us
-     - 9.33 us
-     - 7.89 us
+     - 9.24 us
+     - 9.74 us
+     - 8.93 us
+     - schematic
+     - startup bench
+   * - startup_slow_return
+     - at most 20 us, 8 samples
+     - -30.08 us
+     - -5.59 us
+     - -44.84 us
      - schematic
      - startup bench
    * - startup_settle
      - at most 32 us
-     - 17.84 us
-     - 18.03 us
-     - 15.75 us
+     - 18.49 us
+     - 18.88 us
+     - 16.06 us
      - schematic
      - startup bench
    * - ref_loop_gain
@@ -472,14 +479,14 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
      - stability bench
    * - cmp_offset
      - -15 mV to 15 mV, 8 samples
-     - -6.92 mV to 4.51 mV
-     - -3.74 mV to 7.08 mV
-     - -12.44 mV to -0.16 mV
+     - -5.71 mV to 1.50 mV
+     - -3.45 mV to 3.42 mV
+     - -10.19 mV to -2.23 mV
      - schematic
      - offset bench
    * - supply_current
      - at most 10 uA, tt only
-     - 6.14 uA
+     - 6.24 uA
      -
      -
      - extracted core and routed logic
@@ -500,7 +507,7 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
      - speed bench
    * - speed_rise_slow_to_typical, speed_rise_typical_to_fast
      - at least 1.10
-     - 1.2397 (ss to tt), 1.2168 (tt to ff)
+     - 1.2397 (ss to tt), 1.2169 (tt to ff)
      -
      -
      - extracted core
@@ -542,15 +549,15 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
      - spread bench
    * - temperature_error
      - at most 2.5 C, 8 samples
-     - 0.86 C
-     - 0.90 C
+     - 0.96 C
+     - 1.01 C
      - 0.94 C
      - model
      - model bench
    * - temperature_error_stretch
      - at most 1.0 C, stretch
-     - 0.86 C, met
-     - 0.90 C, met
+     - 0.96 C, met
+     - 1.01 C, missed in 1 of 8 samples
      - 0.94 C, met
      - model
      - model bench
@@ -563,16 +570,16 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
      - model bench
    * - pulse_supply
      - at most 0.05 %
-     - 0.041 %
+     - 0.040 %
      - 0.031 %
      - 0.043 %
      - model
      - model bench
    * - model_agreement
      - at most 0.3 %
-     - 0.023 %
-     - 0.066 %
      - 0.003 %
+     - 0.027 %
+     - 0.057 %
      - model against extracted core
      - agree bench
    * - logic_failures, logic_unknown_outputs
@@ -605,14 +612,16 @@ Every figure comes from the CI run of commit f522331 on a clean clone, which end
      - flow bench
 
 The ring_period figure at each corner is the shorter period of -20 C and 85 C.
-startup_time, startup_dropout and temperature_error give the worst of eight mismatch samples at each corner, and cmp_offset the range of the eight samples.
-The kick arm shifts the comparator's mismatch draws, and in the CI run of commit 6dff249 cmp_offset misses in one sample at ff (-16.22 mV, schematic), so it is listed in signoff/pending.
-The three start-up rows come from a lone signoff sim of the startup bench on commit 2a4160b, whose reference has the kick arm.
+startup_time, startup_dropout, startup_slow_return and temperature_error give the worst of eight mismatch samples at each corner, and cmp_offset the range of the eight samples.
+The four start-up rows and cmp_offset equal lone signoff sims of commit 92ce174, whose reference is that of the CI run; 30 samples of the offset bench at ff give -16.53 mV to -2.23 mV, 1 of them outside the limit, which signoff/pending lists (cmp_offset_samples).
 startup_time is a start from a discharged supply, timed from the start of a 10 us supply ramp.
 startup_dropout is a restart after the supply has fallen to 0 V in 1 us and stayed off for 1 us, timed from the start of its 1 us return.
-Both end when the ramp current stays within 1 % of its final value, and startup_settle is the time to 0.05 % of the discharged start and of states seeded with the supply up.
-After the dropout the current settles to 0.05 % within 14.8 us in every sample of the same run, inside half the 64 us hold-off, so a conversion after a dropout keeps its accuracy if the chip's power-on reset asserts rst_n while the supply is low.
-Off times of 1 us to 50 us and 10 us edges are given in doc/crossings.rst.
+startup_slow_return is a second dropout in the same run, 1 us off with a 100 us return, timed from the moment the supply reaches its final value; a negative figure means that the current was back before that.
+All end when the ramp current stays within 1 % of its final value, and startup_settle is the time to 0.05 % of the discharged start and of states seeded with the supply up.
+After the 1 us dropout the current settles to 0.05 % within 15.5 us in every sample of the same runs, inside half the 64 us hold-off, so a conversion after a dropout keeps its accuracy if the chip's power-on reset asserts rst_n while the supply is low.
+Off times of 1 us to 50 us, 10 us edges and returns of 10 us to 1 ms are given in doc/crossings.rst.
+On the nominal part (make startup-dropouts, commit 92ce174, schematic), dropouts of 0.2 us and 5 us off with returns of 10 us to 1 ms come back within 11.2 us of the supply reaching its final value at tt, ss and ff, each at -20 C and 85 C and at 1.7 V and 1.9 V.
+At the fs crossing at -20 C and 1.7 V a dropout with a 10 us return fails: it takes 25.7 us with a 1 us fall and 34.3 us with a 10 us fall from the start of the return, against 20 us, which signoff/pending lists.
 The flow's slow corner is the kit's ss_n40C_1v60 Liberty with qc at 4.554 ns, the shortest ring period of the extracted core at ss.
 Its fast corner is ff_100C_1v95 with qc at 2.0 ns, and hold is also checked with the cold ff_n40C_1v95 view, which gives the fast hold figure (0.100 ns, against 0.121 ns hot).
 Each corner has a 5 % derate.
@@ -669,15 +678,15 @@ The front-end model raises cmp one pulse width after ramp_run rises and clears i
 The pulse width is the one that the typical part's trim reads back as the set temperature, so the view's counts read back that temperature within their quantization.
 rtl/therm_view_pkg.sv holds it at every whole degree from -40 C to 125 C, and the view interpolates linearly between degrees, which moves the reading by at most 0.0034 C (0.0016 C from -20 C to 85 C).
 Outside that range the pulse of the nearest end is used and a warning is printed.
-The package is generated by model/view_pulse.py, which inverts the model's own reading (model/therm_model.py) with the trim ratios 0.645695 at 0 C and 0.38375 at 70 C (model bench, tt, nominal sample, CI run of commit f522331) and the fixed k2.
+The package is generated by model/view_pulse.py, which inverts the model's own reading (model/therm_model.py) with the trim ratios 0.645695 at 0 C and 0.38375 at 70 C (model bench, tt, nominal sample, CI run of commit f522331, the same in that of 6d5d804) and the fixed k2.
 The package also holds those constants, so that a chip testbench can form temperature from the counts in the same way.
-At 27 C the pulse is 2128.2 ns, a ratio of 0.53205, against 0.53147 in the whole-circuit conversion at tt (conv bench, extracted core, CI run of commit f522331).
+At 27 C the pulse is 2128.2 ns, a ratio of 0.53205, against 0.53133 in the whole-circuit conversion at tt (conv bench, extracted core, CI run of commit 6d5d804).
 Below -20 C and above 85 C the table extends the trim's reading beyond the range that the model covers.
 
 The ring model forms en from ramp_run, cmp, window_en, test_sel and test_window as gro_core does, and steps through the six valid states of the phase latches once a stage delay while en is high.
 A gate that closes in the middle of a stage keeps the time already spent, so the next gate completes that stage first, as the frozen ring does.
 From reset until its first gate the ring is held in the state with node a low (a, b, c = 0, 1, 0).
-The default stage delay is that of 7436 counts in the 4 us test-mode window at 27 C and 1.8 V (speed bench, extracted core, tt, CI run of commit f522331).
+The default stage delay is that of 7436 counts in the 4 us test-mode window at 27 C and 1.8 V (speed bench, extracted core, tt, CI run of commit 6d5d804).
 The ss and ff counts of the same run, 5998 and 9049, correspond to 0.6669 ns and 0.4420 ns.
 
 The view leaves out the dependence of the pulse on supply, process and mismatch, the curvature error that the fixed correction leaves on a real part (0.80 C at tt in the model), and every kind of noise.

@@ -216,9 +216,14 @@ The last column names the test or run that guards the fix, or says that its part
      - The worst error at every corner came from one mismatch draw whose i_ramp was 17 % low, because the reference's offset adds to its 70 mV PTAT voltage and leaves a curvature that the fixed correction cannot follow.
      - serious
      - The PMOS mirror units are 0.84 um by 18 um in place of 0.42 um by 6 um, with the same w/l, because a mirror's current mismatch at a fixed current and w/l falls as 1/l. Units of twice the width in the NMOS pair left the spread as it was. The core runs at two units a branch with half the resistor, so vgp settles twice as fast as with one.
-     - Spread of i_ramp over eight samples: 2.3 % at tt and 2.9 % at ss (startup bench, lone signoff sim of commit 2a4160b), from 8.1 % and 10.4 % (a deck of the reference and its loads run by signoff sim, outside CI). Model bench, temperature_error with eight samples (0.86 C, 0.90 C and 0.94 C worst, so the 1 C stretch goal holds in all 24 samples; the reference's part is at most 0.30 C) and the split's reference part. startup_time as R24.
+     - Spread of i_ramp over eight samples: 2.2 % at tt and 2.9 % at ss (startup bench, CI run of commit 6d5d804), from 8.1 % and 10.4 % (a deck of the reference and its loads run by signoff sim, outside CI). Model bench, temperature_error with eight samples (0.96 C, 1.01 C and 0.94 C worst in the same run, so the 1 C stretch goal misses in 1 of 24 samples; the reference's part is at most 0.20 C) and the split's reference part. startup_time as R24.
    * - R39
      - A 1 us supply dropout left vcn charged, so the kick was cleared at once: 44 us at ss.
      - serious
      - The kick's clear also waits for arm, which a falling supply discharges.
      - Startup bench, row startup_dropout.
+   * - R40
+     - A dropout with a 100 us return: the kick cleared at 0.8 V and vcp held the cascodes off: 41 us at ss.
+     - serious
+     - The follower's sink has its own uncascoded leg on vgp.
+     - Startup bench, startup_slow_return; fault follower_sink_on_na.

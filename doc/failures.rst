@@ -708,8 +708,8 @@ The row takes the threshold less the ramp at the output edge, so the delay enter
 On the nominal part at ff, one more sink unit or one more bleed unit (a sixteenth of the extra current, or 1/8 of i_cmp) moves the offset by +6.0 mV, one more source unit by -18.4 mV, twice the extra current by -8.9 mV, and half the detector's sink current by +16.8 mV (offset bench, one run each).
 A mismatch of a few percent between the extra current's sink and its 1 : 4 source mirror is thus worth about as much as the whole sigma, and the detector's trip level sets most of the delay at 85 C.
 The means of CI's eight samples are -3.1, -0.1 and -8.0 mV at tt, ss and ff, so a common shift such as a fourth bleed unit cannot centre all three corners.
-The reference's kick arm, added later, shifts the mismatch draws of every device after it in the netlist, and with the leg of commit 2a4160b the offset bench gives -16.22 mV in the fourth of CI's eight samples at ff, outside the limit, and -16.22 mV to -1.41 mV in 30 samples there (mean -9.6 mV, sigma 3.2 mV, lone signoff sims), so cmp_offset is now listed as missed.
-The fix belongs with the front end that noise_reading needs (more sense current against the same mismatch, a shorter delay when hot), and the miss is listed as cmp_offset_samples in the pending list.
+The reference's kick arm, added later, shifts the mismatch draws of every device after it in the netlist, and with the leg of commit 2a4160b the offset bench gives -16.22 mV in the fourth of CI's eight samples at ff, outside the limit, and -16.22 mV to -1.41 mV in 30 samples there (mean -9.6 mV, sigma 3.2 mV, lone signoff sims), so cmp_offset was listed as missed until the draws moved again (below).
+The fix belongs with the front end that noise_reading needs (more sense current against the same mismatch, a shorter delay when hot), and the spread of 30 samples is listed as cmp_offset_samples in the pending list.
 
 Reference start-up after a supply dropout
 -----------------------------------------
@@ -720,7 +720,7 @@ xmkd then cleared the kick at once, xms and xms2, which vcn switches, stayed nea
 The startup bench had ramped the supply only from a discharged state, and had seeded its other states with the supply already up, so it never showed the case.
 
 The kick's clear now also waits for arm, a node that an lvt mirror device on vgp charges to vdd once the loop carries current.
-arm follows a falling supply down through the same leg, to within a threshold of 0 V, so every return finds the kick armed whatever charge vcn has kept, and a dropout starts as a discharged supply does.
+arm follows a falling supply down through the same leg, to within a threshold of 0 V, so every return finds the kick armed whatever charge vcn has kept.
 The startup bench gives 3.2 us to 9.3 us in its eight samples at each corner (lone signoff sim of commit 2a4160b, at the step control given below).
 
 The first version of the arm had no dc path but the leg, so arm floated whenever a trial solution held the loop off.
@@ -740,6 +740,30 @@ Three other kicks were tried on the nominal part, in a scratch copy of the bench
 The adopted leg still lets that weak conduction charge arm during a slow return at fs at -20 C and 1.7 V, where the kick, coupled through 50 fF, reaches only about 0.6 V.
 There a dropout with a 10 us return takes 21.3 us with a 1 us fall and 29.3 us with a 10 us fall (`make startup-dropouts`, commit 2a4160b), against 25.3 us and 23.7 us before the arm was added (the same scratch deck).
 The case is listed as startup_dropout_fs_slow_edges in the pending list.
+
+Reference start-up after a dropout with a slow return
+-----------------------------------------------------
+
+After the supply fell to 0 V in 1 us and stayed off for 1 us, a 100 us return brought the ramp current within 1 % of final only 41.23 us after the supply reached 1.7 V at ss, against 20 us (startup bench's slow return, nominal sample, lone signoff sim of commit deff5ce).
+The kick pulled vgp down early in the return, so arm charged and the kick was cleared about 1.4 us after it fired, with the supply near 0.8 V, too low for the loop to run at ss and -20 C.
+The returning supply then coupled vcp up to about 0.35 V above vgp, which held the cascoded mirrors off while the mirrors themselves were open.
+The follower's sink was an m1 replica on na and carried only the loop's own current, about 1 % of the final current, and xms and xms2 hardly conducted with vcn kept near 0.8 V, so vcp took about 40 us to come down.
+The startup bench had tried no return slower than 1 us, and make startup-dropouts none slower than 10 us.
+
+The follower's sink is now fed by its own leg: a mirror unit on vgp without a cascode into an m1 diode.
+It pulls vcp down whenever the PMOS mirrors conduct, however little the loop carries, so vcp no longer holds the cascodes off while the mirrors are open, whatever charge vcn has kept.
+The leg adds 0.1 uA at tt and keeps the follower at the unit current, and the settled current is unchanged in five digits at tt, ss and ff.
+In the startup bench's eight samples the slow return is back within 1 % 30.1 us, 5.6 us and 44.8 us before the supply reaches its final value at tt, ss and ff, and startup_time rose from 12.92 / 13.45 / 11.16 us to 13.26 / 13.92 / 11.34 us (lone signoff sims of commit 92ce174).
+The planted fault follower_sink_on_na, which wires the sink to na again, gives up to 49.2 us at ss.
+
+On the way, a start-up PMOS from vcp into na with its gate on na was tried on the nominal part at ss (scratch copy of the bench's slow return), since vcp stands 0.84 V to 0.94 V above na in the stuck state and at most 0.43 V above it while the loop runs.
+Regular-threshold devices of 1 um and 2 um by 0.5 um brought the return back before the supply was up, but one of 4 um by 0.5 um took 22.7 us and one of 4 um by 1 um 31.8 us, so a wider device did not start the loop sooner (the cause was not traced), and an lvt device would leak nanoamperes at ff and 85 C (an operating point of the device alone).
+It was dropped for the follower's leg, which adds no start-up device.
+
+At fs at -20 C and 1.7 V the leg made the dropouts with 10 us returns slower, 25.73 us and 34.34 us with 1 us and 10 us falls against 21.3 us and 29.3 us, and the start from a discharged supply takes 15.16 us there (signoff sim of benches/crossings.toml, commit 92ce174); startup_dropout_fs_slow_edges stays listed.
+
+With the leg the fault kick_arm_to_supply no longer takes startup_dropout past 20 us (19.15 us at worst at ss), and it is listed in signoff/pending.
+The leg also shifts the comparator's mismatch draws, and cmp_offset is met again in CI's eight draws (-10.19 mV at worst at ff), but 1 of 30 samples at ff is still outside (-16.53 mV, offset bench, lone signoff sim), which cmp_offset_samples lists.
 
 Start-up bench's step control
 -----------------------------

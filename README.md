@@ -45,23 +45,24 @@ signoff's tables label these rows "schematic" because the other blocks are, alth
 The logic is synthesised, placed and routed by the kit's stock OpenROAD flow (`make flow`, flow/run.py, sky130hd), and its current at tt comes from OpenSTA's power analysis of the routed netlist with the activity of a gate-level Icarus run (flow/logic_power.py).
 Rows that are not met or not built are listed in signoff/pending, which CI prints.
 doc/datasheet.rst gives the same figures for an integrator, with the datasheet's plots.
-The figures come from the CI run of commit f522331 on a clean clone (.ci/run, empty HOME, 8 cores), which ended in SIGNOFF OPEN for therm, with only the project's own row noise_reading failing and listed, and SIGNOFF PASS for gro.
-The three start-up rows come instead from a lone signoff sim of the startup bench on commit 2a4160b, whose reference has the kick arm.
-That reference shifts the comparator's mismatch draws, and in the CI run of commit 6dff249 cmp_offset misses in one sample at ff (-16.22 mV), so it is listed in signoff/pending.
+The figures come from the CI run of commit 6d5d804 on a clean clone (.ci/run, empty HOME, 8 cores), which ended in SIGNOFF OPEN for therm, with only the project's own row noise_reading and the planted fault kick_arm_to_supply failing, both listed, and SIGNOFF PASS for gro.
+Its start-up and cmp_offset figures equal lone signoff sims of commit 92ce174, whose reference is the same.
+The follower's leg of that reference shifts the comparator's mismatch draws: cmp_offset is met in CI's eight draws, but 1 of 30 samples at ff is outside (-16.53 mV), which signoff/pending lists (cmp_offset_samples).
 
 | Row | Limit | Figure (tt / ss / ff) | Source, bench |
 |---|---|---|---|
-| conv_ratio_typ | 0.45 to 0.55 at tt | 0.53147 | extracted core, conv |
-| conv_ratio_corners | 0.2 to 1.5 | 0.5315 / 0.9001 / 0.2732 | extracted core, conv |
-| conv_count_error | at most 1 count | 1 / 0 / 1 | extracted core, conv |
+| conv_ratio_typ | 0.45 to 0.55 at tt | 0.53133 | extracted core, conv |
+| conv_ratio_corners | 0.2 to 1.5 | 0.5313 / 0.8997 / 0.2734 | extracted core, conv |
+| conv_count_error | at most 1 count | 0 / 1 / 0 | extracted core, conv |
 | conv_escape (own row) | at most 1 ring period | 0.22 / 0.26 / 0.45 | extracted core, conv |
-| startup_time | 20 us, eight samples | 12.92 / 13.45 / 11.16 us, worst sample | schematic, startup |
-| startup_dropout (own row) | 20 us, eight samples | 8.89 / 9.33 / 7.89 us, worst sample | schematic, startup |
-| startup_settle (own row) | 32 us | 17.84 / 18.03 / 15.75 us | schematic, startup |
+| startup_time | 20 us, eight samples | 13.26 / 13.92 / 11.34 us, worst sample | schematic, startup |
+| startup_dropout (own row) | 20 us, eight samples | 9.24 / 9.74 / 8.93 us, worst sample | schematic, startup |
+| startup_slow_return (own row) | 20 us, eight samples | -30.08 / -5.59 / -44.84 us, worst sample | schematic, startup |
+| startup_settle (own row) | 32 us | 18.49 / 18.88 / 16.06 us | schematic, startup |
 | ref_loop_gain | at most 0.5 | 0.341 / 0.343 / 0.339 | schematic, stability |
 | cmp_phase_margin | at least 45 degrees | 67.3 / 70.6 / 58.3 | schematic, stability |
-| cmp_offset (own row) | -15 mV to 15 mV, eight samples | -6.92 to 4.51 / -3.74 to 7.08 / -12.44 to -0.16 mV | schematic, offset |
-| supply_current | at most 10 uA at tt | 6.14 uA: 3.81 uA analog blocks, core and interface cells, and 2.33 uA of logic | extracted core and routed logic, power |
+| cmp_offset (own row) | -15 mV to 15 mV, eight samples | -5.71 to 1.50 / -3.45 to 3.42 / -10.19 to -2.23 mV | schematic, offset |
+| supply_current | at most 10 uA at tt | 6.24 uA: 3.91 uA analog blocks, core and interface cells, and 2.33 uA of logic | extracted core and routed logic, power |
 | ring_period | at least 2.0 ns | 2.330 ns fastest (ff, -20 C), 4.607 ns slowest (ss, -20 C) | extracted core, ring |
 | speed_ss, speed_tt, speed_ff | at least 1000 counts | 5998 / 7436 / 9049 at 27 C and 1.8 V | extracted core, speed |
 | speed rise goals | at least 1.10 | 1.2397 (ss to tt), 1.2169 (tt to ff) | extracted core, speed |
@@ -70,55 +71,58 @@ That reference shifts the comparator's mismatch draws, and in the CI run of comm
 | idle_current (own row) | at most 10 nA | 0.098 / 0.086 / 0.545 nA | extracted core, idle |
 | drift_count_error (own row) | at most 1 count at ff | 0 | extracted core, drift |
 | stage_delay_spread (gro.toml) | at most 3 % | met, gro SIGNOFF PASS | extracted layout, spread |
-| temperature_error | 2.5 C, eight samples | 0.86 / 0.90 / 0.94 C, worst sample | model, model |
-| temperature_error_stretch | 1.0 C (stretch) | met in all 24 samples | model, model |
+| temperature_error | 2.5 C, eight samples | 0.96 / 1.01 / 0.94 C, worst sample | model, model |
+| temperature_error_stretch | 1.0 C (stretch) | missed in 1 of 24 samples (1.014 C, ss sample 6) | model, model |
 | resolution | at most 0.1 C | 0.0562 / 0.0579 / 0.0583 C | model, model |
-| pulse_supply (own row) | at most 0.05 % | 0.041 / 0.031 / 0.043 % | model, model |
+| pulse_supply (own row) | at most 0.05 % | 0.040 / 0.031 / 0.043 % | model, model |
 | k2_drift (own row) | at most 2 % at tt | 0.16 % | model, model |
 | noise_reading (own row) | at most 0.2 C rms | 0.32 / 0.27 / 0.36 C, missed (estimates) | model and .noise, model |
-| model_agreement | at most 0.3 % | 0.023 / 0.066 / 0.003 % | model against extracted core, agree |
+| model_agreement | at most 0.3 % | 0.003 / 0.027 / 0.057 % | model against extracted core, agree |
 | logic_failures, logic_unknown_outputs | 0 | 0, 0 on the RTL and on the routed netlist | Icarus, logic |
 | flow setup slack, slow and fast | at least 0 ns | 3.236 ns (ss_n40C_1v60, qc at 4.554 ns), 1.598 ns (ff_100C_1v95, qc at 2.0 ns) | routed logic, flow |
 | flow hold slack, slow and fast | at least 0 ns | 0.216 ns, 0.100 ns (the worse of ff hot and cold) | routed logic, flow |
 | flow_route_violations | 0 | 0 | routed logic, flow |
 
-At tt the model bench also gives a sensitivity of 0.690 %/K at -20 C and 0.797 %/K at 85 C, a change of the comparator's delay of 1.17 ns over 1.7 V to 1.9 V, and the second-order constant k2 = 2.80e-3.
-The spread of i_ramp over the eight mismatch samples runs from 4.3 % below to 1.4 % above the nominal part at tt, and the reference's part of the worst error is at most 0.27 C (0.30 C at ss).
+At tt the model bench also gives a sensitivity of 0.690 %/K at -20 C and 0.797 %/K at 85 C, a change of the comparator's delay of 1.16 ns over 1.7 V to 1.9 V, and the second-order constant k2 = 2.80e-3.
+The spread of i_ramp over the eight mismatch samples runs from 3.1 % below to 2.9 % above the nominal part at tt, and the reference's part of the worst error is at most 0.19 C (0.20 C at ss).
 Its noise figures are estimates from .noise: 5.0 ns of timing jitter a reading at tt, or 0.32 C.
 startup_time is a start from a discharged supply, timed from the start of a 10 us ramp.
 startup_dropout is a restart after the supply has fallen to 0 V in 1 us and stayed off for 1 us, timed from the start of its 1 us return.
-With `make startup-dropouts` on commit 2a4160b (nominal sample), off times of 1 us to 50 us take 5.5 to 9.7 us, and a 10 us return takes 18.0 / 12.7 / 16.7 us.
-Both are timed until the ramp current stays within 1 % of its final value.
+startup_slow_return is a second dropout of the same run, 1 us off with a 100 us return, timed from the moment the supply reaches its final value; a negative figure means that the current was back before that.
+All are timed until the ramp current stays within 1 % of its final value.
+With `make startup-dropouts` on commit 92ce174 (nominal sample), off times of 1 us to 50 us with 1 us edges take 7.4 to 10.2 us and a 10 us return takes 18.2 / 13.1 / 17.5 us, both from the start of the return, and returns of 10 us to 1 ms after 0.2 us or 5 us off, at each corner's process at both ends of temperature and supply, are back within 11.2 us of the supply reaching its final value.
+At the fs crossing at -20 C and 1.7 V a dropout with a 10 us return takes 25.7 us or more, which signoff/pending lists (startup_dropout_fs_slow_edges).
 doc/crossings.rst gives the blocks at the crossings of process, temperature, supply and passives.
 
 ## Run time
 
 The conv, power and agree decks run at trtol 7 and the speed deck at reltol 2e-4, and the speed deck simulates the ring and its interface with the logic but not the idle reference, ramp and comparator (7007 counts and a period within 0.0003 % of the whole circuit at tt, on the schematic).
 signoff/pending (step_control) gives the lone runs on the extracted core that judged these settings at tt, ss and ff.
-The CI run of commit 6dff249 took 29 min of wall time and 147 CPU minutes (user and system time of .ci/run, measured with /usr/bin/time), just under the 150 CPU minutes that keep it within 120 minutes on a 2-core machine, against 127 CPU minutes for commit f522331.
-The table below is from the CI run of commit cd7ea85 and was not measured again, except the rows marked.
+The CI run of commit 6d5d804 took 34 min of wall time and 166 CPU minutes (user and system time of .ci/run, measured with /usr/bin/time), over the 150 CPU minutes that keep it within 120 minutes on a 2-core machine, against 147 CPU minutes for commit 6dff249 and 127 for commit f522331.
+Its speed bench, whose circuits did not change, took 8 % to 19 % longer than in the CI run of commit f522331, so most of the rise is the machine's speed on the day, and the rest is the startup bench's slow return and its second fault.
+The rows of the table below not marked otherwise are from the CI run of commit cd7ea85 or the lone runs named, and were not measured again.
 These are the CPU times of its benches:
 
 | Bench | CPU time | Measured in |
 |---|---|---|
-| speed (27 C, 1.8 V) | 370 / 325 / 438 s (tt / ss / ff) | CI of f522331, ngspice's analysis time |
-| model, eight samples and the nominal run at each corner | 2499 s, 93 s a run | CI of f522331, ngspice's time as the bench prints it |
-| conv | 237 / 225 / 243 s | CI of f522331, ngspice's analysis time |
-| agree | 231 / 218 / 239 s, the model's blocks included | CI of f522331, ngspice's time as the bench prints it |
+| speed (27 C, 1.8 V) | 442 / 368 / 474 s (tt / ss / ff) | CI of 6d5d804, ngspice's analysis time |
+| model, eight samples and the nominal run at each corner | 2871 s, 106 s a run | CI of 6d5d804, ngspice's time as the bench prints it |
+| conv | 276 / 262 / 299 s | CI of 6d5d804, ngspice's analysis time |
+| agree | 342 / 326 / 359 s, the model's blocks included | CI of 6d5d804, ngspice's time as the bench prints it |
 | freeze, eight samples at tt | 690 s | lone signoff sim |
 | flow (make flow) | 1203 s | lone make flow of the present logic |
-| power | 249 s | CI of f522331, ngspice's analysis time |
+| power | 301 s | CI of 6d5d804, ngspice's analysis time |
 | ring | 166 s | lone signoff sim |
-| startup, eight samples at each corner | 337 s | signoff sim of commit 2a4160b, three jobs, beside other runs |
+| startup, eight samples at each corner | 368 s | CI of 6d5d804, wall time of its 27 runs from their files' times, beside the other benches |
 | offset, eight samples at each corner | 68 s | lone signoff sim |
 | stability | 64 s | lone signoff sim |
 | gro.toml (DRC, LVS, extraction, spread) | 60 s | lone signoff run |
-| drift | 41 s | CI of f522331, ngspice's analysis time |
+| drift | 54 s | CI of 6d5d804, ngspice's analysis time |
 | pytest | 11 s | lone run |
 | idle, logic | 5 s, 5 s | lone signoff sim |
 
-These add up to about 117 CPU minutes.
-The planted fault kick_arm_to_supply reruns the startup bench with its eight samples at each corner, 283 CPU s in a signoff sim of commit 2a4160b with the fault applied (three jobs).
+These add up to about 150 CPU minutes.
+The planted faults follower_sink_on_na and kick_arm_to_supply each rerun the startup bench with its eight samples at each corner, 721 s and 730 s of wall time for their 24 runs in the same CI run, beside each other and the other faults.
 The rest of CI's time goes to installing packages, building the co-simulation and the layout, and signoff's own checks.
 The lone runs were made one bench at a time with two jobs on the clone of that CI run, right after it (user and system time from /usr/bin/time).
 
