@@ -247,14 +247,14 @@ The slope s and the curvature c are fixed for every part.
      - same fit
 
 The model bench prints the fit of the present circuits beside these constants (one_point_slope_fit and one_point_curvature_fit), with their drift in percent and the largest change of a reading that the drift makes (one_point_drift_c).
-At tt on the nominal part these are 0.006 %, 0.0003 % and 0.003 C (model bench, tt, nominal sample, the run of the error table below).
+At tt on the nominal part these are 0.006 %, 0.013 % and 0.003 C (model bench, tt, nominal sample, the run of the error table below).
 The one-point error has no limit in the specification.
 
 The model takes the 27 C reading from its 10 C grid by a quadratic in ln(r) through 20 C, 30 C and 40 C.
 A model run at tt with 27 C added to the grid read r_27 0.0016 C away from this interpolation, against 0.012 C for a straight line between 20 C and 30 C, so the grid was left as it is.
 The error is taken as for the two-point trim, with quantization, over 1.7 V to 1.9 V and -20 C to 85 C, and the supply's effect stays untrimmed.
 
-.. list-table:: Error after the one-point trim, worst over -20 C to 85 C and 1.7 V to 1.9 V (model, model bench run by signoff sim with two mismatch samples at each corner, commit 2a4160b)
+.. list-table:: Error after the one-point trim, worst over -20 C to 85 C and 1.7 V to 1.9 V (model, model bench, nominal part and CI's mismatch samples 1 and 2 at each corner, CI run of commit 6d5d804)
    :header-rows: 1
 
    * - Trim
@@ -266,21 +266,21 @@ The error is taken as for the two-point trim, with quantization, over 1.7 V to 1
      - ff, samples 1 and 2
    * - offset of ln(r), as above
      - 0.27 C
-     - 1.31 C, 1.97 C
+     - 1.60 C, 1.21 C
      - 0.39 C
-     - 1.14 C, 1.77 C
+     - 1.39 C, 0.95 C
      - 0.53 C
-     - 1.12 C, 1.62 C
+     - 1.30 C, 1.04 C
    * - offset of r itself, same fixed curve
      - 0.27 C
-     - 2.54 C, 2.58 C
+     - 2.56 C, 2.92 C
      - 15.7 C
-     - 19.1 C, 19.0 C
+     - 19.0 C, 19.6 C
      - 13.8 C
-     - 12.3 C, 12.2 C
+     - 12.2 C, 12.0 C
 
 On the nominal parts the error is the curvature that the quadratic leaves (about 0.2 C at tt) and the slope's change between corners, 0.5 % at ss and ff.
-In the mismatch samples the fitted slope of ln(r) lies 1.3 % to 3.0 % from s, which sets the error at both ends of the range, and which block's mismatch moves it was not traced.
+In these mismatch samples the fitted slope of ln(r) lies 1.1 % to 2.4 % from s, which sets the error at both ends of the range, and which block's mismatch moves it was not traced.
 The second row shows why the offset is taken in ln(r).
 An offset on r itself leaves a pulse that is g times the nominal part's with an error of about (g - 1)(T - 27), and the corners' ratios at 27 C lie 21 % above and 20 % below the typical one.
 The one-point figures are printed by the model bench as one_point_error_c and one_point_linear_error_c.

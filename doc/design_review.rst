@@ -146,7 +146,7 @@ The last column names the test or run that guards the fix, or says that its part
      - startup_time held only in CI's own eight draws at ss (19.74 us against 20 us), and other draws exceeded 20 us.
      - serious
      - Start-up within 15 us on the row's clock (5 us after the supply reaches its final value) in every sample. The old booster loop swung i_load between 0.09 V and 1.44 V while the supply came up at ss, beyond the reference's output compliance, and moved i_ramp by 1.2 % until 17 us. The comparator without that loop and a reference core at two units a branch bring the ramp case inside the budget.
-     - Startup bench, row startup_time with eight samples at every corner (worst 12.92 us, 13.45 us and 11.16 us at tt, ss and ff, lone signoff sim of commit 2a4160b). ``make startup-samples`` runs 30 samples at ss: 10.47 us to 13.45 us, all within 15 us (lone run of commit 2a4160b). From seeded states with the supply already up the current settles within 1 % in 10 us or less at ss.
+     - Startup bench, row startup_time with eight samples at every corner (worst 13.26 us, 13.92 us and 11.34 us at tt, ss and ff, CI run of commit 6d5d804). ``make startup-samples`` runs 30 samples at ss: 11.78 us to 13.92 us, all within 15 us, and the slow return -6.65 us to -5.37 us (lone run of commit a2e2c9c). From seeded states with the supply already up the current settles within 1 % in 10 us or less at ss.
    * - R25
      - A start in the cycle of done, and in the two cycles after test_mode fell, was lost.
      - serious
@@ -206,7 +206,7 @@ The last column names the test or run that guards the fix, or says that its part
      - A one-point trim on the linear ratio turns the pulse's process gain into 7 C to 12 C at the range ends.
      - serious
      - The one-point trim sets the offset of ln(ratio) at 27 C, with slope and curvature fixed from the typical nominal part.
-     - Model bench (two mismatch samples a corner, lone signoff sim of commit 2a4160b) and tests/test_model.py. After a one-point trim the worst error over -20 C to 85 C and 1.7 V to 1.9 V is 0.27, 0.39 and 0.53 C on the nominal parts at tt, ss and ff and 1.12 C to 1.97 C with mismatch, because the slope in the mismatch samples lies 1.3 % to 3.0 % from the typical one. The same trim on the linear ratio gives 12 C to 19 C at ss and ff.
+     - Model bench (eight mismatch samples a corner, CI run of commit 6d5d804) and tests/test_model.py. After a one-point trim the worst error over -20 C to 85 C and 1.7 V to 1.9 V is 0.27, 0.39 and 0.53 C on the nominal parts at tt, ss and ff and 0.32 C to 1.60 C with mismatch, because the slope in the mismatch samples lies up to 2.4 % from the typical one. The same trim on the linear ratio gives 12 C to 20 C at ss and ff.
    * - R37
      - Two arm cycles could not meet the snapshot rule.
      - moderate
