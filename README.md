@@ -158,12 +158,12 @@ One conversion at tt on transistors, 5 to 14 CPU minutes with the machine's spee
 
 It builds the co-simulation and gro_core's GDS, runs the conv bench and the model bench at tt, and prints count_sense, count_window, their ratio and the temperature that the model's trim of the typical part reads from them.
 The counts come from a run at trtol 7, where the ring runs about 1.5 % slow, so the raw counts are low by about that much while their ratio holds.
-On a fresh clone of commit d0aff3e with an empty HOME it took 6.6 minutes of wall time (397 CPU s) and printed 3893 and 7325, a ratio of 0.531468 and 27.15 C.
+On a fresh clone of commit e786381 with an empty HOME it took 7.3 minutes of wall time (426 CPU s) and printed 3892 and 7325, a ratio of 0.531331 and 27.19 C.
 
 The tests, with the whole sign-off run (the command that CI runs through .ci/run):
 
     make check
 
 `make agree-temps` runs the agree bench at -20 C and 85 C at tt, outside CI.
-`make startup-dropouts` runs the startup bench's dropout with off times from 1 us to 50 us and with 10 us edges at each corner, and at the sf and fs crossings at -20 C and 1.7 V, outside CI.
+`make startup-dropouts` runs the startup bench's dropout with off times from 1 us to 50 us and with 10 us edges at each corner, its slow return with off times of 0.2 us and 5 us and returns of 10 us to 1 ms at each corner's process at both ends of temperature and supply, and the dropout at the sf and fs crossings at -20 C and 1.7 V, outside CI.
 The datasheet's plots are made outside CI by `make datasheet`, which needs matplotlib for Python 3, runs the model bench and reads the last `make signoff`.
