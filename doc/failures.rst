@@ -765,6 +765,10 @@ At fs at -20 C and 1.7 V the leg made the dropouts with 10 us returns slower, 25
 With the leg the fault kick_arm_to_supply no longer takes startup_dropout past 20 us (19.15 us at worst at ss), and it is listed in signoff/pending.
 The leg also shifts the comparator's mismatch draws, and cmp_offset is met again in CI's eight draws (-10.19 mV at worst at ff), but 1 of 30 samples at ff is still outside (-16.53 mV, offset bench, lone signoff sim), which cmp_offset_samples lists.
 
+The leg also made the model bench's operating points less robust beyond CI's draws: with 30 samples at ss, samples 25 and 28 fail, because the initial operating point of a pulse transient (at -20 C and 1.9 V in sample 25) needs true gmin stepping after dynamic gmin stepping failed, which the bench counts as a failed run (lone signoff sim of commit e786381).
+With the sink on na and the same draws all 30 run.
+A scratch copy of that sample's points passed with only the pulse source's delay changed, so the failure turns on numerical detail; it has no fix yet and is listed as model_op_samples.
+
 Start-up bench's step control
 -----------------------------
 
